@@ -1,0 +1,31 @@
+RTL := rtl/fossa_search.sv rtl/fossa_ctrl.sv
+
+# LOGIC
+
+LOGIC_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,build/logic)
+
+.PHONY: logic-bench
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -s tb_ctrl -o $(LOGIC_DIR)/tb_ctrl.vvp $(RTL) \
+		tb/fossa_macro_model.sv tb/fossa_pattern.sv tb/tb_ctrl.sv >$(LOGIC_DIR)/compile.log 2>&1 \
+		|| { cat $(LOGIC_DIR)/compile.log >&2; exit 1; }
+	@iverilog -g2012 -s tb_reset -o $(LOGIC_DIR)/tb_reset.vvp $(RTL) tb/tb_reset.sv >>$(LOGIC_DIR)/compile.log 2>&1 \
+		|| { cat $(LOGIC_DIR)/compile.log >&2; exit 1; }
+	@vvp -n $(LOGIC_DIR)/tb_ctrl.vvp >$(LOGIC_DIR)/tb_ctrl.log 2>&1 || { cat $(LOGIC_DIR)/tb_ctrl.log >&2; exit 1; }
+	@vvp -n $(LOGIC_DIR)/tb_reset.vvp >$(LOGIC_DIR)/tb_reset.log 2>&1 || { cat $(LOGIC_DIR)/tb_reset.log >&2; exit 1; }
+	@grep -m1 -x 'logic\.failures = [0-9]*' $(LOGIC_DIR)/tb_ctrl.log \
+		|| { echo "no logic.failures in $(LOGIC_DIR)/tb_ctrl.log" >&2; exit 1; }
+	@grep -m1 -x 'logic\.reset_unknowns = [0-9]*' $(LOGIC_DIR)/tb_reset.log \
+		|| { echo "no logic.reset_unknowns in $(LOGIC_DIR)/tb_reset.log" >&2; exit 1; }
+
+# COSIM
+
+COSIM_DIR := build/cosim
+
+.PHONY: cosim
+cosim: $(COSIM_DIR)/fossa_cosim.vvp
+
+$(COSIM_DIR)/fossa_cosim.vvp: $(RTL) tb/fossa_pattern.sv tb/fossa_cosim.sv
+	@mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -s fossa_cosim -o $@ $^

@@ -1,0 +1,15 @@
+.subckt precharge pcb wbl wblb rbl vdd
+
+* PRECHARGE, ON WHILE CLK IS LOW
+* About 25 fF a line (16 junctions and 38 um of wire). 0.6 um restores a line
+* from 0 V in well under 1 ns at ss.
+xpw wbl pcb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xpwb wblb pcb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xpr rbl pcb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+
+* CROSS-COUPLED KEEPER
+* Holds the high line at VDD while its partner falls, in a write and in a
+* half-selected column. Kept at 0.3 um so it never fights a write driver.
+xkw wbl wblb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xkwb wblb wbl vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+.ends precharge

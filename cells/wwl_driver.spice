@@ -1,0 +1,15 @@
+.subckt wwl_driver rs pulse vwwl wwl vdd vss
+
+* ROW GATE
+* pulse is the late input, so its NMOS sits at the output
+xpr nb rs vdd vdd sg13_lv_pmos w=0.6u l=0.13u        $ FO4 from the pulse line, rise only resets nb
+xpp nb pulse vdd vdd sg13_lv_pmos w=0.6u l=0.13u     $ as xpr
+xnp nb pulse nmid vss sg13_lv_nmos w=1.2u l=0.13u    $ two in series at 2x, FO3 into the driver gate
+xnr nmid rs vss vss sg13_lv_nmos w=1.2u l=0.13u      $ as xnp
+
+* WORD-LINE DRIVER
+* source and n-well on the boosted rail, so the word line follows it
+xpd wwl nb vwwl vwwl sg13_lv_pmos w=1.5u l=0.13u ng=1
+xpd2 wwl nb vwwl vwwl sg13_lv_pmos w=1.5u l=0.13u ng=1   $ 3 um in two, FO6 on 16 cells and 45 um (about 30 fF), 90 % in 80 ps at ss
+xnd wwl nb vss vss sg13_lv_nmos w=1.0u l=0.13u           $ fall sets the end of the pulse, FO8 is enough
+.ends wwl_driver
