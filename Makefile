@@ -1,4 +1,16 @@
 RTL := rtl/fossa_search.sv rtl/fossa_ctrl.sv
+PYTHON ?= python3
+
+# BUILD
+
+.PHONY: build netlists test
+build: netlists cosim
+
+netlists:
+	$(PYTHON) cells/gen_netlists.py build/netlists
+
+test:
+	$(PYTHON) -m pytest -q tests
 
 # LOGIC
 
@@ -29,3 +41,11 @@ cosim: $(COSIM_DIR)/fossa_cosim.vvp
 $(COSIM_DIR)/fossa_cosim.vvp: $(RTL) tb/fossa_pattern.sv tb/fossa_cosim.sv
 	@mkdir -p $(COSIM_DIR)
 	iverilog -g2012 -s fossa_cosim -o $@ $^
+
+# FLOW
+
+FLOW_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
+
+.PHONY: flow-bench
+flow-bench:
+	@sh flow/run_flow.sh $(FLOW_DIR)

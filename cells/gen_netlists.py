@@ -2,6 +2,7 @@
 """Writes the regular netlists beside this script: array, cut, wire loads and the macro top."""
 
 import pathlib
+import sys
 
 ROWS = 16
 COLUMNS = 16
@@ -125,7 +126,8 @@ def macro_top(name, array):
 
 
 def main():
-    here = pathlib.Path(__file__).resolve().parent
+    here = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
+    here.mkdir(parents=True, exist_ok=True)
     (here / "array16x16.spice").write_text(full_array())
     (here / "array_cut.spice").write_text(cut_array())
     (here / "wireload16.spice").write_text(wire_loads())

@@ -1,0 +1,55 @@
+* fossa function: supply ramp, start-up search and the 64-bit pattern
+.include $ROOT/benches/drive.inc
+.include $ROOT/benches/controller.inc
+.include $ROOT/cells/fossa_macro.spice
+
+* SUPPLIES
+* the macro supply ramps through 0.5 ohm; drivers and loads have their own
+vsupply vsup 0 pwl(0 0 5n {vdd})
+rsupply vsup vdd 0.5
+cdecouple vdd 0 20p
+vdrive vdrv 0 pwl(0 0 5n {vdd})
+
+* CLOCK AND RESET
+* 10 ns period, 100 ps source edges; rst_n rises between the second and third falling edges
+vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+xclock clks clk vdrv bench_drive4
+vreset rsts 0 pwl(0 0 22n 0 22.1n {vdd})
+xreset rsts rst_n vdrv bench_drive
+
+* START-UP LOGIC
+.model fossa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/fossa_cosim.vvp"] delay=100p
+xlogic clk rst_n q0 q1 q2 q3 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4
++ ready fail code0 code1 code2 code3 code4 vdrv fossa_controller
+
+* MACRO
+xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_macro
+cwire0 q0 0 10f
+cwire1 q1 0 10f
+cwire2 q2 0 10f
+cwire3 q3 0 10f
+
+* RUN
+* a pass or fail of the pattern needs no tighter tolerance, and this one halves the timepoints
+.option reltol=1e-3
+.csparam logic_half={vdd/2}
+* search ends near 330 ns and the last row-share read is sampled before 750 ns
+.save v(clk) v(ready) v(fail) v(q0) v(q1) v(q2) v(q3) v(code0) v(code1) v(code2) v(code3) v(code4)
+.tran 0.5n 755n
+
+.control
+run
+wrdata function.txt v(clk) v(ready) v(q0) v(q1) v(q2) v(q3)
+meas tran code_bit0 find v(code0) at=750n
+meas tran code_bit1 find v(code1) at=750n
+meas tran code_bit2 find v(code2) at=750n
+meas tran code_bit3 find v(code3) at=750n
+meas tran code_bit4 find v(code4) at=750n
+meas tran fail_level find v(fail) at=750n
+let half = logic_half
+let code = (code_bit0 gt half) + 2 * (code_bit1 gt half) + 4 * (code_bit2 gt half) + 8 * (code_bit3 gt half) + 16 * (code_bit4 gt half)
+let failed = fail_level gt half
+echo "search_code = $&code"
+echo "search_fail = $&failed"
+.endc
+.end
