@@ -26,10 +26,10 @@ logic-bench:
 		|| { cat $(LOGIC_DIR)/compile.log >&2; exit 1; }
 	@vvp -n $(LOGIC_DIR)/tb_ctrl.vvp >$(LOGIC_DIR)/tb_ctrl.log 2>&1 || { cat $(LOGIC_DIR)/tb_ctrl.log >&2; exit 1; }
 	@vvp -n $(LOGIC_DIR)/tb_reset.vvp >$(LOGIC_DIR)/tb_reset.log 2>&1 || { cat $(LOGIC_DIR)/tb_reset.log >&2; exit 1; }
-	@grep -m1 -x 'logic\.failures = [0-9]*' $(LOGIC_DIR)/tb_ctrl.log \
-		|| { echo "no logic.failures in $(LOGIC_DIR)/tb_ctrl.log" >&2; exit 1; }
-	@grep -m1 -x 'logic\.reset_unknowns = [0-9]*' $(LOGIC_DIR)/tb_reset.log \
-		|| { echo "no logic.reset_unknowns in $(LOGIC_DIR)/tb_reset.log" >&2; exit 1; }
+	@grep -m1 -x 'failures = [0-9]*' $(LOGIC_DIR)/tb_ctrl.log \
+		|| { echo "no failures line in $(LOGIC_DIR)/tb_ctrl.log" >&2; exit 1; }
+	@grep -m1 -x 'reset_unknowns = [0-9]*' $(LOGIC_DIR)/tb_reset.log \
+		|| { echo "no reset_unknowns line in $(LOGIC_DIR)/tb_reset.log" >&2; exit 1; }
 
 # COSIM
 

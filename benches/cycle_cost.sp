@@ -47,7 +47,9 @@ xload2 ql2 q2 vdrv 0 sg13g2_buf_1
 xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 
 * RUN
-* the run stops at each cycle boundary and prints the solver's totals there
+* the run stops at each cycle boundary and prints the solver's totals there;
+* the tolerance is that of the function bench, whose length this run sizes
+.option reltol=1e-3
 .save v(clk) v(q3)
 .control
 stop when time > 20n

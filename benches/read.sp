@@ -52,12 +52,13 @@ cwire1 q1 0 10f
 cwire2 q2 0 10f
 cwire3 q3 0 10f
 
+.csparam logic_half={vdd/2}
 .save v(clk) v(q0) v(q1) v(q2) v(q3)
-.tran 10p 82n
+.tran 0.1n 82n
 
 .control
 run
-let half = vdd / 2
+let half = logic_half
 meas tran clk_rise_r0 when v(clk)=half rise=6
 meas tran q3_fall when v(q3)=half fall=1 td=50n
 meas tran clk_rise_r1 when v(clk)=half rise=8

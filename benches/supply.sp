@@ -45,8 +45,9 @@ xload1 ql1 q1 vdrv 0 sg13g2_buf_1
 xload2 ql2 q2 vdrv 0 sg13g2_buf_1
 xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 
+.csparam logic_high={0.7*vdd}
 .save v(vsup) i(vsupply) v(xdut.xarray.xc15_15.q) v(xdut.xarray.xc15_3.q)
-.tran 10p 100n
+.tran 50p 100n
 
 .control
 run
@@ -57,7 +58,7 @@ meas tran idle_watt avg power from=70n to=95n
 meas tran idle_amp avg i(vsupply) from=70n to=95n
 meas tran cell_far find v(xdut.xarray.xc15_15.q) at=44n
 meas tran cell_near find v(xdut.xarray.xc15_3.q) at=44n
-if cell_far < 0.7 * vdd or cell_near < 0.7 * vdd
+if cell_far < logic_high or cell_near < logic_high
   echo "supply: the flipping write did not land"
   quit 1
 end
@@ -65,6 +66,7 @@ let energy = (write_joule - idle_watt * 14.4n) * 1e12
 let per_bit = -idle_amp / 256 * 1e9
 echo "pj_per_word = $&energy"
 echo "na_per_bit = $&per_bit"
-echo "idle_ua = $&idle_amp"
+let idle_current = -idle_amp * 1e6
+echo "idle_ua = $&idle_current"
 .endc
 .end

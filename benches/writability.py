@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writability of the critical cell on the cut: the search sets the code, then
-the write and half-select Vth-skew limits are bisected on transistors."""
 
 import os
 import pathlib
@@ -16,11 +14,12 @@ import fossa_measure  # noqa: E402
 # Local Vth sigma of sg13_lv, sg13g2_moslv_mismatch.lib: A_VT / sqrt(W L)
 A_VT_MV_UM = {"n": 3.9, "p": 2.2}
 CELL_DEVICES = ("pul", "pur", "pdl", "pdr", "pgl", "pgr")
+CRITICAL_CELL = "xdut.xarray.xc15_15"
 
 # SKEW DIRECTIONS
 # +1 makes a device stronger, -1 weaker (Kim et al., Variation-Aware Static and
-# Dynamic Writability Analysis, Section III.B). A write of 1 raises Q from 0; a
-# half-selected cell that flips does the same. The 0 cases are the mirror image.
+# Dynamic Writability Analysis, Section III.B). A write of 1 raises Q from 0, and
+# so does the flip of a half-selected cell that holds 0. The 0 cases mirror them.
 DIRECTIONS = {
     "write1": {"pgl": -1, "pgr": -1, "pdl": +1, "pul": -1, "pdr": -1, "pur": +1},
     "half1": {"pgl": +1, "pgr": -1, "pdl": -1, "pul": +1, "pur": -1, "pdr": +1},
@@ -29,10 +28,10 @@ MIRROR = {"pgl": "pgr", "pgr": "pgl", "pdl": "pdr", "pdr": "pdl", "pul": "pur", 
 DIRECTIONS["write0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["write1"].items()}
 DIRECTIONS["half0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["half1"].items()}
 
-# Each case: stored value before the cycle, the word written and to which
-# group, and the value the critical cell (row 15, column 15) must hold after it.
-# write1 and write0 write the critical word; a half case writes group 0 of the
-# same row, leaving the critical cell half-selected with its bit lines floating.
+# Each case: value the critical cell (row 15, column 15) holds before the write
+# cycle, the group and word written, and the value it must hold afterwards.
+# A half case writes group 0 of the same row, so the critical cell is
+# half-selected with its bit lines floating.
 CASES = {
     "write1": {"stored": 0, "group": 3, "word": 0xF, "after": 1},
     "write0": {"stored": 1, "group": 3, "word": 0x0, "after": 0},
@@ -40,9 +39,27 @@ CASES = {
     "half0": {"stored": 1, "group": 0, "word": 0xA, "after": 1},
 }
 
+# BISECTION
 K_LOW = 0.0
 K_HIGH = 8.0
 RESOLUTION = 0.1
+
+# SKEW RUN
+# Clock rises at 5 ns (idle cycle) and 15 ns (the write); the cell is judged
+# SETTLE after the clock falls at 20 ns.
+WRITE_EDGE = 2
+SETTLE = 1.5e-9
+SKEW_STOP = "22n"
+
+# SEARCH RUN
+# RST_N rises at 22 ns and the search takes 31 cycles, so READY rises at 330 ns.
+SEARCH_STOP = 340e-9
+SEARCH_NODES = ("clk", "ready", "fail", "code0", "code1", "code2", "code3", "code4")
+
+# Lines of an ngspice log that void its results
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+                   re.I | re.M)
 
 
 class BenchError(Exception):
@@ -51,24 +68,32 @@ class BenchError(Exception):
 
 # CELL SIZES
 
-def device_sizes(netlist_text):
-    """W and L in um and the polarity of each write-core device of bitcell8t."""
+def cell_text(netlist_text):
     match = re.search(r"^\.subckt bitcell8t\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise BenchError("no bitcell8t in the netlist")
+    return match.group(0)
+
+
+def device_sizes(netlist_text):
+    """W and L in um and the polarity of each write-core device of bitcell8t."""
     sizes = {}
-    for line in match.group(0).splitlines():
+    for line in cell_text(netlist_text).splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
         name = fields[0][1:].lower()
         if name not in CELL_DEVICES:
             continue
+        if len(fields) < 6:
+            raise BenchError(f"device {name} has too few fields")
         model = fields[5].lower()
         polarity = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}.get(model)
         if polarity is None:
             raise BenchError(f"device {name} is {model}")
         values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"device {name} lacks w or l")
         sizes[name] = (polarity, micron(values["w"]), micron(values["l"]))
     missing = set(CELL_DEVICES) - set(sizes)
     if missing:
@@ -77,7 +102,7 @@ def device_sizes(netlist_text):
 
 
 def micron(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(u?)", text.lower())
     if not match:
         raise BenchError(f"size {text} not understood")
     value = float(match.group(1))
@@ -123,8 +148,8 @@ xpgr wblb gpgr qb vss sg13_lv_nmos w={wpgr}u l={lpgr}u
 
 
 def read_stack(netlist_text):
-    match = re.search(r"^\.subckt bitcell8t\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    lines = [line for line in match.group(0).splitlines() if line.lower().startswith(("xrd", "xra"))]
+    lines = [line for line in cell_text(netlist_text).splitlines()
+             if line.lower().startswith(("xrd", "xra"))]
     if len(lines) != 2:
         raise BenchError("bitcell8t read stack not found")
     return "\n".join(lines)
@@ -142,30 +167,43 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(f"{time}n {level * vdd:g}" for time, level in points) + ")"
 
 
-def level_source(name, level_at, vdd):
-    return f"v{name} {name}s 0 {pwl(level_at, vdd)}"
-
-
 def stimulus(case, code, vdd):
-    """One write cycle: clock rises at 5 ns and 15 ns; the write runs at 15 ns."""
+    """An idle cycle, then the case's write at the clock edge of 15 ns."""
     setup = CASES[case]
-    group = setup["group"]
     lines = ["vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)",
              "xclock clks clk vdrv bench_drive4",
-             f"vwe wes 0 {pwl([(0, 0), (11, 0), (11.1, 1), (21, 1), (21.1, 0)], vdd)}",
-             "vlow ls 0 0", "vhigh hs 0 {vdd}", "xre ls re vdrv bench_drive"]
-    lines.append("xwe wes we vdrv bench_drive")
+             f"vwe wes 0 {pwl([(0, 0), (11, 0), (11.1, 1)], vdd)}",
+             "vlow ls 0 0", "vhigh hs 0 {vdd}",
+             "xwe wes we vdrv bench_drive", "xre ls re vdrv bench_drive"]
     for bit in range(4):
         level = "hs" if (setup["word"] >> bit) & 1 else "ls"
         lines.append(f"xd{bit} {level} d{bit} vdrv bench_drive")
     for bit in range(2):
-        level = "hs" if (group >> bit) & 1 else "ls"
+        level = "hs" if (setup["group"] >> bit) & 1 else "ls"
         lines.append(f"xa{bit} {level} a{bit} vdrv bench_drive")
     for bit in range(2, 6):
         lines.append(f"xa{bit} hs a{bit} vdrv bench_drive")
     for bit in range(5):
         level = "hs" if (code >> bit) & 1 else "ls"
         lines.append(f"xpw{bit} {level} pw{bit} vdrv bench_drive")
+    return "\n".join(lines)
+
+
+def initial_state(netlist, case, vdd):
+    """.ic lines for every whole cell of the cut.
+
+    Without them the operating point leaves the other whole cells at their
+    metastable point. They hold the complement of the value that the critical
+    cell must end with, so every written neighbour flips and the column's
+    leakage opposes the critical cell.
+    """
+    setup = CASES[case]
+    others = 1 - setup["after"]
+    lines = []
+    for name in re.findall(r"^(xc\d+_\d+) .* bitcell8t\s*$", netlist, flags=re.M):
+        value = setup["stored"] if name == "xc15_15" else others
+        node = f"xdut.xarray.{name}"
+        lines.append(f".ic v({node}.q)={value * vdd:g} v({node}.qb)={(1 - value) * vdd:g}")
     return "\n".join(lines)
 
 
@@ -188,11 +226,11 @@ def skew_deck(header, netlist, case, code, k, sizes, vdd):
         "xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut",
         "xload0 ql0 q0 vdrv 0 sg13g2_buf_1", "xload1 ql1 q1 vdrv 0 sg13g2_buf_1",
         "xload2 ql2 q2 vdrv 0 sg13g2_buf_1", "xload3 ql3 q3 vdrv 0 sg13g2_buf_1",
-        f".ic v(xdut.xarray.xc15_15.q)={stored * vdd} v(xdut.xarray.xc15_15.qb)={(1 - stored) * vdd}",
-        ".save v(clk) v(xdut.xarray.xc15_15.q)",
-        ".tran 10p 24n",
+        initial_state(netlist, case, vdd),
+        f".save v(clk) v({CRITICAL_CELL}.q)",
+        f".tran 0.1n {SKEW_STOP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata skew.txt v(clk) v(xdut.xarray.xc15_15.q)",
+        f"wrdata skew.txt v(clk) v({CRITICAL_CELL}.q)",
         ".endc", ".end", ""])
 
 
@@ -204,40 +242,56 @@ def run_deck(folder, name, text, timeout=1200):
                                 text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
-    return result.stdout
+    fatal = FATAL.search(log)
+    if fatal:
+        raise BenchError(f"{name}: {fatal.group(0).strip()}, see {name}.log")
+    return log
 
 
-def cell_after_write(folder, vdd):
-    """Level of the critical cell 1 ns before the rising edge after the write."""
-    columns, time_name = fossa_measure.read_table(str(folder / "skew.txt"))
+# JUDGING
+
+def cell_after_write(path, vdd):
+    """Level of the critical cell SETTLE after the clock falls behind the write."""
+    columns, time_name = fossa_measure.read_table(str(path))
     time = columns[time_name]
-    edges = fossa_measure.crossings(time, columns["v(clk)"], vdd / 2, rising=True)
-    if len(edges) < 2:
-        raise BenchError("the skew run has fewer than two clock edges")
-    at = edges[-1] + 8e-9
-    return fossa_measure.logic_level(fossa_measure.sample(time, columns["v(xdut.xarray.xc15_15.q)"], at), vdd)
+    clock = fossa_measure.column(columns, "v(clk)")
+    cell = fossa_measure.column(columns, f"v({CRITICAL_CELL}.q)")
+    rising = fossa_measure.crossings(time, clock, vdd / 2, rising=True)
+    if len(rising) < WRITE_EDGE:
+        raise BenchError(f"{path}: {len(rising)} rising clock edges, the write needs {WRITE_EDGE}")
+    falling = [edge for edge in fossa_measure.crossings(time, clock, vdd / 2, rising=False)
+               if edge > rising[WRITE_EDGE - 1]]
+    if not falling:
+        raise BenchError(f"{path}: the run ends before the write cycle does")
+    level = fossa_measure.logic_level(fossa_measure.sample(time, cell, falling[0] + SETTLE), vdd)
+    if level is None:
+        raise BenchError(f"{path}: the critical cell is undecided after the write")
+    return level
 
 
 def passes(folder, header, netlist, case, code, k, sizes, vdd):
-    run_deck(folder, f"{case}_k{k:.3f}", skew_deck(header, netlist, case, code, k, sizes, vdd))
-    return cell_after_write(folder, vdd) == CASES[case]["after"]
+    name = f"{case}_k{k:.3f}"
+    run_deck(folder, name, skew_deck(header, netlist, case, code, k, sizes, vdd))
+    table = folder / f"{name}.txt"
+    (folder / "skew.txt").replace(table)
+    return cell_after_write(table, vdd) == CASES[case]["after"]
 
 
-def skew_limit(trial):
-    """Largest k in [K_LOW, K_HIGH] at which trial passes, by a bracketed bisection.
+def skew_limit(trial, low=K_LOW, high=K_HIGH, resolution=RESOLUTION):
+    """Largest k in [low, high] at which trial passes, by a bracketed bisection.
 
-    Both ends are simulated first: a failure at K_LOW gives K_LOW and a pass at
-    K_HIGH gives K_HIGH, so the bracket never comes from an estimate.
+    Both ends are simulated first. A failure at low gives low and a pass at high
+    gives high, so the bracket never rests on an estimate.
     """
-    if not trial(K_LOW):
-        return K_LOW
-    if trial(K_HIGH):
-        return K_HIGH
-    low, high = K_LOW, K_HIGH
-    while high - low > RESOLUTION:
+    if not trial(low):
+        return low
+    if trial(high):
+        return high
+    while high - low > resolution * (1 + 1e-9):
         middle = (low + high) / 2
         if trial(middle):
             low = middle
@@ -248,38 +302,76 @@ def skew_limit(trial):
 
 # SEARCH
 
-def search_code(folder, header, netlist, vdd):
-    """Runs the RTL search through d_cosim on the cut and returns CODE and FAIL."""
-    vvp = folder / "fossa_cosim.vvp"
-    sources = [str(ROOT / "rtl" / "fossa_search.sv"), str(ROOT / "rtl" / "fossa_ctrl.sv"),
-               str(ROOT / "tb" / "fossa_pattern.sv"), str(ROOT / "tb" / "fossa_cosim.sv")]
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise BenchError("iverilog: " + built.stderr.strip())
-    text = (ROOT / "benches" / "search_cut.inc").read_text().replace("$VVP", str(vvp))
-    deck = "\n".join([
+def search_deck(header, netlist, vvp):
+    return "\n".join([
         "* writability search on the cut",
-        f".include {header}", netlist,
+        f".include {header}",
+        netlist,
         f".include {ROOT}/benches/drive.inc",
+        f".include {ROOT}/benches/controller.inc",
         f".include {ROOT}/cells/fossa_cut.spice",
-        text, ".end", ""])
-    run_deck(folder, "search", deck)
-    columns, time_name = fossa_measure.read_table(str(folder / "search.txt"))
+        "vsupply vsup 0 pwl(0 0 5n {vdd})",
+        "rsupply vsup vdd 0.5",
+        "cdecouple vdd 0 20p",
+        "vdrive vdrv 0 pwl(0 0 5n {vdd})",
+        "vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)",
+        "xclock clks clk vdrv bench_drive4",
+        "vreset rsts 0 pwl(0 0 22n 0 22.1n {vdd})",
+        "xreset rsts rst_n vdrv bench_drive",
+        f'.model fossa_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p',
+        "xlogic clk rst_n q0 q1 q2 q3 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4",
+        "+ ready fail code0 code1 code2 code3 code4 vdrv fossa_controller",
+        "xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut",
+        "cwire0 q0 0 10f", "cwire1 q1 0 10f", "cwire2 q2 0 10f", "cwire3 q3 0 10f",
+        # pass or fail of the search pattern needs no tighter tolerance
+        ".option reltol=1e-3",
+        ".save " + " ".join(f"v({node})" for node in SEARCH_NODES),
+        f".tran 0.5n {SEARCH_STOP * 1e9:g}n",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata search.txt " + " ".join(f"v({node})" for node in SEARCH_NODES),
+        ".endc", ".end", ""])
+
+
+def search_result(path, vdd):
+    """CODE and FAIL at the end of the search run, which must have raised READY."""
+    columns, time_name = fossa_measure.read_table(str(path))
     time = columns[time_name]
-    if not fossa_measure.crossings(time, columns["v(ready)"], vdd / 2, rising=True):
+    if time[-1] < SEARCH_STOP * (1 - 1e-6):
+        raise BenchError(f"{path}: the search run ends at {time[-1] * 1e9:.1f} ns")
+    ready = fossa_measure.column(columns, "v(ready)")
+    if not fossa_measure.crossings(time, ready, vdd / 2, rising=True):
         raise BenchError("the search never raised READY")
     at = time[-1]
-    code = 0
-    for bit in range(5):
-        level = fossa_measure.logic_level(
-            fossa_measure.sample(time, columns[f"v(code{bit})"], at), vdd)
+    levels = {}
+    for node in SEARCH_NODES[1:]:
+        level = fossa_measure.logic_level(fossa_measure.sample(time, fossa_measure.column(columns, f"v({node})"), at), vdd)
         if level is None:
-            raise BenchError(f"CODE[{bit}] undecided at the end of the search")
-        code |= level << bit
-    fail = fossa_measure.logic_level(fossa_measure.sample(time, columns["v(fail)"], at), vdd)
-    return code, fail
+            raise BenchError(f"{node.upper()} undecided at the end of the search")
+        levels[node] = level
+    if levels["ready"] != 1:
+        raise BenchError("READY is low at the end of the search")
+    code = sum(levels[f"code{bit}"] << bit for bit in range(5))
+    return code, levels["fail"]
 
+
+def build_cosim(folder):
+    vvp = folder / "fossa_cosim.vvp"
+    sources = [ROOT / "rtl" / "fossa_search.sv", ROOT / "rtl" / "fossa_ctrl.sv",
+               ROOT / "tb" / "fossa_pattern.sv", ROOT / "tb" / "fossa_cosim.sv"]
+    built = subprocess.run(["iverilog", "-g2012", "-s", "fossa_cosim", "-o", str(vvp),
+                            *map(str, sources)], capture_output=True, text=True)
+    if built.returncode != 0 or not vvp.is_file():
+        raise BenchError("iverilog: " + built.stderr.strip())
+    return vvp
+
+
+def search_code(folder, header, netlist, vdd):
+    vvp = build_cosim(folder)
+    run_deck(folder, "search", search_deck(header, netlist, vvp), timeout=1800)
+    return search_result(folder / "search.txt", vdd)
+
+
+# BENCH
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])

@@ -15,7 +15,7 @@ set_load 0.010 [all_outputs]
 
 # TREE LATENCY
 # Every register runs on the falling edge behind an inverter, which at_mean_arrival refuses.
-# The budgets below add the mean latency by hand instead, taking the corner loaded that is
+# The budgets below add the mean latency by hand instead, from whichever loaded corner is
 # worse for each check. It is 0 before the tree is built.
 proc tree_latency {side} {
   set times {}

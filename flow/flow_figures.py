@@ -98,11 +98,12 @@ def main(argv=None):
     parser.add_argument("--fast", required=True, help="timing report at the fast corner")
     options = parser.parse_args(argv)
 
+    # signoff adds the bench name to each figure (flow.route_violations), so it is left out here.
     try:
         figures = {
-            "flow.route_violations": route_violations(read(options.metrics), read(options.drc)),
-            "flow.slack_slow_ns": worst_slack(read(options.slow), "slow"),
-            "flow.slack_fast_ns": worst_slack(read(options.fast), "fast"),
+            "route_violations": route_violations(read(options.metrics), read(options.drc)),
+            "slack_slow_ns": worst_slack(read(options.slow), "slow"),
+            "slack_fast_ns": worst_slack(read(options.fast), "fast"),
         }
     except ReportError as error:
         print(f"flow_figures: {error}", file=sys.stderr)

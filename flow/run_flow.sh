@@ -21,6 +21,7 @@ cd "$work"
 $orfs route >"$work/flow.log" 2>&1 || fail "the flow stopped" "$work/flow.log"
 
 # TIMING
+# Wire capacitance goes 12 % up at slow and down at fast, as in signoff's own timing on this kit.
 for corner in slow fast; do
   case $corner in
     slow) scale=1.12 ;;

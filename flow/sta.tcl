@@ -1,6 +1,3 @@
-# Run as openroad -no_init -exit sta.tcl with FLOW_CORNER, FLOW_LIBERTY, FLOW_ODB,
-# FLOW_RULES, FLOW_RC_SCALE, FLOW_SDC and FLOW_SPEF in the environment.
-
 foreach liberty $::env(FLOW_LIBERTY) {
   read_liberty $liberty
 }

@@ -1,4 +1,5 @@
-# Tracks on the cell grid (site 0.48 by 3.78) rather than the platform's pitches.
+# The platform's tracks miss the cell grid and slow the router down. These follow the
+# 0.48 um site width and the 0.42 um pitch of the row height.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

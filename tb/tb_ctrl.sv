@@ -144,7 +144,7 @@ module tb_ctrl;
 
     if (passed + failed == 0)
       failed = 1;
-    $display("logic.failures = %0d", failed);
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -56,7 +56,7 @@ module tb_reset;
     #1 rst_n = 1'b1;
     #1 sample();
 
-    $display("logic.reset_unknowns = %0d", $countones(unknown));
+    $display("reset_unknowns = %0d", $countones(unknown));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

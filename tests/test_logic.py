@@ -15,8 +15,8 @@ def run_bench(project, work):
         capture_output=True, text=True, timeout=300,
     )
     assert result.returncode == 0, result.stderr
-    figures = dict(re.findall(r"^(logic\.\w+) = (\d+)$", result.stdout, re.MULTILINE))
-    assert set(figures) == {"logic.failures", "logic.reset_unknowns"}, result.stdout
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
+    assert set(figures) == {"failures", "reset_unknowns"}, result.stdout
     assert len(result.stdout.splitlines()) == 2, result.stdout
     return {name: int(value) for name, value in figures.items()}
 
@@ -29,8 +29,8 @@ def copy_project(target):
 
 def test_clean_bench_passes(tmp_path):
     figures = run_bench(ROOT, tmp_path)
-    assert figures["logic.failures"] == 0
-    assert figures["logic.reset_unknowns"] == 0
+    assert figures["failures"] == 0
+    assert figures["reset_unknowns"] == 0
 
 
 def test_early_compare_is_caught(tmp_path):
@@ -40,7 +40,7 @@ def test_early_compare_is_caught(tmp_path):
     assert (project / "rtl" / "fossa_search.sv").read_text() != (ROOT / "rtl" / "fossa_search.sv").read_text()
 
     figures = run_bench(project, tmp_path / "work")
-    assert figures["logic.failures"] > 0
+    assert figures["failures"] > 0
 
 
 def test_broken_rtl_stops_the_bench(tmp_path):
@@ -52,4 +52,4 @@ def test_broken_rtl_stops_the_bench(tmp_path):
     result = subprocess.run(["make", "-s", "logic-bench"], cwd=project, env=env,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
-    assert "logic." not in result.stdout
+    assert "failures" not in result.stdout

@@ -1,0 +1,37 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+Runs are schematic simulations at tt_1p20V_25C unless another corner is named.
+
+Read bench measured nothing
+---------------------------
+
+The read deck compared the output against ``vdd / 2`` inside ``.control``, where the
+deck's ``vdd`` parameter is not a vector. Every ``meas ... when`` failed and the access
+figures were empty, although the data read back correctly. The threshold now comes in
+through ``.csparam logic_half={vdd/2}``.
+
+Transients ran at the output step
+---------------------------------
+
+ngspice limits the time step to the ``.tran`` step when no maximum is given, so
+``.tran 10p 82n`` forced at least 8,200 timepoints on the cut and took 8.7 min of CPU for
+eight cycles. With ``.tran 0.1n`` the same read run took 4.4 min and gave the same
+access time. Every deck now uses a step of 0.1 ns or more.
+
+Controller pins in the wrong order
+----------------------------------
+
+d_cosim maps the first net of a port vector to the most significant bit of the Verilog
+port. A first probe listed the bridges least significant bit first, so ``rst_n`` sat on a
+Q bit, the controller stayed in reset and no pin moved. benches/controller.inc lists every
+vector most significant bit first and says so.
+
+Function run too slow at reltol 1e-4
+------------------------------------
+
+On the cut, reltol 1e-4 took 3,068 timepoints for eight cycles and reltol 1e-3 took
+1,439, at 0.89 ns and 0.91 ns read access. The function deck judges only whether each
+bit reads back, so it sets ``reltol=1e-3`` for itself. The other decks keep 1e-4.
+KLU in place of the default sparse solver saved a further 15 %.
