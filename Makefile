@@ -31,6 +31,11 @@ logic-bench:
 	@grep -m1 -x 'reset_unknowns = [0-9]*' $(LOGIC_DIR)/tb_reset.log \
 		|| { echo "no reset_unknowns line in $(LOGIC_DIR)/tb_reset.log" >&2; exit 1; }
 
+.PHONY: logic-check
+logic-check: logic-bench
+	@failures=$$(sed -n 's/^failures = //p' $(LOGIC_DIR)/tb_ctrl.log); \
+	if [ "$$failures" != 0 ]; then echo "logic testbench failures: $$failures"; exit 1; fi
+
 # COSIM
 
 COSIM_DIR := build/cosim

@@ -76,16 +76,23 @@ def logic_level(value, vdd):
 
 # HALF SELECT
 
-HALF_SELECT_FIRST_CYCLE = 2
+HALF_SELECT_FIRST_CYCLE = 1
 HALF_SELECT_WORDS = (0x5, 0xA, 0x3, 0xC)
 SAMPLE_BEFORE_EDGE = 1e-9
 
 
 def half_select_writes():
-    """Group and data of each write cycle: the four words, then their complements."""
-    writes = [(group, word) for group, word in enumerate(HALF_SELECT_WORDS)]
-    writes += [(group, word ^ 0xF) for group, word in enumerate(HALF_SELECT_WORDS)]
-    return writes
+    """Group and data of each write cycle, one word a group in turn."""
+    return list(enumerate(HALF_SELECT_WORDS))
+
+
+def half_select_initial():
+    """Stored row before the first write: each group holds its word's complement."""
+    stored = [0] * 16
+    for group, word in enumerate(HALF_SELECT_WORDS):
+        for bit in range(4):
+            stored[4 * bit + group] = (~word >> bit) & 1
+    return stored
 
 
 def half_select(columns, time_name, vdd, row=15):
@@ -97,7 +104,11 @@ def half_select(columns, time_name, vdd, row=15):
     if len(edges) < HALF_SELECT_FIRST_CYCLE + len(writes) + 1:
         raise MeasureError(f"{len(edges)} clock edges, too few for {len(writes)} writes")
     cells = [column(columns, f"v(xdut.xarray.xc{row}_{index}.q)") for index in range(16)]
-    expected = [None] * 16
+    expected = half_select_initial()
+    at = edges[HALF_SELECT_FIRST_CYCLE] - SAMPLE_BEFORE_EDGE
+    start = [logic_level(sample(time, cells[index], at), vdd) for index in range(16)]
+    if start != expected:
+        raise MeasureError("the row does not hold its initial state before the first write")
     flipped = set()
     missed = set()
     for number, (group, word) in enumerate(writes):
@@ -105,8 +116,6 @@ def half_select(columns, time_name, vdd, row=15):
         for bit in range(4):
             expected[4 * bit + group] = (word >> bit) & 1
         for index in range(16):
-            if expected[index] is None:
-                continue
             level = logic_level(sample(time, cells[index], at), vdd)
             if level == expected[index]:
                 continue

@@ -1,32 +1,28 @@
 * fossa half-select flips of the critical row, longest code
 .include $ROOT/benches/drive.inc
-.include $ROOT/cells/fossa_cut.spice
+.include $ROOT/cells/fossa_row.spice
 
 * SUPPLIES
-vsupply vsup 0 pwl(0 0 3n {vdd})
+* The run starts from the row's stored state, so the supplies are up from the start.
+vsupply vsup 0 {vdd}
 rsupply vsup vdd 0.5
 cdecouple vdd 0 20p
-vdrive vdrv 0 pwl(0 0 3n {vdd})
+vdrive vdrv 0 {vdd}
 
 * CLOCK
 vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 xclock clks clk vdrv bench_drive4
 
 * COMMANDS
-* Row 15 throughout, code 31, a write every cycle from cycle 2. Cycles 2 to 5
-* write groups 0 to 3 with 5, A, 3, C; cycles 6 to 9 write them again with
-* the complements A, 5, C, 3. Group bits a1 a0 and data move 1 ns after clk falls.
-vwe wes 0 pwl(0 0 21n 0 21.1n {vdd})
-va0 a0s 0 pwl(0 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 61n {vdd} 61.1n 0 71n 0 71.1n {vdd} 81n {vdd} 81.1n 0 91n 0 91.1n {vdd})
-va1 a1s 0 pwl(0 0 41n 0 41.1n {vdd} 61n {vdd} 61.1n 0 81n 0 81.1n {vdd})
-* bit 0: 1 0 1 0, then 0 1 0 1
-vd0 d0s 0 pwl(0 {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd} 51n {vdd} 51.1n 0 61n 0 71n 0 71.1n {vdd} 81n {vdd} 81.1n 0 91n 0 91.1n {vdd})
-* bit 1: 0 1 1 0, then 1 0 0 1
-vd1 d1s 0 pwl(0 0 31n 0 31.1n {vdd} 51n {vdd} 51.1n 0 61n 0 61.1n {vdd} 71n {vdd} 71.1n 0 91n 0 91.1n {vdd})
-* bit 2: 1 0 0 1, then 0 1 1 0
-vd2 d2s 0 pwl(0 {vdd} 31n {vdd} 31.1n 0 51n 0 51.1n {vdd} 61n {vdd} 61.1n 0 71n 0 71.1n {vdd} 91n {vdd} 91.1n 0)
-* bit 3: 0 1 0 1, then 1 0 1 0
-vd3 d3s 0 pwl(0 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 61n {vdd} 71n {vdd} 71.1n 0 81n 0 81.1n {vdd} 91n {vdd} 91.1n 0)
+* Row 15 at code 31. Cycle 0 idles, cycles 1 to 4 write groups 0 to 3 with
+* 5, A, 3 and C. Group bits a1 a0 and data move 1 ns after clk falls.
+vwe wes 0 pwl(0 0 11n 0 11.1n {vdd} 51n {vdd} 51.1n 0)
+va0 a0s 0 pwl(0 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd})
+va1 a1s 0 pwl(0 0 31n 0 31.1n {vdd})
+vd0 d0s 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0)
+vd1 d1s 0 pwl(0 0 21n 0 21.1n {vdd} 41n {vdd} 41.1n 0)
+vd2 d2s 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 41n 0 41.1n {vdd})
+vd3 d3s 0 pwl(0 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd})
 vlow ls 0 0
 vhigh hs 0 {vdd}
 xwe wes we vdrv bench_drive
@@ -47,21 +43,27 @@ xpw2 hs pw2 vdrv bench_drive
 xpw3 hs pw3 vdrv bench_drive
 xpw4 hs pw4 vdrv bench_drive
 
-xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut
+xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_row
 xload0 ql0 q0 vdrv 0 sg13g2_buf_1
 xload1 ql1 q1 vdrv 0 sg13g2_buf_1
 xload2 ql2 q2 vdrv 0 sg13g2_buf_1
 xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 
+* STORED STATE
+* every cell of row 15 starts at the complement of the word its group gets
+.ic v(xdut.xarray.xc15_0.q)=0 v(xdut.xarray.xc15_0.qb)={vdd} v(xdut.xarray.xc15_1.q)={vdd} v(xdut.xarray.xc15_1.qb)=0 v(xdut.xarray.xc15_2.q)=0 v(xdut.xarray.xc15_2.qb)={vdd} v(xdut.xarray.xc15_3.q)={vdd} v(xdut.xarray.xc15_3.qb)=0
+.ic v(xdut.xarray.xc15_4.q)={vdd} v(xdut.xarray.xc15_4.qb)=0 v(xdut.xarray.xc15_5.q)=0 v(xdut.xarray.xc15_5.qb)={vdd} v(xdut.xarray.xc15_6.q)=0 v(xdut.xarray.xc15_6.qb)={vdd} v(xdut.xarray.xc15_7.q)={vdd} v(xdut.xarray.xc15_7.qb)=0
+.ic v(xdut.xarray.xc15_8.q)=0 v(xdut.xarray.xc15_8.qb)={vdd} v(xdut.xarray.xc15_9.q)={vdd} v(xdut.xarray.xc15_9.qb)=0 v(xdut.xarray.xc15_10.q)={vdd} v(xdut.xarray.xc15_10.qb)=0 v(xdut.xarray.xc15_11.q)=0 v(xdut.xarray.xc15_11.qb)={vdd}
+.ic v(xdut.xarray.xc15_12.q)={vdd} v(xdut.xarray.xc15_12.qb)=0 v(xdut.xarray.xc15_13.q)=0 v(xdut.xarray.xc15_13.qb)={vdd} v(xdut.xarray.xc15_14.q)={vdd} v(xdut.xarray.xc15_14.qb)=0 v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
+
+* RUN
 .save v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q)
 + v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q)
 + v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q)
 + v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
-.tran 0.1n 106n
+.tran 0.1n 56n
 
 .control
-set wr_singlescale
-set wr_vecnames
 run
 wrdata halfselect.txt v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q) v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q) v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q) v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
 .endc

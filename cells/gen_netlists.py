@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the regular netlists beside this script: array, cut, wire loads and the macro top."""
+"""Writes the regular netlists beside this script: array, cuts, wire loads and the macro tops."""
 
 import pathlib
 import sys
@@ -58,6 +58,27 @@ def cut_array():
                 f"xra{cell} rbl{column} rwl{row} rmid{cell} vss sg13_lv_nmos w=0.30u l=0.13u",
             ]
     lines.append(".ends array_cut")
+    return "\n".join(lines) + "\n"
+
+
+def row_array():
+    # Whole cells on the critical row only. The other rows keep their access
+    # devices on WBL and WBLB, off, with Q = 0 and QB = 1, as the bit-line load
+    # and leakage that a half-selected column floats against. Their read stacks
+    # go, since no read runs while a row is written.
+    lines = [HEADER, f".subckt array_row {array_ports()}"]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if row == CRITICAL_ROW:
+                lines.append(f"xc{row}_{column} wwl{row} wbl{column} wblb{column} rwl{row} "
+                             f"rbl{column} vdd vss bitcell8t")
+                continue
+            cell = f"{row}_{column}"
+            lines += [
+                f"xpgl{cell} wbl{column} wwl{row} vss vss sg13_lv_nmos w=0.30u l=0.13u",
+                f"xpgr{cell} wblb{column} wwl{row} vdd vss sg13_lv_nmos w=0.30u l=0.13u",
+            ]
+    lines.append(".ends array_row")
     return "\n".join(lines) + "\n"
 
 
@@ -133,6 +154,8 @@ def main():
     (here / "wireload16.spice").write_text(wire_loads())
     (here / "fossa_macro.spice").write_text(macro_top("fossa_macro", "array16x16"))
     (here / "fossa_cut.spice").write_text(macro_top("fossa_cut", "array_cut"))
+    (here / "array_row.spice").write_text(row_array())
+    (here / "fossa_row.spice").write_text(macro_top("fossa_row", "array_row"))
 
 
 if __name__ == "__main__":

@@ -37,11 +37,11 @@ def half_select_table(path, flips=(), misses=(), flip_at_edge=None):
     flips: (column, cycle) pairs, a half-selected cell that flips in that cycle.
     misses: (column, cycle) pairs, a written cell that keeps its old value.
     """
-    end = 110e-9
+    end = 60e-9
     times = [index * STEP for index in range(int(end / STEP) + 1)]
     writes = measure.half_select_writes()
     cells = [[0.0] * len(times) for _ in range(16)]
-    state = [0] * 16
+    state = measure.half_select_initial()
     flip_cycles = dict(flips)
     miss_cycles = {(column, cycle) for column, cycle in misses}
     applied = set()
@@ -75,15 +75,31 @@ def test_half_select_clean(tmp_path):
 
 def test_half_select_counts_each_flip_once(tmp_path):
     # column 1 flips while group 0 is written; column 6 while group 3 is written
-    half_select_table(tmp_path / "t.txt", flips=[(1, 4), (6, 7)])
+    half_select_table(tmp_path / "t.txt", flips=[(1, 0), (6, 3)])
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
     assert measure.half_select(columns, time_name, VDD) == (2, 0)
 
 
 def test_half_select_tells_miss_from_flip(tmp_path):
-    half_select_table(tmp_path / "t.txt", misses=[(5, 5)])
+    half_select_table(tmp_path / "t.txt", misses=[(5, 1)])
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
     assert measure.half_select(columns, time_name, VDD) == (0, 1)
+
+
+def test_half_select_initial_state_known_answer():
+    # group 0 gets 5 (0101), so columns 0, 4, 8 and 12 start at 0, 1, 0, 1
+    initial = measure.half_select_initial()
+    assert [initial[column] for column in (0, 4, 8, 12)] == [0, 1, 0, 1]
+    # group 3 gets C (1100), so columns 3, 7, 11 and 15 start at 1, 1, 0, 0
+    assert [initial[column] for column in (3, 7, 11, 15)] == [1, 1, 0, 0]
+
+
+def test_half_select_rejects_a_row_that_did_not_start(tmp_path):
+    half_select_table(tmp_path / "t.txt")
+    columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
+    columns["v(xdut.xarray.xc15_7.q)"] = [VDD - value for value in columns["v(xdut.xarray.xc15_7.q)"]]
+    with pytest.raises(measure.MeasureError):
+        measure.half_select(columns, time_name, VDD)
 
 
 def test_half_select_needs_enough_edges(tmp_path):
