@@ -1,11 +1,155 @@
-test deck
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-vdd vdd 0 {vdd}
-vin a 0 pulse(0 {vdd} 100p 30p 30p 1n 2n)
-xb1 b a vdd 0 sg13g2_buf_1
-xb2 c b vdd 0 sg13g2_buf_1
-xb3 d c vdd 0 sg13g2_buf_1
-xb4 e d vdd 0 sg13g2_buf_1
-.tran 1p 3n
-.meas tran tpd trig v(b) val={vdd/2} rise=1 targ v(d) val={vdd/2} rise=1
+* fossa write word-line booster on its full rail load, longest code
+.include $ROOT/benches/drive.inc
+
+* SUPPLIES
+* macro supply ramps through 0.5 ohm, bench drivers have their own
+vsupply vsup 0 pwl(0 0 2n {vdd})
+rsupply vsup vdd 0.5
+cdecouple vdd 0 20p
+vdrive vdrv 0 pwl(0 0 2n {vdd})
+
+* CLOCK AND START
+* clk rises at 5 ns + 10 n. start follows 300 ps later, about the decode
+* replica in the timing block, and falls with clk.
+vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+xclock clks clk vdrv bench_drive4
+vstart starts 0 pulse(0 {vdd} 5.3n 100p 100p 4.6n 10n)
+xstart starts start vdrv bench_drive
+
+* CODE AND ROW SELECT
+* code 31, row 15 selected, the other fifteen rows held off
+vhigh hs 0 {vdd}
+vlow ls 0 0
+xpw0 hs pw0 vdrv bench_drive
+xpw1 hs pw1 vdrv bench_drive
+xpw2 hs pw2 vdrv bench_drive
+xpw3 hs pw3 vdrv bench_drive
+xpw4 hs pw4 vdrv bench_drive
+xselect hs rs15 vdrv bench_drive
+xdeselect ls rsoff vdrv bench_drive
+
+* WRITE WORD LINE
+xpulse_gen start clk pw0 pw1 pw2 pw3 pw4 pulse vdd 0 pulse_gen
+xbooster pulse clk vwwl vdd 0 booster
+xwwl0 rsoff pulse vwwl wwld0 vdd 0 wwl_driver
+xwwl1 rsoff pulse vwwl wwld1 vdd 0 wwl_driver
+xwwl2 rsoff pulse vwwl wwld2 vdd 0 wwl_driver
+xwwl3 rsoff pulse vwwl wwld3 vdd 0 wwl_driver
+xwwl4 rsoff pulse vwwl wwld4 vdd 0 wwl_driver
+xwwl5 rsoff pulse vwwl wwld5 vdd 0 wwl_driver
+xwwl6 rsoff pulse vwwl wwld6 vdd 0 wwl_driver
+xwwl7 rsoff pulse vwwl wwld7 vdd 0 wwl_driver
+xwwl8 rsoff pulse vwwl wwld8 vdd 0 wwl_driver
+xwwl9 rsoff pulse vwwl wwld9 vdd 0 wwl_driver
+xwwl10 rsoff pulse vwwl wwld10 vdd 0 wwl_driver
+xwwl11 rsoff pulse vwwl wwld11 vdd 0 wwl_driver
+xwwl12 rsoff pulse vwwl wwld12 vdd 0 wwl_driver
+xwwl13 rsoff pulse vwwl wwld13 vdd 0 wwl_driver
+xwwl14 rsoff pulse vwwl wwld14 vdd 0 wwl_driver
+xwwl15 rs15 pulse vwwl wwld15 vdd 0 wwl_driver
+
+* RAIL N-WELL
+* Estimate of the well strip under the sixteen driver PMOS, about 3 fF a
+* driver (area and sidewall to substrate). Their junctions are in the models.
+cnwell vwwl 0 48f
+
+* WIRES
+* VWWL rail and every word line from the array estimate. Read word lines are
+* idle low and the bit lines sit at VDD, as in a write's half-selected columns.
+xwires wwld0 wwld1 wwld2 wwld3 wwld4 wwld5 wwld6 wwld7 wwld8 wwld9 wwld10 wwld11 wwld12 wwld13 wwld14 wwld15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ vwwl 0 wireload16
+
+* SELECTED ROW
+* sixteen cells on word line 15, so the line carries 32 access gates
+xcell0 wwl15 wbl0 wblb0 rwl15 rbl0 vdd 0 bitcell8t
+xcell1 wwl15 wbl1 wblb1 rwl15 rbl1 vdd 0 bitcell8t
+xcell2 wwl15 wbl2 wblb2 rwl15 rbl2 vdd 0 bitcell8t
+xcell3 wwl15 wbl3 wblb3 rwl15 rbl3 vdd 0 bitcell8t
+xcell4 wwl15 wbl4 wblb4 rwl15 rbl4 vdd 0 bitcell8t
+xcell5 wwl15 wbl5 wblb5 rwl15 rbl5 vdd 0 bitcell8t
+xcell6 wwl15 wbl6 wblb6 rwl15 rbl6 vdd 0 bitcell8t
+xcell7 wwl15 wbl7 wblb7 rwl15 rbl7 vdd 0 bitcell8t
+xcell8 wwl15 wbl8 wblb8 rwl15 rbl8 vdd 0 bitcell8t
+xcell9 wwl15 wbl9 wblb9 rwl15 rbl9 vdd 0 bitcell8t
+xcell10 wwl15 wbl10 wblb10 rwl15 rbl10 vdd 0 bitcell8t
+xcell11 wwl15 wbl11 wblb11 rwl15 rbl11 vdd 0 bitcell8t
+xcell12 wwl15 wbl12 wblb12 rwl15 rbl12 vdd 0 bitcell8t
+xcell13 wwl15 wbl13 wblb13 rwl15 rbl13 vdd 0 bitcell8t
+xcell14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd 0 bitcell8t
+xcell15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd 0 bitcell8t
+
+.control
+save v(vdd) v(pulse) v(vwwl) v(wwld15) v(wwl15) v(xbooster.bottom)
+tran 2p 21n
+
+* RUN CHECK
+let points = length(time)
+if points < 100
+  echo error: the transient stopped at the start
+  quit 1
+end
+let stop = time[points - 1]
+if stop < 20.9e-9
+  echo error: the transient stopped at $&stop s
+  quit 1
+end
+
+* SECOND WRITE
+* The first write follows the supply ramp, so the second one, from 15 ns,
+* is measured. The kick starts when the bottom plate passes 10 % of VDD.
+let half = v(vdd)[points - 1] / 2
+let kick_level = v(vdd)[points - 1] / 10
+let t_rise = -1
+let t_fall = -1
+let t_kick = -1
+let t_end = -1
+let line_near = -1
+let line_far = -1
+let line_before = -1
+let rail_peak = -1
+let rail_end = -1
+meas tran t_rise when v(wwl15)=$&half rise=1 from=15n
+meas tran t_fall when v(wwl15)=$&half fall=1 from=15n
+meas tran t_kick when v(xbooster.bottom)=$&kick_level rise=1 from=15n
+meas tran t_end when v(pulse)=$&half fall=1 from=15n
+if t_rise < 0 or t_fall < 0 or t_kick < 0 or t_end < 0
+  echo error: an edge of the second write was not found
+  quit 1
+end
+if t_fall < t_rise or t_kick < t_rise or t_end < t_kick
+  echo error: the edges of the second write are out of order
+  quit 1
+end
+meas tran line_near max v(wwld15) from=15n to=21n
+meas tran line_far max v(wwl15) from=15n to=21n
+meas tran line_before find v(wwl15) at=$&t_kick
+meas tran rail_peak max v(vwwl) from=$&t_kick to=$&t_end
+meas tran rail_end find v(vwwl) at=$&t_end
+if line_near < 0 or line_far < 0 or line_before < 0 or rail_peak < 0 or rail_end < 0
+  echo error: a level of the second write was not found
+  quit 1
+end
+
+* FIGURES
+let wwl_max = line_near
+if line_far > line_near
+  let wwl_max = line_far
+end
+let droop = (rail_peak - rail_end) * 1000
+let width = (t_fall - t_rise) * 1e9
+echo wwl_max_v = $&wwl_max
+echo wwl_before_kick_v = $&line_before
+echo droop_mv = $&droop
+echo pulse_ns = $&width
+quit 0
+.endc
 .end

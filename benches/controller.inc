@@ -12,8 +12,10 @@ xqload0 qb0 q0 vdrv 0 sg13g2_buf_1
 xqload1 qb1 q1 vdrv 0 sg13g2_buf_1
 xqload2 qb2 q2 vdrv 0 sg13g2_buf_1
 xqload3 qb3 q3 vdrv 0 sg13g2_buf_1
+* One threshold at half the supply: between two thresholds the bridge gives an
+* unknown, and Icarus counts 0 to x and x to 1 as two clock edges.
 asense [qb3 qb2 qb1 qb0 rst_n clk] [dq3 dq2 dq1 dq0 drst dclk] to_logic
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 
 * CONTROLLER
 alogic [dq3 dq2 dq1 dq0 drst dclk]

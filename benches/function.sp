@@ -38,6 +38,8 @@ cwire3 q3 0 10f
 .tran 0.5n 755n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 wrdata function.txt v(clk) v(ready) v(q0) v(q1) v(q2) v(q3)
 meas tran code_bit0 find v(code0) at=750n

@@ -64,6 +64,8 @@ xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 .tran 0.1n 56n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 wrdata halfselect.txt v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q) v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q) v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q) v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
 .endc

@@ -45,11 +45,14 @@ K_HIGH = 8.0
 RESOLUTION = 0.1
 
 # SKEW RUN
-# Clock rises at 5 ns (idle cycle) and 15 ns (the write); the cell is judged
-# SETTLE after the clock falls at 20 ns.
-WRITE_EDGE = 2
-SETTLE = 1.5e-9
-SKEW_STOP = "22n"
+# The clock rises at 2 ns (an idle cycle that settles the periphery) and at
+# 12 ns (the write). The cell is judged just before the clock falls at 17 ns,
+# and the word line must be low by then.
+CLOCK_DELAY = "2n"
+WRITE_DATA_AT = 8
+JUDGE_AT = 16.95e-9
+WORD_LINE_DOWN = 0.4e-9
+SKEW_STOP = "17n"
 
 # SEARCH RUN
 # RST_N rises at 22 ns and the search takes 31 cycles, so READY rises at 330 ns.
@@ -168,11 +171,11 @@ def pwl(points, vdd):
 
 
 def stimulus(case, code, vdd):
-    """An idle cycle, then the case's write at the clock edge of 15 ns."""
+    """Bench sources for the idle cycle and the case's write."""
     setup = CASES[case]
-    lines = ["vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)",
+    lines = [f"vclock clks 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p 4.9n 10n)",
              "xclock clks clk vdrv bench_drive4",
-             f"vwe wes 0 {pwl([(0, 0), (11, 0), (11.1, 1)], vdd)}",
+             f"vwe wes 0 {pwl([(0, 0), (WRITE_DATA_AT, 0), (WRITE_DATA_AT + 0.1, 1)], vdd)}",
              "vlow ls 0 0", "vhigh hs 0 {vdd}",
              "xwe wes we vdrv bench_drive", "xre ls re vdrv bench_drive"]
     for bit in range(4):
@@ -194,8 +197,7 @@ def initial_state(netlist, case, vdd):
 
     Without them the operating point leaves the other whole cells at their
     metastable point. They hold the complement of the value that the critical
-    cell must end with, so every written neighbour flips and the column's
-    leakage opposes the critical cell.
+    cell must end with, so the column's leakage opposes the critical cell.
     """
     setup = CASES[case]
     others = 1 - setup["after"]
@@ -204,15 +206,19 @@ def initial_state(netlist, case, vdd):
         value = setup["stored"] if name == "xc15_15" else others
         node = f"xdut.xarray.{name}"
         lines.append(f".ic v({node}.q)={value * vdd:g} v({node}.qb)={(1 - value) * vdd:g}")
+    if not lines:
+        raise BenchError("array_cut has no whole cells")
     return "\n".join(lines)
 
 
-def skew_deck(header, netlist, case, code, k, sizes, vdd):
+SKEW_NODES = (f"v({CRITICAL_CELL}.q)", "v(xdut.wwl15)")
+
+
+def skew_deck(header, netlist, case, code, k, sizes, vdd, table):
     offsets = gate_offsets(sizes, case, k)
     cut = re.sub(r"^(xc15_15 .*) bitcell8t\s*$", r"\1 bitcell8t_skew", netlist, flags=re.M)
     if cut == netlist:
         raise BenchError("critical cell xc15_15 not found in array_cut")
-    stored = CASES[case]["stored"]
     return "\n".join([
         f"* writability {case} at k = {k:.3f}",
         f".include {header}",
@@ -227,10 +233,10 @@ def skew_deck(header, netlist, case, code, k, sizes, vdd):
         "xload0 ql0 q0 vdrv 0 sg13g2_buf_1", "xload1 ql1 q1 vdrv 0 sg13g2_buf_1",
         "xload2 ql2 q2 vdrv 0 sg13g2_buf_1", "xload3 ql3 q3 vdrv 0 sg13g2_buf_1",
         initial_state(netlist, case, vdd),
-        f".save v(clk) v({CRITICAL_CELL}.q)",
-        f".tran 0.1n {SKEW_STOP}",
+        ".save " + " ".join(SKEW_NODES),
+        f".tran 0.5n {SKEW_STOP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata skew.txt v(clk) v({CRITICAL_CELL}.q)",
+        f"wrdata {table} " + " ".join(SKEW_NODES),
         ".endc", ".end", ""])
 
 
@@ -255,30 +261,28 @@ def run_deck(folder, name, text, timeout=1200):
 # JUDGING
 
 def cell_after_write(path, vdd):
-    """Level of the critical cell SETTLE after the clock falls behind the write."""
+    """Level of the critical cell at JUDGE_AT, once the write word line has pulsed and fallen."""
     columns, time_name = fossa_measure.read_table(str(path))
     time = columns[time_name]
-    clock = fossa_measure.column(columns, "v(clk)")
-    cell = fossa_measure.column(columns, f"v({CRITICAL_CELL}.q)")
-    rising = fossa_measure.crossings(time, clock, vdd / 2, rising=True)
-    if len(rising) < WRITE_EDGE:
-        raise BenchError(f"{path}: {len(rising)} rising clock edges, the write needs {WRITE_EDGE}")
-    falling = [edge for edge in fossa_measure.crossings(time, clock, vdd / 2, rising=False)
-               if edge > rising[WRITE_EDGE - 1]]
-    if not falling:
-        raise BenchError(f"{path}: the run ends before the write cycle does")
-    level = fossa_measure.logic_level(fossa_measure.sample(time, cell, falling[0] + SETTLE), vdd)
+    cell = fossa_measure.column(columns, SKEW_NODES[0])
+    word_line = fossa_measure.column(columns, SKEW_NODES[1])
+    rising = fossa_measure.crossings(time, word_line, 0.9 * vdd, rising=True)
+    falling = fossa_measure.crossings(time, word_line, 0.1 * vdd, rising=False)
+    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise BenchError(f"{path}: no single write word-line pulse")
+    if falling[0] > JUDGE_AT - WORD_LINE_DOWN:
+        raise BenchError(f"{path}: the write word line falls at {falling[0] * 1e9:.2f} ns, too close to the clock edge")
+    level = fossa_measure.logic_level(fossa_measure.sample(time, cell, JUDGE_AT), vdd)
     if level is None:
         raise BenchError(f"{path}: the critical cell is undecided after the write")
     return level
 
 
 def passes(folder, header, netlist, case, code, k, sizes, vdd):
-    name = f"{case}_k{k:.3f}"
-    run_deck(folder, name, skew_deck(header, netlist, case, code, k, sizes, vdd))
-    table = folder / f"{name}.txt"
-    (folder / "skew.txt").replace(table)
-    return cell_after_write(table, vdd) == CASES[case]["after"]
+    name = f"{case}_k{k:.2f}"
+    table = f"{name}.txt"
+    run_deck(folder, name, skew_deck(header, netlist, case, code, k, sizes, vdd, table))
+    return cell_after_write(folder / table, vdd) == CASES[case]["after"]
 
 
 def skew_limit(trial, low=K_LOW, high=K_HIGH, resolution=RESOLUTION):

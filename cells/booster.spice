@@ -26,18 +26,17 @@ xknc km2 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 * stays off under the kick
 xrp pg kb vwwl vwwl sg13_lv_pmos w=0.6u l=0.13u      $ FO4 on the precharge gate
 xrn pg kb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpre vwwl pg vdd vwwl sg13_lv_pmos w=2u l=0.13u ng=1
-xpre2 vwwl pg vdd vwwl sg13_lv_pmos w=2u l=0.13u ng=1  $ 4 um: supplies the selected word line while it charges, rail dip under 50 mV
+xpre vwwl pg vdd vwwl sg13_lv_pmos w=8u l=0.13u ng=4
 
 * KICK DRIVER
 xk1p k1 kb vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ FO3 taper to the bottom plate
 xk1n k1 kb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xk2p k2 k1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xk2n k2 k1 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xk3p bot k2 vdd vdd sg13_lv_pmos w=2u l=0.13u        $ FO3 on the capacitor and its bottom-plate parasitic
-xk3n bot k2 vss vss sg13_lv_nmos w=1u l=0.13u
+xk3p bottom k2 vdd vdd sg13_lv_pmos w=2u l=0.13u        $ FO3 on the capacitor and its bottom-plate parasitic
+xk3n bottom k2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * BOOTSTRAP CAPACITOR
 * top plate on the rail, bottom plate on the driver
-xcb vwwl bot cap_cmim w=3u l=3u                     $ sized on the rail load for 1.45 V peak at ff
+xcb vwwl bottom cap_cmim w=3u l=3u                     $ sized on the rail load for 1.45 V peak at ff
 .ends booster

@@ -35,3 +35,14 @@ On the cut, reltol 1e-4 took 3,068 timepoints for eight cycles and reltol 1e-3 t
 1,439, at 0.89 ns and 0.91 ns read access. The function deck judges only whether each
 bit reads back, so it sets ``reltol=1e-3`` for itself. The other decks keep 1e-4.
 KLU in place of the default sparse solver saved a further 15 %.
+
+Controller clocked twice an edge
+--------------------------------
+
+The first function run at tt raised READY at 50 ns with FAIL set, three falling edges
+after reset, where the search needs 31. The analog-to-digital bridges had thresholds at
+30 % and 70 % of the supply, and between them the bridge output is unknown. Icarus counts
+0 to x and x to 1 as two edges, so every flip-flop of the controller moved twice a clock
+edge and each write lasted no cycle. The reads of the same run show that the macro
+returned the right word for every row it read. The bridges now switch at one threshold,
+half the supply.
