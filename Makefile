@@ -3,14 +3,25 @@ PYTHON ?= python3
 
 # BUILD
 
-.PHONY: build netlists test
+VENV := build/venv
+
+.PHONY: setup build netlists test function-typ
+setup: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+
 build: netlists cosim
 
 netlists:
 	$(PYTHON) cells/gen_netlists.py build/netlists
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: setup build
+	$(VENV)/bin/python -m pytest -q tests
+
+function-typ: build
+	signoff sim signoff/fossa.toml function --corner tt_1p20V_25C
 
 # LOGIC
 

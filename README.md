@@ -1,0 +1,125 @@
+# Fossa
+
+Fossa is a 64-word by 4-bit SRAM macro for the packet buffer of a low-power radio,
+on IHP SG13G2 sg13_lv devices. The array is 16 rows of 16 8T cells with 4-way column
+interleave, so bit b of column group g sits in column 4b + g. Writes use one shared
+bootstrapped write word line (WWL), whose pulse width comes from a 5-bit code. At
+start-up a small SystemVerilog controller searches for the shortest code that writes and
+reads back a built-in word in the critical row, then adds a fixed margin. The pulse must
+be long enough to write the far cell and short enough that no half-selected cell of the
+same row flips. The main figure is writability under interleaving: the worst local Vth
+skew, in units of each device's own mismatch sigma, at which a write still lands and no
+half-selected cell flips, at the code that the search sets.
+
+Every block is a hand-written SPICE subcircuit in cells/, and the controller is
+rtl/fossa_ctrl.sv with rtl/fossa_search.sv. Nothing is drawn yet, so every figure below
+comes from the schematic with estimated wire loads.
+
+## Block diagram
+
+```
+ CLK  RST_N  user port (A, D, WE, RE)
+  |     |        |
+  |     v        v
+  |   fossa_ctrl (SystemVerilog, launches and samples on CLK falling)
+  |     |  start-up search, user port register, code register
+  |     v
+  |   A[5:0] D[3:0] WE RE PW[4:0]
+  v     v
+ timing: input latches (open while CLK is low), clock phases
+  |          |               |                    |
+ predecoder  column select   write start          read phase
+ 2 x (2:4)   (2:4)           |                    |
+  |          |              pulse_gen (delay cells enabled up to the code's tap)
+ row_decoder |               |
+ 16 NOR2     |              booster (VWWL rail, cap_cmim kick)
+  |          |               |
+  +--> wwl_driver x16 on VWWL -------> WWL[15:0]
+  +--> rwl_driver x16 on VDD --------> RWL[15:0]
+                                         |
+ precharge x16 --- array16x16 (8T) --- write_driver x16
+                                         |
+ read_sense: skewed inverter per RBL, 4:1 NAND mux, output latch --> Q[3:0]
+```
+
+| Block | File | Contents |
+|---|---|---|
+| Bit cell | cells/bitcell8t.spice | 6T write core, read stack on QB and RWL |
+| Array | cells/array16x16.spice | 256 cells, written by cells/gen_netlists.py |
+| Wire loads | cells/wireload16.spice | estimated R and C of every array line and the VWWL rail, written by cells/gen_netlists.py |
+| Timing | cells/timing.spice | input latches, clock phases, write start |
+| Predecoder | cells/predecoder.spice | static 2:4 decode, row and column |
+| Row decoder | cells/row_decoder.spice | 16 NOR2 of the predecoded lines |
+| Pulse generator | cells/pulse_gen.spice | delay cells enabled by a thermometer of the code, reset in parallel while CLK is low |
+| Booster | cells/booster.spice | VWWL precharge with its gate driven from VWWL, cap_cmim bootstrap, kick driver |
+| WWL driver | cells/wwl_driver.spice | NAND of row select and pulse, inverter on VWWL |
+| RWL driver | cells/rwl_driver.spice | NAND of row select and read phase, inverter on VDD |
+| Precharge | cells/precharge.spice | cross-coupled PMOS on WBL and WBLB, precharge of all three lines |
+| Write driver | cells/write_driver.spice | tri-state pull-down pair gated by column select and WE |
+| Read sense | cells/read_sense.spice | skewed inverter per RBL, 4:1 mux, latch |
+
+cells/fossa_macro.spice wires the blocks. cells/fossa_cut.spice and cells/fossa_row.spice
+are the same top with the array replaced by the critical row and column (array_cut) or
+by the critical row alone (array_row), the rest kept as the devices that load the live
+lines. All three tops are written by cells/gen_netlists.py.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | in | 10 ns period, 50 % duty |
+| RST_N | in | the start-up search runs after it rises |
+| A[5:0] | in | A[5:2] row, A[1:0] column group |
+| D[3:0] | in | write data |
+| WE, RE | in | write or read, WE wins when both are high |
+| Q[3:0] | out | read data, held until the next read |
+| READY | out | search done, user port live |
+| FAIL | out | no code wrote the built-in word |
+| CODE[4:0] | out | pulse code in use |
+| VDD, VSS | supply | one supply, 1.08 to 1.32 V |
+
+A request registered by fossa_ctrl at CLK falling edge k is sampled by the macro at the
+next rising edge and runs in that high phase, and its Q is valid before falling edge
+k + 1.
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+The EDA tools (ngspice, Icarus Verilog, OpenROAD-flow-scripts, Yosys) and the kit are
+expected on the machine, as is the sign-off command `signoff`. From a fresh clone, the
+main job, the function bench at typical (about 30 minutes of one core), is
+
+    make function-typ
+
+and the tests are
+
+    make test
+
+Both build what they need first (the generated netlists and the compiled controller).
+`.ci/run` runs the tests and then the whole sign-off, which takes about an hour on
+8 cores.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, which judges every row of
+the specification from the benches in signoff/fossa.toml. Its configuration includes
+signoff/fossa.limits.toml, an exact copy of the locked limits. Only a last line of
+SIGNOFF PASS is signed off. Until every row is met the verdict is SIGNOFF OPEN at best,
+and signoff/pending lists each open row with its best figure and each part not yet
+built.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block a file, and the script that writes the regular netlists |
+| benches/ | ngspice decks, command benches and their measurement scripts; benches/sizing/ makes the gm/ID and FO4 tables |
+| rtl/ | the start-up controller |
+| tb/ | Icarus benches and the co-simulation top |
+| flow/ | the OpenROAD flow script of the controller |
+| signoff/ | configuration, the copy of the locked limits, pending list |
+| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, failures, datasheet, tables and plots |
