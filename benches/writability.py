@@ -3,8 +3,10 @@
 import os
 import pathlib
 import re
+import select
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -39,25 +41,34 @@ CASES = {
     "half0": {"stored": 1, "group": 0, "word": 0xA, "after": 1},
 }
 
-# BISECTION
+# BISECTION WINDOW
+# Trials land on a 0.1 grid (12.8 is 128 steps). A limit is resolved to 0.1
+# near the 3.5 and 4.5 sigma bars, and only to 0.4 where its whole bracket lies
+# outside FINE_BAND, which saves two trials a case.
 K_LOW = 0.0
-K_HIGH = 8.0
+K_HIGH = 12.8
 RESOLUTION = 0.1
+COARSE_RESOLUTION = 0.4
+FINE_BAND = (3.0, 5.0)
 
 # SKEW RUN
-# The clock rises at 2 ns (an idle cycle that settles the periphery) and at
-# 12 ns (the write). The cell is judged just before the clock falls at 17 ns,
-# and the word line must be low by then.
-CLOCK_DELAY = "2n"
-WRITE_DATA_AT = 8
-JUDGE_AT = 16.95e-9
+# One transient carries every trial, a write cycle each, after one idle cycle.
+# A cycle is judged just before its clock falls, when the word line must be low
+# again. The next trial's inputs and offsets are set 1 ns after the clock
+# falls, while the input latches are open.
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+JUDGE_BEFORE_FALL = 0.05e-9
+SET_AFTER_FALL = 1e-9
 WORD_LINE_DOWN = 0.4e-9
-SKEW_STOP = "17n"
+MAX_CYCLES = 60
+SKEW_NODES = (f"v({CRITICAL_CELL}.q)", "v(xdut.wwl15)")
+SKEW_TABLE = "skew.txt"
 
 # SEARCH RUN
 # RST_N rises at 22 ns and the search takes 31 cycles, so READY rises at 330 ns.
 SEARCH_STOP = 340e-9
-SEARCH_NODES = ("clk", "ready", "fail", "code0", "code1", "code2", "code3", "code4")
+SEARCH_NODES = ("ready", "fail", "code0", "code1", "code2", "code3", "code4")
 
 # Lines of an ngspice log that void its results
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -67,6 +78,11 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) ab
 
 class BenchError(Exception):
     pass
+
+
+def fatal_line(text):
+    match = FATAL.search(text)
+    return match and text[match.start():].splitlines()[0].strip()
 
 
 # CELL SIZES
@@ -130,15 +146,89 @@ def gate_offsets(sizes, case, k):
     return offsets
 
 
+# BISECTION
+
+class Bisection:
+    """Largest k in [low, high] at which a trial passes.
+
+    Both ends are tried first. A failure at low gives low and a pass at high
+    gives high, so the bracket never rests on an estimate.
+    """
+
+    def __init__(self, low=K_LOW, high=K_HIGH):
+        self.low, self.high = low, high
+        self.ends = [low, high]
+        self.limit = None
+
+    @property
+    def done(self):
+        return self.limit is not None
+
+    def next_k(self):
+        if self.done:
+            return None
+        return self.ends[0] if self.ends else round((self.low + self.high) / 2, 6)
+
+    def resolved(self):
+        width = self.high - self.low - 1e-9
+        outside = self.low >= FINE_BAND[1] - 1e-9 or self.high <= FINE_BAND[0] + 1e-9
+        return width <= RESOLUTION or outside and width <= COARSE_RESOLUTION
+
+    def record(self, k, passed):
+        if k != self.next_k():
+            raise BenchError(f"trial at k = {k} was not asked for")
+        if self.ends:
+            self.ends.pop(0)
+            if k == self.low and not passed:
+                self.limit = self.low
+            elif k == self.high and passed:
+                self.limit = self.high
+        elif passed:
+            self.low = k
+        else:
+            self.high = k
+        if not self.done and not self.ends and self.resolved():
+            self.limit = self.low
+
+
+def writability(limits):
+    """The smallest of the four limits and the case that sets it."""
+    case = min(limits, key=limits.get)
+    return limits[case], case
+
+
+def skew_limit(trial, low=K_LOW, high=K_HIGH):
+    search = Bisection(low, high)
+    while not search.done:
+        k = search.next_k()
+        search.record(k, trial(k))
+    return search.limit
+
+
+def next_trial(searches, state):
+    """(case, k, counted) for the next cycle, with the critical cell holding state.
+
+    A case runs only from the value that it starts from. When every case that
+    starts from state is done but others are not, a nominal write flips the cell
+    and is not counted. None when every search is done.
+    """
+    for case, search in searches.items():
+        if not search.done and CASES[case]["stored"] == state:
+            return case, search.next_k(), True
+    if all(search.done for search in searches.values()):
+        return None
+    return ("write1" if state == 0 else "write0"), 0.0, False
+
+
 # DECKS
 
 SKEWED_CELL = """.subckt bitcell8t_skew wwl wbl wblb rwl rbl vdd vss
-vopul gpul qb {pul:.6f}
-vopur gpur q {pur:.6f}
-vopdl gpdl qb {pdl:.6f}
-vopdr gpdr q {pdr:.6f}
-vopgl gpgl wwl {pgl:.6f}
-vopgr gpgr wwl {pgr:.6f}
+voffpul gpul qb 0
+voffpur gpur q 0
+voffpdl gpdl qb 0
+voffpdr gpdr q 0
+voffpgl gpgl wwl 0
+voffpgr gpgr wwl 0
 xpul q gpul vdd vdd sg13_lv_pmos w={wpul}u l={lpul}u
 xpur qb gpur vdd vdd sg13_lv_pmos w={wpur}u l={lpur}u
 xpdl q gpdl vss vss sg13_lv_nmos w={wpdl}u l={lpdl}u
@@ -158,150 +248,240 @@ def read_stack(netlist_text):
     return "\n".join(lines)
 
 
-def skewed_cell(sizes, offsets, stack):
-    values = dict(offsets, read_stack=stack)
+def skewed_cell(sizes, stack):
+    values = {"read_stack": stack}
     for name, (_, width, length) in sizes.items():
         values[f"w{name}"] = f"{width:g}"
         values[f"l{name}"] = f"{length:g}"
     return SKEWED_CELL.format(**values)
 
 
-def pwl(points, vdd):
-    return "pwl(" + " ".join(f"{time}n {level * vdd:g}" for time, level in points) + ")"
+def initial_state(netlist, vdd):
+    """.ic lines that start every whole cell of the cut at 0.
 
-
-def stimulus(case, code, vdd):
-    """Bench sources for the idle cycle and the case's write."""
-    setup = CASES[case]
-    lines = [f"vclock clks 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p 4.9n 10n)",
-             "xclock clks clk vdrv bench_drive4",
-             f"vwe wes 0 {pwl([(0, 0), (WRITE_DATA_AT, 0), (WRITE_DATA_AT + 0.1, 1)], vdd)}",
-             "vlow ls 0 0", "vhigh hs 0 {vdd}",
-             "xwe wes we vdrv bench_drive", "xre ls re vdrv bench_drive"]
-    for bit in range(4):
-        level = "hs" if (setup["word"] >> bit) & 1 else "ls"
-        lines.append(f"xd{bit} {level} d{bit} vdrv bench_drive")
-    for bit in range(2):
-        level = "hs" if (setup["group"] >> bit) & 1 else "ls"
-        lines.append(f"xa{bit} {level} a{bit} vdrv bench_drive")
-    for bit in range(2, 6):
-        lines.append(f"xa{bit} hs a{bit} vdrv bench_drive")
-    for bit in range(5):
-        level = "hs" if (code >> bit) & 1 else "ls"
-        lines.append(f"xpw{bit} {level} pw{bit} vdrv bench_drive")
-    return "\n".join(lines)
-
-
-def initial_state(netlist, case, vdd):
-    """.ic lines for every whole cell of the cut.
-
-    Without them the operating point leaves the other whole cells at their
-    metastable point. They hold the complement of the value that the critical
-    cell must end with, so the column's leakage opposes the critical cell.
+    Without them the operating point leaves the whole cells at their metastable
+    point. The first trials (write1, half1) start from 0.
     """
-    setup = CASES[case]
-    others = 1 - setup["after"]
     lines = []
     for name in re.findall(r"^(xc\d+_\d+) .* bitcell8t\s*$", netlist, flags=re.M):
-        value = setup["stored"] if name == "xc15_15" else others
         node = f"xdut.xarray.{name}"
-        lines.append(f".ic v({node}.q)={value * vdd:g} v({node}.qb)={(1 - value) * vdd:g}")
+        lines.append(f".ic v({node}.q)=0 v({node}.qb)={vdd:g}")
     if not lines:
         raise BenchError("array_cut has no whole cells")
     return "\n".join(lines)
 
 
-SKEW_NODES = (f"v({CRITICAL_CELL}.q)", "v(xdut.wwl15)")
+def input_sources(code, vdd):
+    """DC sources behind every pin, changed between cycles by alter."""
+    lines = ["vwe wes 0 0", "vlow ls 0 0", f"vhigh hs 0 {vdd:g}",
+             "xwe wes we vdrv bench_drive", "xre ls re vdrv bench_drive"]
+    for bit in range(4):
+        lines += [f"vd{bit} ds{bit} 0 0", f"xd{bit} ds{bit} d{bit} vdrv bench_drive"]
+    for bit in range(2):
+        lines += [f"va{bit} as{bit} 0 0", f"xa{bit} as{bit} a{bit} vdrv bench_drive"]
+    for bit in range(2, 6):
+        lines.append(f"xa{bit} hs a{bit} vdrv bench_drive")
+    for bit in range(5):
+        level = "hs" if (code >> bit) & 1 else "ls"
+        lines.append(f"xpw{bit} {level} pw{bit} vdrv bench_drive")
+    return lines
 
 
-def skew_deck(header, netlist, case, code, k, sizes, vdd, table):
-    offsets = gate_offsets(sizes, case, k)
+def skew_deck(header, netlist, code, sizes, vdd):
     cut = re.sub(r"^(xc15_15 .*) bitcell8t\s*$", r"\1 bitcell8t_skew", netlist, flags=re.M)
     if cut == netlist:
         raise BenchError("critical cell xc15_15 not found in array_cut")
     return "\n".join([
-        f"* writability {case} at k = {k:.3f}",
+        f"* writability skew trials at code {code}",
         f".include {header}",
         cut,
-        skewed_cell(sizes, offsets, read_stack(netlist)),
+        skewed_cell(sizes, read_stack(netlist)),
         f".include {ROOT}/benches/drive.inc",
         f".include {ROOT}/cells/fossa_cut.spice",
         "vsupply vdd 0 {vdd}",
         "vdrive vdrv 0 {vdd}",
-        stimulus(case, code, vdd),
+        f"vclock clks 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 100p 100p 4.9n {PERIOD * 1e9:g}n)",
+        "xclock clks clk vdrv bench_drive4",
+        *input_sources(code, vdd),
         "xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut",
         "xload0 ql0 q0 vdrv 0 sg13g2_buf_1", "xload1 ql1 q1 vdrv 0 sg13g2_buf_1",
         "xload2 ql2 q2 vdrv 0 sg13g2_buf_1", "xload3 ql3 q3 vdrv 0 sg13g2_buf_1",
-        initial_state(netlist, case, vdd),
+        initial_state(netlist, vdd),
+        # KLU needs about three times the Newton iterations of Sparse on this circuit
+        ".option sparse",
         ".save " + " ".join(SKEW_NODES),
-        f".tran 0.5n {SKEW_STOP}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {table} " + " ".join(SKEW_NODES),
-        ".endc", ".end", ""])
+        ".end", ""])
 
 
-def run_deck(folder, name, text, timeout=1200):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
-    fatal = FATAL.search(log)
-    if fatal:
-        raise BenchError(f"{name}: {fatal.group(0).strip()}, see {name}.log")
-    return log
+def trial_settings(case, k, sizes, vdd):
+    """alter commands that set the pins and the skew of one trial."""
+    setup = CASES[case]
+    lines = [f"alter vwe dc = {vdd:g}"]
+    for bit in range(4):
+        lines.append(f"alter vd{bit} dc = {vdd * ((setup['word'] >> bit) & 1):g}")
+    for bit in range(2):
+        lines.append(f"alter va{bit} dc = {vdd * ((setup['group'] >> bit) & 1):g}")
+    for name, offset in gate_offsets(sizes, case, k).items():
+        lines.append(f"alter v.{CRITICAL_CELL}.voff{name} dc = {offset:.6f}")
+    return lines
 
 
 # JUDGING
 
-def cell_after_write(path, vdd):
-    """Level of the critical cell at JUDGE_AT, once the write word line has pulsed and fallen."""
-    columns, time_name = fossa_measure.read_table(str(path))
+def rising_edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def judge_time(cycle):
+    return rising_edge(cycle) + PERIOD / 2 - JUDGE_BEFORE_FALL
+
+
+def stop_time(cycle):
+    return rising_edge(cycle) + PERIOD / 2 + SET_AFTER_FALL
+
+
+def cycle_level(columns, time_name, cycle, vdd, write):
+    """Level of the critical cell at the end of a cycle.
+
+    A write cycle must hold exactly one word-line pulse, low again WORD_LINE_DOWN
+    before the judging time; an idle cycle must hold none.
+    """
     time = columns[time_name]
     cell = fossa_measure.column(columns, SKEW_NODES[0])
     word_line = fossa_measure.column(columns, SKEW_NODES[1])
-    rising = fossa_measure.crossings(time, word_line, 0.9 * vdd, rising=True)
-    falling = fossa_measure.crossings(time, word_line, 0.1 * vdd, rising=False)
-    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
-        raise BenchError(f"{path}: no single write word-line pulse")
-    if falling[0] > JUDGE_AT - WORD_LINE_DOWN:
-        raise BenchError(f"{path}: the write word line falls at {falling[0] * 1e9:.2f} ns, too close to the clock edge")
-    level = fossa_measure.logic_level(fossa_measure.sample(time, cell, JUDGE_AT), vdd)
+    start = stop_time(cycle - 1) if cycle > 0 else time[0]
+    judge = judge_time(cycle)
+    if time[-1] < judge:
+        raise BenchError(f"cycle {cycle}: the run ends before the cell is judged")
+
+    def inside(edges):
+        return [edge for edge in edges if start <= edge <= judge]
+
+    rising = inside(fossa_measure.crossings(time, word_line, 0.9 * vdd, rising=True))
+    falling = inside(fossa_measure.crossings(time, word_line, 0.1 * vdd, rising=False))
+    if not write:
+        if inside(fossa_measure.crossings(time, word_line, 0.5 * vdd, rising=True)):
+            raise BenchError(f"cycle {cycle}: the word line pulses in an idle cycle")
+    elif len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise BenchError(f"cycle {cycle}: no single write word-line pulse")
+    elif falling[0] > judge - WORD_LINE_DOWN:
+        raise BenchError(f"cycle {cycle}: the word line falls {(judge - falling[0]) * 1e12:.0f} ps "
+                         "before the clock, too late to judge the cell")
+    level = fossa_measure.logic_level(fossa_measure.sample(time, cell, judge), vdd)
     if level is None:
-        raise BenchError(f"{path}: the critical cell is undecided after the write")
+        raise BenchError(f"cycle {cycle}: the critical cell is undecided")
     return level
 
 
-def passes(folder, header, netlist, case, code, k, sizes, vdd):
-    name = f"{case}_k{k:.2f}"
-    table = f"{name}.txt"
-    run_deck(folder, name, skew_deck(header, netlist, case, code, k, sizes, vdd, table))
-    return cell_after_write(folder / table, vdd) == CASES[case]["after"]
+# NGSPICE SESSION
+
+class Session:
+    """ngspice in pipe mode, so that one transient can be stopped, altered and resumed."""
+
+    def __init__(self, folder, name, deck_text, timeout):
+        self.timeout = timeout
+        (folder / f"{name}.sp").write_text(deck_text)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.count = 0
+        self.pending = b""
+
+    def command(self, *lines):
+        """Runs lines and returns what ngspice printed, failing on any error line."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        try:
+            self.process.stdin.write(("\n".join([*lines, f"echo {marker}"]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice exited") from None
+        deadline = time.monotonic() + self.timeout
+        output = []
+        while True:
+            if b"\n" not in self.pending:
+                remaining = deadline - time.monotonic()
+                ready, _, _ = select.select([self.process.stdout], [], [], max(remaining, 0))
+                if not ready:
+                    self.close()
+                    raise BenchError(f"ngspice gave no answer in {self.timeout} s")
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    raise BenchError(f"ngspice exited, see {self.log.name}")
+                self.pending += chunk
+                continue
+            line, self.pending = self.pending.split(b"\n", 1)
+            text = line.decode(errors="replace")
+            self.log.write(text + "\n")
+            if text.strip() == marker:
+                break
+            output.append(text)
+        self.log.flush()
+        found = fatal_line("\n".join(output))
+        if found:
+            raise BenchError(f"ngspice: {found}, see {self.log.name}")
+        return output
+
+    def cpu_seconds(self):
+        fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
 
 
-def skew_limit(trial, low=K_LOW, high=K_HIGH, resolution=RESOLUTION):
-    """Largest k in [low, high] at which trial passes, by a bracketed bisection.
+# SKEW TRIALS
 
-    Both ends are simulated first. A failure at low gives low and a pass at high
-    gives high, so the bracket never rests on an estimate.
-    """
-    if not trial(low):
-        return low
-    if trial(high):
-        return high
-    while high - low > resolution * (1 + 1e-9):
-        middle = (low + high) / 2
-        if trial(middle):
-            low = middle
-        else:
-            high = middle
-    return low
+def skew_limits(folder, header, netlist, code, sizes, vdd, timeout=900):
+    searches = {case: Bisection() for case in CASES}
+    session = Session(folder, "skew", skew_deck(header, netlist, code, sizes, vdd), timeout)
+    trials = open(folder / "trials.txt", "w")
+    trials.write("cycle case k passed cpu_s\n")
+    try:
+        session.command("set wr_singlescale", "set wr_vecnames",
+                        f"stop when time > {stop_time(0):.4g}",
+                        f"tran 0.5n {stop_time(MAX_CYCLES) + PERIOD:.4g}")
+        state, trial, cycle = 0, None, 0
+        while True:
+            session.command(f"wrdata {SKEW_TABLE} " + " ".join(SKEW_NODES))
+            columns, time_name = fossa_measure.read_table(str(folder / SKEW_TABLE))
+            level = cycle_level(columns, time_name, cycle, vdd, write=trial is not None)
+            if trial is None:
+                if level != state:
+                    raise BenchError("the critical cell lost its initial value in the idle cycle")
+            else:
+                case, k, counted = trial
+                passed = level == CASES[case]["after"]
+                kind = "" if counted else " nominal"
+                trials.write(f"{cycle} {case} {k:.2f} {int(passed)} {session.cpu_seconds():.0f}{kind}\n")
+                trials.flush()
+                if counted:
+                    searches[case].record(k, passed)
+                elif not passed:
+                    raise BenchError(f"cycle {cycle}: a nominal {case} failed, the cell cannot be flipped")
+            state = level
+            trial = next_trial(searches, state)
+            if trial is None:
+                break
+            cycle += 1
+            if cycle > MAX_CYCLES:
+                raise BenchError(f"the searches need more than {MAX_CYCLES} cycles")
+            case, k, _ = trial
+            session.command(*trial_settings(case, k, sizes, vdd), "delete all",
+                            f"stop when time > {stop_time(cycle):.4g}", "resume")
+    finally:
+        session.close()
+        trials.close()
+    return {case: search.limit for case, search in searches.items()}
 
 
 # SEARCH
@@ -322,7 +502,8 @@ def search_deck(header, netlist, vvp):
         "xclock clks clk vdrv bench_drive4",
         "vreset rsts 0 pwl(0 0 22n 0 22.1n {vdd})",
         "xreset rsts rst_n vdrv bench_drive",
-        f'.model fossa_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p',
+        # ngspice lowercases the model card, so the vvp is named from the run folder
+        f'.model fossa_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p',
         "xlogic clk rst_n q0 q1 q2 q3 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4",
         "+ ready fail code0 code1 code2 code3 code4 vdrv fossa_controller",
         "xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut",
@@ -339,19 +520,19 @@ def search_deck(header, netlist, vvp):
 def search_result(path, vdd):
     """CODE and FAIL at the end of the search run, which must have raised READY."""
     columns, time_name = fossa_measure.read_table(str(path))
-    time = columns[time_name]
-    if time[-1] < SEARCH_STOP * (1 - 1e-6):
-        raise BenchError(f"{path}: the search run ends at {time[-1] * 1e9:.1f} ns")
+    time_points = columns[time_name]
+    if time_points[-1] < SEARCH_STOP * (1 - 1e-6):
+        raise BenchError(f"{path}: the search run ends at {time_points[-1] * 1e9:.1f} ns")
     ready = fossa_measure.column(columns, "v(ready)")
-    if not fossa_measure.crossings(time, ready, vdd / 2, rising=True):
+    if not fossa_measure.crossings(time_points, ready, vdd / 2, rising=True):
         raise BenchError("the search never raised READY")
-    at = time[-1]
     levels = {}
-    for node in SEARCH_NODES[1:]:
-        level = fossa_measure.logic_level(fossa_measure.sample(time, fossa_measure.column(columns, f"v({node})"), at), vdd)
-        if level is None:
+    for node in SEARCH_NODES:
+        trace = fossa_measure.column(columns, f"v({node})")
+        value = fossa_measure.sample(time_points, trace, time_points[-1])
+        levels[node] = fossa_measure.logic_level(value, vdd)
+        if levels[node] is None:
             raise BenchError(f"{node.upper()} undecided at the end of the search")
-        levels[node] = level
     if levels["ready"] != 1:
         raise BenchError("READY is low at the end of the search")
     code = sum(levels[f"code{bit}"] << bit for bit in range(5))
@@ -367,6 +548,22 @@ def build_cosim(folder):
     if built.returncode != 0 or not vvp.is_file():
         raise BenchError("iverilog: " + built.stderr.strip())
     return vvp
+
+
+def run_deck(folder, name, text, timeout):
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
+    found = fatal_line(log)
+    if found:
+        raise BenchError(f"{name}: {found}, see {name}.log")
 
 
 def search_code(folder, header, netlist, vdd):
@@ -385,14 +582,13 @@ def main():
     try:
         sizes = device_sizes(netlist)
         code, fail = search_code(folder, header, netlist, vdd)
-        print(f"code = {code}")
-        print(f"search_fail = {fail}")
-        limits = {}
-        for case in CASES:
-            limits[case] = skew_limit(
-                lambda k, case=case: passes(folder, header, netlist, case, code, k, sizes, vdd))
-            print(f"k_{case} = {limits[case]:.2f}")
-        print(f"sigma = {min(limits.values()):.2f}")
+        print(f"code = {code}", flush=True)
+        print(f"search_fail = {fail}", flush=True)
+        limits = skew_limits(folder, header, netlist, code, sizes, vdd)
+        for case, limit in limits.items():
+            print(f"k_{case} = {limit:.2f}")
+        sigma, _ = writability(limits)
+        print(f"sigma = {sigma:.2f}")
     except (BenchError, fossa_measure.MeasureError) as error:
         print(f"writability: {error}", file=sys.stderr)
         return 1

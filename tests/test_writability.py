@@ -1,0 +1,367 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import fossa_measure  # noqa: E402
+import writability as bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+Q = bench.SKEW_NODES[0]
+WORD_LINE = bench.SKEW_NODES[1]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def cell_sizes():
+    return bench.device_sizes((CASES / "writability_cell.spice").read_text())
+
+
+# CELL SIZES
+
+def test_device_sizes():
+    sizes = cell_sizes()
+    assert sizes["pul"] == ("p", pytest.approx(0.15), pytest.approx(0.20))
+    assert sizes["pur"] == ("p", pytest.approx(0.16), pytest.approx(0.22))
+    assert sizes["pdr"] == ("n", pytest.approx(0.44), pytest.approx(0.14))
+    assert sizes["pgr"] == ("n", pytest.approx(0.32), pytest.approx(0.15))
+    assert set(sizes) == set(bench.CELL_DEVICES)
+
+
+def test_device_sizes_of_the_project_cell():
+    sizes = bench.device_sizes((ROOT / "cells" / "bitcell8t.spice").read_text())
+    assert {name: polarity for name, (polarity, _, _) in sizes.items()} == {
+        "pul": "p", "pur": "p", "pdl": "n", "pdr": "n", "pgl": "n", "pgr": "n"}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xpgr wblb wwl qb vss sg13_lv_nmos w=0.32u l=0.15u\n", ""),
+    ("sg13_lv_pmos w=0.16u", "nokit_pmos w=0.16u"),
+    ("w=0.45u", "w=0.45x"),
+    ("l=0.13u", "length=0.13u"),
+    (".subckt bitcell8t", ".subckt bitcell6t"),
+])
+def test_device_sizes_refuses_a_broken_cell(old, new):
+    text = (CASES / "writability_cell.spice").read_text()
+    assert old in text
+    with pytest.raises(bench.BenchError):
+        bench.device_sizes(text.replace(old, new, 1))
+
+
+# SIGMA AND OFFSETS
+
+def test_sigma_of_each_polarity():
+    assert bench.sigma_volts("n", 0.30, 0.13) == pytest.approx(19.75e-3, rel=1e-3)
+    assert bench.sigma_volts("p", 0.15, 0.20) == pytest.approx(12.70e-3, rel=1e-3)
+
+
+def test_gate_offsets_at_two_sigma():
+    offsets = bench.gate_offsets(cell_sizes(), "write1", 2.0)
+    # weaker NMOS access: gate lowered by 2 sigma
+    assert offsets["pgl"] == pytest.approx(-2 * 3.9e-3 / (0.30 * 0.13) ** 0.5, rel=1e-6)
+    # stronger NMOS pull-down: gate raised
+    assert offsets["pdl"] == pytest.approx(+2 * 3.9e-3 / (0.45 * 0.13) ** 0.5, rel=1e-6)
+    # weaker PMOS pull-up: gate raised; stronger PMOS: gate lowered
+    assert offsets["pul"] == pytest.approx(+2 * 2.2e-3 / (0.15 * 0.20) ** 0.5, rel=1e-6)
+    assert offsets["pur"] == pytest.approx(-2 * 2.2e-3 / (0.16 * 0.22) ** 0.5, rel=1e-6)
+
+
+def test_gate_offsets_scale_with_k():
+    sizes = cell_sizes()
+    two = bench.gate_offsets(sizes, "half0", 2.0)
+    four = bench.gate_offsets(sizes, "half0", 4.0)
+    assert all(four[name] == pytest.approx(2 * two[name]) for name in two)
+    assert all(value == 0 for value in bench.gate_offsets(sizes, "half0", 0.0).values())
+
+
+def test_every_case_skews_all_six_devices():
+    for case in bench.CASES:
+        assert set(bench.DIRECTIONS[case]) == set(bench.CELL_DEVICES)
+        assert set(bench.DIRECTIONS[case].values()) <= {-1, +1}
+
+
+def test_mirror_cases():
+    write0 = bench.DIRECTIONS["write0"]
+    assert (write0["pgl"], write0["pgr"], write0["pdl"], write0["pdr"], write0["pul"], write0["pur"]) == \
+        (-1, -1, -1, +1, +1, -1)
+    half0 = bench.DIRECTIONS["half0"]
+    assert (half0["pgl"], half0["pgr"], half0["pdl"], half0["pdr"], half0["pul"], half0["pur"]) == \
+        (-1, +1, +1, -1, -1, +1)
+    for name, partner in bench.MIRROR.items():
+        assert bench.DIRECTIONS["write0"][partner] == bench.DIRECTIONS["write1"][name]
+        assert bench.DIRECTIONS["half0"][partner] == bench.DIRECTIONS["half1"][name]
+
+
+def test_write_and_half_select_pull_the_access_device_opposite_ways():
+    assert bench.DIRECTIONS["write1"]["pgl"] == -1
+    assert bench.DIRECTIONS["half1"]["pgl"] == +1
+
+
+def test_mirror_offsets_swap_sides():
+    sizes = {"pul": ("p", 0.15, 0.2), "pur": ("p", 0.15, 0.2), "pdl": ("n", 0.45, 0.13),
+             "pdr": ("n", 0.45, 0.13), "pgl": ("n", 0.3, 0.13), "pgr": ("n", 0.3, 0.13)}
+    write1 = bench.gate_offsets(sizes, "write1", 3.0)
+    write0 = bench.gate_offsets(sizes, "write0", 3.0)
+    assert write0["pur"] == pytest.approx(write1["pul"])
+    assert write0["pdr"] == pytest.approx(write1["pdl"])
+    assert write0["pdr"] > 0 > write0["pdl"]
+
+
+# BISECTION
+
+class Threshold:
+    """A trial that passes up to a known k, and records what it was asked."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.asked = []
+
+    def __call__(self, k):
+        self.asked.append(k)
+        return k <= self.limit
+
+
+@pytest.mark.parametrize("limit, expected, trials", [
+    (4.23, 4.2, 9), (3.5, 3.5, 9), (4.95, 4.9, 9), (3.05, 3.0, 9),
+    # outside 3 to 5 sigma the bracket stops at 0.4
+    (1.37, 1.2, 7), (5.55, 5.2, 7), (9.0, 8.8, 7),
+])
+def test_skew_limit_finds_a_known_threshold(limit, expected, trials):
+    trial = Threshold(limit)
+    assert bench.skew_limit(trial) == pytest.approx(expected, abs=1e-9)
+    assert trial.asked[:2] == [bench.K_LOW, bench.K_HIGH]
+    assert len(trial.asked) == trials
+
+
+def test_skew_limit_fails_at_the_low_end():
+    trial = Threshold(-1.0)
+    assert bench.skew_limit(trial) == bench.K_LOW
+    assert trial.asked == [bench.K_LOW]
+
+
+def test_skew_limit_passes_at_the_high_end():
+    trial = Threshold(100.0)
+    assert bench.skew_limit(trial) == bench.K_HIGH
+    assert trial.asked == [bench.K_LOW, bench.K_HIGH]
+
+
+def test_skew_limit_of_an_inverted_trial_is_the_low_end():
+    # a trial with its sign swapped passes only at large k
+    assert bench.skew_limit(lambda k: k > 3.0) == bench.K_LOW
+
+
+def test_bisection_refuses_a_trial_it_did_not_ask_for():
+    search = bench.Bisection()
+    with pytest.raises(bench.BenchError):
+        search.record(3.2, True)
+
+
+def test_writability_is_the_smallest_limit_in_either_order():
+    limits = {"write1": 4.2, "write0": 3.9, "half1": 6.0, "half0": 5.1}
+    assert bench.writability(limits) == (3.9, "write0")
+    assert bench.writability(dict(reversed(list(limits.items())))) == (3.9, "write0")
+    limits = {"write1": 4.2, "write0": 4.4, "half1": 3.0, "half0": 5.1}
+    assert bench.writability(limits) == (3.0, "half1")
+    assert bench.writability(dict(reversed(list(limits.items())))) == (3.0, "half1")
+
+
+def test_next_trial_follows_the_stored_value():
+    searches = {case: bench.Bisection() for case in bench.CASES}
+    assert bench.next_trial(searches, 0) == ("write1", bench.K_LOW, True)
+    assert bench.next_trial(searches, 1) == ("write0", bench.K_LOW, True)
+    searches["write1"].record(bench.K_LOW, False)
+    assert bench.next_trial(searches, 0) == ("half1", bench.K_LOW, True)
+    searches["half1"].record(bench.K_LOW, False)
+    assert bench.next_trial(searches, 0) == ("write1", 0.0, False)
+    assert bench.next_trial(searches, 1) == ("write0", bench.K_LOW, True)
+    searches["write0"].record(bench.K_LOW, False)
+    searches["half0"].record(bench.K_LOW, False)
+    assert bench.next_trial(searches, 0) is None
+    assert bench.next_trial(searches, 1) is None
+
+
+# CYCLE JUDGING
+
+def skew_table(path, cycles, fall_after=1.8e-9, undecided=False, idle_pulse=False):
+    """Q of the critical cell and its word line, a write pulse in cycles 1 to cycles."""
+    step = 0.02e-9
+    end = bench.stop_time(cycles)
+    times = [index * step for index in range(int(end / step) + 1)]
+    pulses = [(bench.rising_edge(cycle) + 0.7e-9, bench.rising_edge(cycle) + fall_after)
+              for cycle in range(1, cycles + 1)]
+    if idle_pulse:
+        pulses.append((bench.rising_edge(0) + 0.7e-9, bench.rising_edge(0) + 1.8e-9))
+    word_line = [1.3 if any(rise <= time < fall for rise, fall in pulses) else 0.0 for time in times]
+    flip = bench.rising_edge(1) + 1.0e-9
+    cell = [VDD if time >= flip else 0.0 for time in times]
+    if undecided:
+        cell = [VDD / 2 if time >= flip else 0.0 for time in times]
+    write_table(path, {"time": times, Q: cell, WORD_LINE: word_line})
+    return fossa_measure.read_table(str(path))
+
+
+def test_cycle_level_reads_each_cycle(tmp_path):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 2)
+    assert bench.cycle_level(columns, time_name, 0, VDD, write=False) == 0
+    assert bench.cycle_level(columns, time_name, 1, VDD, write=True) == 1
+    assert bench.cycle_level(columns, time_name, 2, VDD, write=True) == 1
+
+
+def test_cycle_level_refuses_a_late_word_line(tmp_path):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 1, fall_after=4.7e-9)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_level(columns, time_name, 1, VDD, write=True)
+
+
+def test_cycle_level_refuses_a_missing_pulse(tmp_path):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 1)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_level(columns, time_name, 0, VDD, write=True)
+
+
+def test_cycle_level_refuses_a_pulse_in_the_idle_cycle(tmp_path):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 1, idle_pulse=True)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_level(columns, time_name, 0, VDD, write=False)
+
+
+def test_cycle_level_refuses_an_undecided_cell(tmp_path):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 1, undecided=True)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_level(columns, time_name, 1, VDD, write=True)
+
+
+def test_cycle_level_needs_the_run_to_reach_the_judging_time(tmp_path):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 1)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_level(columns, time_name, 2, VDD, write=True)
+
+
+def test_garbled_skew_table_fails():
+    with pytest.raises(fossa_measure.MeasureError):
+        fossa_measure.read_table(str(CASES / "writability_garbled_skew.txt"))
+
+
+def test_skew_table_without_the_word_line_fails(tmp_path):
+    write_table(tmp_path / "skew.txt", {"time": [0.0, 1e-9, 2e-9], Q: [0.0, 0.0, 0.0]})
+    columns, time_name = fossa_measure.read_table(str(tmp_path / "skew.txt"))
+    with pytest.raises(fossa_measure.MeasureError):
+        bench.cycle_level(columns, time_name, 0, VDD, write=False)
+
+
+# SEARCH RESULT
+
+def search_table(path, code, fail, ready_at=330e-9, end=bench.SEARCH_STOP, bit_level=None):
+    step = 1e-9
+    times = [index * step for index in range(int(round(end / step)) + 1)]
+    columns = {"time": times}
+    columns["v(ready)"] = [VDD if time >= ready_at else 0.0 for time in times]
+    columns["v(fail)"] = [VDD * fail if time >= ready_at else 0.0 for time in times]
+    for bit in range(5):
+        level = VDD * ((code >> bit) & 1)
+        if bit_level is not None and bit == 2:
+            level = bit_level
+        columns[f"v(code{bit})"] = [level if time >= ready_at else 0.0 for time in times]
+    write_table(path, columns)
+    return path
+
+
+def test_search_result_reads_code_and_fail(tmp_path):
+    # 22 read with its bits reversed would be 13
+    assert bench.search_result(search_table(tmp_path / "s.txt", 22, 0), VDD) == (22, 0)
+    assert bench.search_result(search_table(tmp_path / "s.txt", 31, 1), VDD) == (31, 1)
+    assert bench.search_result(search_table(tmp_path / "s.txt", 1, 0), VDD) == (1, 0)
+
+
+def test_search_without_ready_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.search_result(search_table(tmp_path / "s.txt", 5, 0, ready_at=1.0), VDD)
+
+
+def test_search_that_ends_early_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.search_result(search_table(tmp_path / "s.txt", 5, 0, ready_at=200e-9, end=300e-9), VDD)
+
+
+def test_search_with_an_undecided_code_bit_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.search_result(search_table(tmp_path / "s.txt", 5, 0, bit_level=VDD / 2), VDD)
+
+
+def test_missing_search_table_fails(tmp_path):
+    with pytest.raises(fossa_measure.MeasureError):
+        bench.search_result(tmp_path / "none.txt", VDD)
+
+
+# DECKS
+
+def project_netlist():
+    return "\n".join((ROOT / "cells" / name).read_text() for name in ("bitcell8t.spice", "array_cut.spice"))
+
+
+def test_skew_deck_skews_only_the_critical_cell():
+    netlist = project_netlist()
+    sizes = bench.device_sizes(netlist)
+    deck = bench.skew_deck("header.spice", netlist, 3, sizes, VDD)
+    skewed = [line for line in deck.splitlines() if line.startswith("x") and line.endswith(" bitcell8t_skew")]
+    assert len(skewed) == 1
+    assert "\nxc15_15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd vss bitcell8t_skew\n" in deck
+    assert len([line for line in deck.splitlines() if line.startswith(".ic ")]) == 31
+
+
+def test_pins_follow_the_code():
+    lines = bench.input_sources(0b10110, VDD)
+    assert "xpw0 ls pw0 vdrv bench_drive" in lines
+    assert "xpw1 hs pw1 vdrv bench_drive" in lines
+    assert "xpw4 hs pw4 vdrv bench_drive" in lines
+
+
+def test_trial_settings_set_word_group_and_offsets():
+    sizes = cell_sizes()
+    lines = bench.trial_settings("half0", 2.0, sizes, VDD)
+    assert "alter va0 dc = 0" in lines and "alter va1 dc = 0" in lines
+    # word 0xA: bits 1 and 3 high
+    assert "alter vd0 dc = 0" in lines and "alter vd1 dc = 1.2" in lines
+    assert "alter vd3 dc = 1.2" in lines and "alter vd2 dc = 0" in lines
+    offset = bench.gate_offsets(sizes, "half0", 2.0)["pgr"]
+    assert offset > 0
+    assert f"alter v.{bench.CRITICAL_CELL}.voffpgr dc = {offset:.6f}" in lines
+
+
+def test_search_deck_names_the_vvp_from_the_run_folder():
+    deck = bench.search_deck("header.spice", "", pathlib.Path("/work/Run_TT/fossa_cosim.vvp"))
+    assert 'sim_args=["fossa_cosim.vvp"]' in deck
+    assert "Run_TT" not in deck
+
+
+# NGSPICE
+
+def test_fatal_lines():
+    assert bench.fatal_line("ok\nError: no such device or model name v.x\n").startswith("Error")
+    assert bench.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert bench.fatal_line("doAnalyses: pause requested\nsimulation interrupted\n") is None
+    warning = "OSDI(debug) n.x1: WARNING: V(i1,c) voltage is greater than specified by vmax"
+    assert not bench.fatal_line(warning)
+
+
+def test_session_runs_and_stops_on_an_error(tmp_path):
+    deck = "* divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n.end\n"
+    session = bench.Session(tmp_path, "divider", deck, timeout=60)
+    try:
+        output = session.command("op", "print v(out)")
+        assert any("5.000000e-01" in line for line in output)
+        with pytest.raises(bench.BenchError):
+            session.command("alter vnone dc = 1")
+    finally:
+        session.close()
+    assert (tmp_path / "divider.log").is_file()
