@@ -106,8 +106,12 @@ end
 * SECOND WRITE
 * The first write follows the supply ramp, so the second one, from 15 ns,
 * is measured. The kick starts when the bottom plate passes 10 % of VDD.
+* The droop is the rail's slope between 0.2 ns after the kick and 0.1 ns
+* before pulse starts to fall (90 % of VDD), times the word-line width. The
+* edges themselves couple into the rail and are left out.
 let half = v(vdd)[points - 1] / 2
 let kick_level = v(vdd)[points - 1] / 10
+let end_level = v(vdd)[points - 1] * 0.9
 let t_rise = -1
 let t_fall = -1
 let t_kick = -1
@@ -115,12 +119,12 @@ let t_end = -1
 let line_near = -1
 let line_far = -1
 let line_before = -1
-let rail_peak = -1
+let rail_start = -1
 let rail_end = -1
 meas tran t_rise when v(wwl15)=$&half rise=1 from=15n
 meas tran t_fall when v(wwl15)=$&half fall=1 from=15n
 meas tran t_kick when v(xbooster.bottom)=$&kick_level rise=1 from=15n
-meas tran t_end when v(pulse)=$&half fall=1 from=15n
+meas tran t_end when v(pulse)=$&end_level fall=1 from=15n
 if t_rise < 0 or t_fall < 0 or t_kick < 0 or t_end < 0
   echo error: an edge of the second write was not found
   quit 1
@@ -132,9 +136,15 @@ end
 meas tran line_near max v(wwld15) from=15n to=21n
 meas tran line_far max v(wwl15) from=15n to=21n
 meas tran line_before find v(wwl15) at=$&t_kick
-meas tran rail_peak max v(vwwl) from=$&t_kick to=$&t_end
-meas tran rail_end find v(vwwl) at=$&t_end
-if line_near < 0 or line_far < 0 or line_before < 0 or rail_peak < 0 or rail_end < 0
+let t_settled = t_kick + 0.2e-9
+let t_last = t_end - 0.1e-9
+if t_last < t_settled + 0.5e-9
+  echo error: the boosted part of the pulse is too short for the droop
+  quit 1
+end
+meas tran rail_start find v(vwwl) at=$&t_settled
+meas tran rail_end find v(vwwl) at=$&t_last
+if line_near < 0 or line_far < 0 or line_before < 0 or rail_start < 0 or rail_end < 0
   echo error: a level of the second write was not found
   quit 1
 end
@@ -144,8 +154,8 @@ let wwl_max = line_near
 if line_far > line_near
   let wwl_max = line_far
 end
-let droop = (rail_peak - rail_end) * 1000
 let width = (t_fall - t_rise) * 1e9
+let droop = (rail_start - rail_end) / (t_last - t_settled) * (t_fall - t_rise) * 1000
 echo wwl_max_v = $&wwl_max
 echo wwl_before_kick_v = $&line_before
 echo droop_mv = $&droop

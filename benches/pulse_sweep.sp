@@ -1,5 +1,5 @@
-pulse width against code, every code 0 to 31
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* fossa write word-line width against code, every code 0 to 31
+.include $ROOT/benches/drive.inc
 
 .param code=31
 .param bit0={code-2*floor(code/2)}
@@ -8,83 +8,121 @@ pulse width against code, every code 0 to 31
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)}
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+* SUPPLIES
+vsupply vsup 0 pwl(0 0 2n {vdd})
+rsupply vsup vdd 0.5
+cdecouple vdd 0 20p
+vdrive vdrv 0 pwl(0 0 2n {vdd})
 
-* INPUTS
-* clk rises at 1 ns, start follows 150 ps later, both through 1 kohm and a buffer
-vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-rclk clk_s clk_r 1k
-xbclk clk clk_r vdd vss sg13g2_buf_4
-vstart start_s 0 pulse(0 {vdd} 1.15n 50p 50p 4.85n 10n)
-rstart start_s start_r 1k
-xbstart start start_r vdd vss sg13g2_buf_1
-vpw0 pw0_s 0 {bit0*vdd}
-vpw1 pw1_s 0 {bit1*vdd}
-vpw2 pw2_s 0 {bit2*vdd}
-vpw3 pw3_s 0 {bit3*vdd}
-vpw4 pw4_s 0 {bit4*vdd}
-rpw0 pw0_s pw0_r 1k
-rpw1 pw1_s pw1_r 1k
-rpw2 pw2_s pw2_r 1k
-rpw3 pw3_s pw3_r 1k
-rpw4 pw4_s pw4_r 1k
-xbpw0 pw0 pw0_r vdd vss sg13g2_buf_1
-xbpw1 pw1 pw1_r vdd vss sg13g2_buf_1
-xbpw2 pw2 pw2_r vdd vss sg13g2_buf_1
-xbpw3 pw3 pw3_r vdd vss sg13g2_buf_1
-xbpw4 pw4 pw4_r vdd vss sg13g2_buf_1
+* CLOCK AND START
+* one write: clk rises at 3 ns, start 300 ps later
+vclock clks 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+xclock clks clk vdrv bench_drive4
+vstart starts 0 pulse(0 {vdd} 3.3n 100p 100p 4.6n 10n)
+xstart starts start vdrv bench_drive
 
-* DEVICE UNDER TEST
-xpg start clk pw0 pw1 pw2 pw3 pw4 pulse vdd vss pulse_gen
+* CODE AND ROW SELECT
+vpw0 pw0s 0 {bit0*vdd}
+vpw1 pw1s 0 {bit1*vdd}
+vpw2 pw2s 0 {bit2*vdd}
+vpw3 pw3s 0 {bit3*vdd}
+vpw4 pw4s 0 {bit4*vdd}
+xpw0 pw0s pw0 vdrv bench_drive
+xpw1 pw1s pw1 vdrv bench_drive
+xpw2 pw2s pw2 vdrv bench_drive
+xpw3 pw3s pw3 vdrv bench_drive
+xpw4 pw4s pw4 vdrv bench_drive
+vhigh hs 0 {vdd}
+vlow ls 0 0
+xselect hs rs15 vdrv bench_drive
+xdeselect ls rsoff vdrv bench_drive
 
-* PULSE LOAD
-* the booster and all 16 word-line drivers, row 0 selected
-xbst pulse clk vwwl vdd vss booster
-cwell vwwl vss 48f
-crail vwwl vss 10f
-xd0 vdd pulse vwwl wwl0 vdd vss wwl_driver
-cwwl0 wwl0 vss 25f
-xd1 vss pulse vwwl wwl1 vdd vss wwl_driver
-xd2 vss pulse vwwl wwl2 vdd vss wwl_driver
-xd3 vss pulse vwwl wwl3 vdd vss wwl_driver
-xd4 vss pulse vwwl wwl4 vdd vss wwl_driver
-xd5 vss pulse vwwl wwl5 vdd vss wwl_driver
-xd6 vss pulse vwwl wwl6 vdd vss wwl_driver
-xd7 vss pulse vwwl wwl7 vdd vss wwl_driver
-xd8 vss pulse vwwl wwl8 vdd vss wwl_driver
-xd9 vss pulse vwwl wwl9 vdd vss wwl_driver
-xd10 vss pulse vwwl wwl10 vdd vss wwl_driver
-xd11 vss pulse vwwl wwl11 vdd vss wwl_driver
-xd12 vss pulse vwwl wwl12 vdd vss wwl_driver
-xd13 vss pulse vwwl wwl13 vdd vss wwl_driver
-xd14 vss pulse vwwl wwl14 vdd vss wwl_driver
-xd15 vss pulse vwwl wwl15 vdd vss wwl_driver
+* WRITE WORD LINE
+* as the booster bench: all sixteen drivers on the rail, row 15 selected
+xpulse_gen start clk pw0 pw1 pw2 pw3 pw4 pulse vdd 0 pulse_gen
+xbooster pulse clk vwwl vdd 0 booster
+xwwl0 rsoff pulse vwwl wwld0 vdd 0 wwl_driver
+xwwl1 rsoff pulse vwwl wwld1 vdd 0 wwl_driver
+xwwl2 rsoff pulse vwwl wwld2 vdd 0 wwl_driver
+xwwl3 rsoff pulse vwwl wwld3 vdd 0 wwl_driver
+xwwl4 rsoff pulse vwwl wwld4 vdd 0 wwl_driver
+xwwl5 rsoff pulse vwwl wwld5 vdd 0 wwl_driver
+xwwl6 rsoff pulse vwwl wwld6 vdd 0 wwl_driver
+xwwl7 rsoff pulse vwwl wwld7 vdd 0 wwl_driver
+xwwl8 rsoff pulse vwwl wwld8 vdd 0 wwl_driver
+xwwl9 rsoff pulse vwwl wwld9 vdd 0 wwl_driver
+xwwl10 rsoff pulse vwwl wwld10 vdd 0 wwl_driver
+xwwl11 rsoff pulse vwwl wwld11 vdd 0 wwl_driver
+xwwl12 rsoff pulse vwwl wwld12 vdd 0 wwl_driver
+xwwl13 rsoff pulse vwwl wwld13 vdd 0 wwl_driver
+xwwl14 rsoff pulse vwwl wwld14 vdd 0 wwl_driver
+xwwl15 rs15 pulse vwwl wwld15 vdd 0 wwl_driver
+cnwell vwwl 0 48f
+
+* WIRES AND SELECTED ROW
+xwires wwld0 wwld1 wwld2 wwld3 wwld4 wwld5 wwld6 wwld7 wwld8 wwld9 wwld10 wwld11 wwld12 wwld13 wwld14 wwld15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ vwwl 0 wireload16
+xcell0 wwl15 wbl0 wblb0 rwl15 rbl0 vdd 0 bitcell8t
+xcell1 wwl15 wbl1 wblb1 rwl15 rbl1 vdd 0 bitcell8t
+xcell2 wwl15 wbl2 wblb2 rwl15 rbl2 vdd 0 bitcell8t
+xcell3 wwl15 wbl3 wblb3 rwl15 rbl3 vdd 0 bitcell8t
+xcell4 wwl15 wbl4 wblb4 rwl15 rbl4 vdd 0 bitcell8t
+xcell5 wwl15 wbl5 wblb5 rwl15 rbl5 vdd 0 bitcell8t
+xcell6 wwl15 wbl6 wblb6 rwl15 rbl6 vdd 0 bitcell8t
+xcell7 wwl15 wbl7 wblb7 rwl15 rbl7 vdd 0 bitcell8t
+xcell8 wwl15 wbl8 wblb8 rwl15 rbl8 vdd 0 bitcell8t
+xcell9 wwl15 wbl9 wblb9 rwl15 rbl9 vdd 0 bitcell8t
+xcell10 wwl15 wbl10 wblb10 rwl15 rbl10 vdd 0 bitcell8t
+xcell11 wwl15 wbl11 wblb11 rwl15 rbl11 vdd 0 bitcell8t
+xcell12 wwl15 wbl12 wblb12 rwl15 rbl12 vdd 0 bitcell8t
+xcell13 wwl15 wbl13 wblb13 rwl15 rbl13 vdd 0 bitcell8t
+xcell14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd 0 bitcell8t
+xcell15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd 0 bitcell8t
 
 .control
-save v(pulse) v(vdd) i(vdd)
-let code = 0
-let last = 0
-let step_min = 1
-let step_max = 0
-let energy_16 = 0
-while code < 32
-  alterparam code = $&code
+save v(vdd) v(wwl15)
+let previous = -1
+let step_min = 1e6
+let step_max = -1e6
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
   reset
-  tran 2p 5.5n
-  let half = v(vdd)[0]/2
-  let t_rise = -1
-  let t_fall = -1
-  meas tran t_rise when v(pulse)=$&half rise=1
-  meas tran t_fall when v(pulse)=$&half fall=1
-  if t_rise < 0 or t_fall < t_rise
-    echo error: pulse edge not found at code $&code
+  tran 2p 7.5n
+  let points = length(time)
+  let stop = time[points - 1]
+  if stop < 7.4e-9
+    echo error: the transient of code $code stopped at $&stop s
     quit 1
   end
-  let width = (t_fall - t_rise)*1e9
-  echo twl_$&code\_ns = $&width
-  if code > 0
-    let step = width - last
+
+  * WIDTH
+  * word line 15 at its far end, through half of VDD
+  let half = v(vdd)[points - 1] / 2
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when v(wwl15)=$&half rise=1 from=3n
+  meas tran t_fall when v(wwl15)=$&half fall=1 from=3n
+  if t_rise < 0 or t_fall < t_rise
+    echo error: no word-line pulse at code $code
+    quit 1
+  end
+  let width = (t_fall - t_rise) * 1e9
+  echo twl_ns_$code = $&width
+
+  * STEP
+  * from the code before; a sweep that skips codes reports the larger gaps
+  if previous > 0
+    let step = (width - previous) * 1000
+    echo step_ps_$code = $&step
     if step < step_min
       let step_min = step
     end
@@ -92,12 +130,10 @@ while code < 32
       let step_max = step
     end
   end
-  let last = width
-  let code = code + 1
+  let previous = width
 end
-let sm = step_min*1000
-let sx = step_max*1000
-echo step_min_ps = $&sm
-echo step_max_ps = $&sx
+echo step_min_ps = $&step_min
+echo step_max_ps = $&step_max
+quit 0
 .endc
 .end

@@ -111,24 +111,25 @@ xd11in en11 dis11 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd11ip en11 dis11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * CHAIN STARTS
-* Both starts end in the cell inverter, so T_WL(0) tracks the step. The odd
-* chain starts half a cell later through dly1 and dly2.
-xsena sbe start sem vss sg13_lv_nmos w=0.6u l=0.13u  $ start is a unit NOR2 output, three gate loads in all
-xsenb sem pw0b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* Each start is a copy of the cell (steering stack and long-L inverter), so
+* e0 and o0 rise like a cell output. The odd start waits half a cell more in
+* dly1 and dly2, long-L stages that track the cell across corners.
+xsena sbe start sem vss sg13_lv_nmos w=0.8u l=0.25u  $ as the cell input device
+xsenb sem pw0b vss vss sg13_lv_nmos w=0.8u l=0.13u   $ as the cell enable device
 xsepa sbe start vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ reset edge only
-xsepb sbe pw0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsepb sbe pw0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ holds sbe while the even chain is off
 xsein e0 sbe vss vss sg13_lv_nmos w=0.3u l=0.3u      $ as the cell inverter
 xseip e0 sbe vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-xsona sbo start som vss sg13_lv_nmos w=0.6u l=0.13u  $ as the even start
-xsonb som pw0 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xsopa sbo start vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdly1n dly1 start vss vss sg13_lv_nmos w=1.2u l=0.25u $ long L as the cell, a quarter cell each
+xdly1p dly1 start vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ reset edge only
+xdly2n dly2 dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ reset edge only
+xdly2p dly2 dly1 vdd vdd sg13_lv_pmos w=2u l=0.25u   $ as xdly1n
+xsona sbo dly2 som vss sg13_lv_nmos w=0.8u l=0.25u   $ as the even start
+xsonb som pw0 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xsopa sbo dly2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsopb sbo pw0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsoin dly1 sbo vss vss sg13_lv_nmos w=0.3u l=0.3u
-xsoip dly1 sbo vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-xdly1n dly2 dly1 vss vss sg13_lv_nmos w=0.6u l=0.25u   $ long L as the cell input, half-cell delay pair
-xdly1p dly2 dly1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ reset edge only
-xdly2n o0 dly2 vss vss sg13_lv_nmos w=0.3u l=0.3u      $ reset edge only
-xdly2p o0 dly2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u      $ twice the cell PMOS for about half its delay
+xsoin o0 sbo vss vss sg13_lv_nmos w=0.3u l=0.3u
+xsoip o0 sbo vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
 * EVEN CHAIN
 * Codes 0, 2, .. 30. Cell 16 is never enabled and only ends code 30.
@@ -174,23 +175,23 @@ xo16 o15 o16 vss vdd group3 foot clk vdd vss pulse_cell
 xg0pre group0 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ recharges the line in the low phase
 xg0keep group0 groupb0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ keeper, weak against a branch
 xg0in groupb0 group0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, reset edge only
-xg0ip groupb0 group0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ FO3 into the done pull-down
-xg0dn done groupb0 foot vss sg13_lv_nmos w=1.6u l=0.13u $ one of four on done, about 8 fF
+xg0ip groupb0 group0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ FO2 into the done pull-down
+xg0dn done groupb0 foot vss sg13_lv_nmos w=1.2u l=0.13u $ one of four on done, about 8 fF
 xg1pre group1 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xg1keep group1 groupb1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xg1in groupb1 group1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xg1ip groupb1 group1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg1dn done groupb1 foot vss sg13_lv_nmos w=1.6u l=0.13u
+xg1ip groupb1 group1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xg1dn done groupb1 foot vss sg13_lv_nmos w=1.2u l=0.13u
 xg2pre group2 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xg2keep group2 groupb2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xg2in groupb2 group2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xg2ip groupb2 group2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg2dn done groupb2 foot vss sg13_lv_nmos w=1.6u l=0.13u
+xg2ip groupb2 group2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xg2dn done groupb2 foot vss sg13_lv_nmos w=1.2u l=0.13u
 xg3pre group3 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xg3keep group3 groupb3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xg3in groupb3 group3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xg3ip groupb3 group3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xg3dn done groupb3 foot vss sg13_lv_nmos w=1.6u l=0.13u
+xg3ip groupb3 group3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xg3dn done groupb3 foot vss sg13_lv_nmos w=1.2u l=0.13u
 
 * DONE AND FOOTER
 * The footer cuts every cell, branch and pull-down while clk is low, so all
@@ -201,12 +202,12 @@ xdkeep done pb vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ keeper while the pulse is h
 
 * OUTPUT
 * pulse = start and clk and not done
-xona pb start on1 vss sg13_lv_nmos w=1.2u l=0.13u  $ three in series at 3x, FO3 into the output inverter
-xonb on1 clk on2 vss sg13_lv_nmos w=1.2u l=0.13u
-xonc on2 done vss vss sg13_lv_nmos w=1.2u l=0.13u
+xona pb start on1 vss sg13_lv_nmos w=2u l=0.13u    $ three in series at 3x, FO2 into the output inverter
+xonb on1 clk on2 vss sg13_lv_nmos w=2u l=0.13u
+xonc on2 done vss vss sg13_lv_nmos w=2u l=0.13u
 xopa pb start vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xopb pb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xopc pb done vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xopc pb done vdd vdd sg13_lv_pmos w=3u l=0.13u     $ ends the pulse, FO2 into the output inverter
 xoutp pulse pb vdd vdd sg13_lv_pmos w=4u l=0.13u  $ drives 16 NAND2 inputs and the booster, about 60 fF
-xoutn pulse pb vss vss sg13_lv_nmos w=2u l=0.13u
+xoutn pulse pb vss vss sg13_lv_nmos w=3u l=0.13u   $ the falling edge ends every word line
 .ends pulse_gen
