@@ -18,8 +18,9 @@ xclock clks clk vdrv bench_drive4
 * inputs move 1 ns after clk falls
 vwe wes 0 pwl(0 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd} 51n {vdd} 51.1n 0)
 vre res 0 pwl(0 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0)
-vdata ds 0 pwl(0 {vdd} 41n {vdd} 41.1n 0)
-vhigh hs 0 {vdd}
+vdata ds 0 pwl(0 0 8n 0 8.1n {vdd} 41n {vdd} 41.1n 0)
+* the held-high inputs rise once the supply is up; see doc/failures.rst
+vhigh hs 0 pwl(0 0 8n 0 8.1n {vdd})
 xwe wes we vdrv bench_drive
 xre res re vdrv bench_drive
 xd0 ds d0 vdrv bench_drive
@@ -47,30 +48,17 @@ xload2 ql2 q2 vdrv 0 sg13g2_buf_1
 xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 
 * RUN
-* the run stops at each cycle boundary and prints the solver's totals there;
-* the tolerance is that of the function bench, whose length this run sizes
-.option reltol=1e-3
+* one transient; the script splits its timepoints by cycle from the saved time axis
+* and shares the CPU time out by them. A 0.5 ns step limit stops with "timestep too
+* small" in the supply ramp at ss (doc/failures.rst), 0.2 ns does not.
+* The header's reltol of 1e-4 holds here. At the function bench's 1e-3 this deck
+* stops with "timestep too small" in the first write at ss (doc/failures.rst).
 .save v(clk) v(q3)
 .control
-stop when time > 20n
-stop when time > 30n
-stop when time > 40n
-stop when time > 50n
-tran 0.5n 60n
-echo "cost_boundary = 20n"
+set wr_singlescale
+tran 0.2n 60n
 rusage time tranpoints traniter
-resume
-echo "cost_boundary = 30n"
-rusage time tranpoints traniter
-resume
-echo "cost_boundary = 40n"
-rusage time tranpoints traniter
-resume
-echo "cost_boundary = 50n"
-rusage time tranpoints traniter
-resume
-echo "cost_boundary = 60n"
-rusage time tranpoints traniter
+wrdata cost_time.txt v(clk)
 meas tran q3_read find v(q3) at=39.5n
 .endc
 .end

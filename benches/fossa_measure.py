@@ -96,7 +96,11 @@ def half_select_initial():
 
 
 def half_select(columns, time_name, vdd, row=15):
-    """Half-selected cells that flip, and written cells that miss, in the row."""
+    """Half-selected cells that flip, written cells that miss, and the smallest margin.
+
+    The margin is the closest that any half-selected cell came to mid-supply during
+    the writes, in volts, negative once a cell has crossed it.
+    """
     time = columns[time_name]
     clock = column(columns, "v(clk)")
     edges = crossings(time, clock, vdd / 2, rising=True)
@@ -111,8 +115,20 @@ def half_select(columns, time_name, vdd, row=15):
         raise MeasureError("the row does not hold its initial state before the first write")
     flipped = set()
     missed = set()
+    margin = vdd / 2
     for number, (group, word) in enumerate(writes):
+        start = edges[HALF_SELECT_FIRST_CYCLE + number]
         at = edges[HALF_SELECT_FIRST_CYCLE + number + 1] - SAMPLE_BEFORE_EDGE
+        # closest approach of a half-selected cell to mid-supply in this write
+        window = [index for index, moment in enumerate(time) if start <= moment <= at]
+        for index in range(16):
+            if index % 4 == group or expected[index] is None:
+                continue
+            values = [cells[index][point] for point in window]
+            if expected[index]:
+                margin = min(margin, min(values) - vdd / 2)
+            else:
+                margin = min(margin, vdd / 2 - max(values))
         for bit in range(4):
             expected[4 * bit + group] = (word >> bit) & 1
         for index in range(16):
@@ -125,7 +141,7 @@ def half_select(columns, time_name, vdd, row=15):
                 flipped.add(index)
             # judge later cycles against what the cell now holds
             expected[index] = level
-    return len(flipped), len(missed)
+    return len(flipped), len(missed), margin
 
 
 # FUNCTION PATTERN
@@ -195,9 +211,10 @@ def main(arguments=None):
     try:
         columns, time_name = read_table(table)
         if options.figure == "halfselect":
-            flips, misses = half_select(columns, time_name, vdd)
+            flips, misses, margin = half_select(columns, time_name, vdd)
             print(f"flips = {flips}")
             print(f"write_misses = {misses}")
+            print(f"margin_v = {margin:.5f}")
         else:
             missed, shared = function_missed(columns, time_name, vdd, options.first_read_edge)
             print(f"bits_missed = {missed}")

@@ -441,7 +441,7 @@ class Session:
 
 # SKEW TRIALS
 
-def skew_limits(folder, header, netlist, code, sizes, vdd, timeout=900):
+def skew_limits(folder, header, netlist, code, sizes, vdd, timeout=2400):
     searches = {case: Bisection() for case in CASES}
     session = Session(folder, "skew", skew_deck(header, netlist, code, sizes, vdd), timeout)
     trials = open(folder / "trials.txt", "w")

@@ -46,3 +46,13 @@ after reset, where the search needs 31. The analog-to-digital bridges had thresh
 edge and each write lasted no cycle. The reads of the same run show that the macro
 returned the right word for every row it read. The bridges now switch at one threshold,
 half the supply.
+
+Supply ramp stalls at ss
+------------------------
+
+The four-cycle cost deck of the whole macro at ss_1p08V_m40C, at reltol 1e-3, stopped
+with "timestep too small" on node vdd: at 3.18 ns in the supply ramp with a 0.5 ns step
+limit, and at 28.0 ns in the first write at code 31 with a 0.2 ns limit. At the header's
+reltol of 1e-4 and a 0.2 ns limit it runs through, so the cost deck now uses those. The
+function runs at reltol 1e-3 and a 0.5 ns limit passed at every corner in CI. The node
+inside the macro that stalls the solver is not found yet.

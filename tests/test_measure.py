@@ -70,20 +70,47 @@ def half_select_table(path, flips=(), misses=(), flip_at_edge=None):
 def test_half_select_clean(tmp_path):
     half_select_table(tmp_path / "t.txt")
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
-    assert measure.half_select(columns, time_name, VDD) == (0, 0)
+    assert measure.half_select(columns, time_name, VDD)[:2] == (0, 0)
 
 
 def test_half_select_counts_each_flip_once(tmp_path):
     # column 1 flips while group 0 is written; column 6 while group 3 is written
     half_select_table(tmp_path / "t.txt", flips=[(1, 0), (6, 3)])
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
-    assert measure.half_select(columns, time_name, VDD) == (2, 0)
+    assert measure.half_select(columns, time_name, VDD)[:2] == (2, 0)
 
 
 def test_half_select_tells_miss_from_flip(tmp_path):
     half_select_table(tmp_path / "t.txt", misses=[(5, 1)])
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
-    assert measure.half_select(columns, time_name, VDD) == (0, 1)
+    assert measure.half_select(columns, time_name, VDD)[:2] == (0, 1)
+
+
+def test_half_select_margin_of_a_clean_row_is_half_the_supply(tmp_path):
+    half_select_table(tmp_path / "t.txt")
+    columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
+    assert measure.half_select(columns, time_name, VDD)[2] == pytest.approx(VDD / 2)
+
+
+def test_half_select_margin_takes_the_deepest_dip(tmp_path):
+    half_select_table(tmp_path / "t.txt")
+    columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
+    time = columns[time_name]
+    # column 7 holds 1 and is half-selected in write 0 (15 to 25 ns): dip to 0.9 V;
+    # column 10 holds 1 and is half-selected in write 1 (25 to 35 ns): dip to 0.8 V
+    for name, low, start, end in (("v(xdut.xarray.xc15_7.q)", 0.9, 18e-9, 19e-9),
+                                  ("v(xdut.xarray.xc15_10.q)", 0.8, 28e-9, 29e-9)):
+        columns[name] = [low if start <= moment <= end else value
+                         for moment, value in zip(time, columns[name])]
+    flips, misses, margin = measure.half_select(columns, time_name, VDD)
+    assert (flips, misses) == (0, 0)
+    assert margin == pytest.approx(0.8 - VDD / 2)
+
+
+def test_half_select_margin_is_negative_after_a_flip(tmp_path):
+    half_select_table(tmp_path / "t.txt", flips=[(1, 0)])
+    columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
+    assert measure.half_select(columns, time_name, VDD)[2] < 0
 
 
 def test_half_select_initial_state_known_answer():
