@@ -56,3 +56,45 @@ limit, and at 28.0 ns in the first write at code 31 with a 0.2 ns limit. At the 
 reltol of 1e-4 and a 0.2 ns limit it runs through, so the cost deck now uses those. The
 function runs at reltol 1e-3 and a 0.5 ns limit passed at every corner in CI. The node
 inside the macro that stalls the solver is not found yet.
+
+Co-simulation file not found in the writability bench
+-----------------------------------------------------
+
+ngspice lowercases the ``.model`` card, paths included, so an absolute path to the
+compiled controller through a run folder named ``tt_1p20V_25C`` did not open. The
+writability bench now names the file relative to its run folder.
+
+Metastable cells on the cut
+---------------------------
+
+Started from an operating point with the supply already up, the 30 whole cells of the
+cut settled at about 0.53 V on both nodes and drew 177 uA together. The writability
+decks now give every whole cell an initial condition.
+
+KLU slower on the skew deck
+---------------------------
+
+On the skew deck KLU took about 3.5 times the Newton iterations of the default solver
+(11 to 13 a timepoint), so that deck selects the sparse solver. The search deck keeps
+KLU, which was 14 % faster there.
+
+Skew trials too slow one deck at a time
+---------------------------------------
+
+One ngspice run for each skew trial cost 70 to 130 s, of which 13 s went to reading the
+netlist and 21 s to the operating point. The trials now run as write cycles of one long
+transient in one ngspice session.
+
+Writability at ss timed out in CI
+---------------------------------
+
+In the first CI run the writability bench at ss_1p08V_m40C gave up after 900 s of waiting
+on one command of its ngspice session, on a machine running eight simulations at once.
+The session now waits up to 2,400 s, the bench's own limit.
+
+Half-select samples all alike
+-----------------------------
+
+In the first CI run all 30 mismatch samples at fs_1p08V_85C printed 0 flips and 0 misses,
+so nothing showed that mismatch acted. The bench now also prints ``margin_v``, the
+closest that any half-selected cell came to mid-supply during the four writes.

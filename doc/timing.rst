@@ -1,0 +1,62 @@
+Simulation cost
+===============
+
+Cycle cost of the whole macro
+-----------------------------
+
+benches/cycle_cost.py runs benches/cycle_cost.sp, the whole macro (schematic,
+fossa_macro, 2,602 sg13_lv devices with the gated pulse generator) through a supply
+ramp, a write, a read, a second write and an idle cycle of the critical word at code 31,
+at ss_1p08V_m40C on one core. It writes doc/cycle_cost.csv. ngspice reported 259.4 s of
+analysis and 7,957 iterations for 60 ns, and the script shares that time out by the
+timepoints of each cycle. The machine was running other simulations at the same time,
+so the CPU figures are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Window (ns)
+     - CPU (s)
+     - Timepoints
+   * - supply ramp and first idle cycles
+     - 0 to 20
+     - 62.9
+     - 374
+   * - write
+     - 20 to 30
+     - 62.2
+     - 370
+   * - read
+     - 30 to 40
+     - 36.6
+     - 218
+   * - write
+     - 40 to 50
+     - 63.9
+     - 380
+   * - idle
+     - 50 to 60
+     - 33.8
+     - 201
+
+The deck runs at the header's reltol of 1e-4, because at 1e-3 it stops in the first
+write at ss (doc/failures.rst). A write then costs about 62 s, over the 40 s that a
+function run of about 75 cycles can afford. We cut timepoints rather than the pattern:
+the function deck runs at reltol 1e-3, which halved the timepoints of an eight-cycle
+read run on the cut (3,068 to 1,439), and uses KLU and a 0.5 ns step limit. The pulse
+generator was cut from 822 to about 140 devices in the same step.
+
+Function bench
+--------------
+
+The function run is 755 ns: the supply ramp and reset (3 cycles), the search (31
+cycles) and the pattern of 16 writes, 16 reads and the four row-share writes and reads
+(42 cycles). At tt_1p20V_25C it took 26.6 min of one core in
+``signoff sim signoff/fossa.toml function --corner tt_1p20V_25C``, so the bench has
+``minutes = 45``.
+
+CI
+--
+
+CI_WALL_TIME

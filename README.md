@@ -84,7 +84,34 @@ k + 1.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads, taken from the CI run
+of the first cut (`.ci/run`, `signoff run signoff/fossa.toml`) unless another run is
+named. Nothing is extracted yet and the model is not built.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| function_typ | 0 bits missed | 0 bits, code 3 | tt_1p20V_25C | met |
+| function | 0 bits missed | 0 bits, code 3 at each corner | all five | met |
+| function_row_share (own row) | 0 bits missed | 0 bits | all five | met |
+| wwl_peak | at most 1.5 V | 1.433 V | ff_1p32V_85C (worst) | met |
+| writability | at least 3.5 sigma | 8.4 sigma (window 0 to 12.8 sigma) | sf_1p08V_m40C (worst run) | WRITABILITY_SS |
+| writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
+| half_select_mc | 0 flips in 30 samples | 0 flips | fs_1p08V_85C, ff_1p32V_85C | HALFSELECT_STATUS |
+| read_access | at most 4 ns | 1.48 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
+| leakage | at most 2 nA a bit | 7.43 nA a bit | ff_1p32V_85C | missed, pending |
+| write_energy | at most 1 pJ a word | 1.89 pJ | tt_1p20V_25C | missed, pending |
+| model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
+| logic_bench | 0 failures | 0 | RTL | met |
+| logic_reset | 0 unknown bits | 0 | RTL | met |
+| flow_route | 0 violations | 0 | routed controller | met |
+| flow_slack_slow | at least 0 ns | 0.083 ns | kit slow Liberty, 5 % derate | met |
+| flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
+
+The booster bench also prints the WWL just before the kick (1.09 V at ss, 1.34 V at ff)
+and the rail droop over T_WL(31) (6.5 mV at ff), and T_WL(31) is 2.91 ns at ss. The
+writability limits k_write and k_half are the smaller over both data values; where a
+case still passes at the top of the 0 to 12.8 sigma window, 12.8 is printed, so those
+figures are lower bounds.
 
 ## Running
 
