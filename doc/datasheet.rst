@@ -81,7 +81,7 @@ loads), one column a corner.
      - 2.88
    * - Writability, smaller limit (sigma)
      - 12.8 or more
-     - WRITABILITY_SS_VALUE
+     - no figure (doc/failures.rst)
      - 12.4
      - 8.4
      - 11.2

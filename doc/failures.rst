@@ -98,3 +98,14 @@ Half-select samples all alike
 In the first CI run all 30 mismatch samples at fs_1p08V_85C printed 0 flips and 0 misses,
 so nothing showed that mismatch acted. The bench now also prints ``margin_v``, the
 closest that any half-selected cell came to mid-supply during the four writes.
+
+Skew session has no operating point at ss
+-----------------------------------------
+
+In the second CI run the writability bench at ss_1p08V_m40C stopped before its first
+skew trial. The skew deck starts from initial conditions with the supply already up, and
+at ss and -40 C gmin stepping and source stepping both failed and the transient
+operating point ended with "timestep too small" at the clock driver's input node. The
+search deck, which ramps the supply, ran through at the same corner. The fix to try is
+to start the skew session from a supply ramp as well. The row stays in signoff/pending
+until then.
