@@ -96,7 +96,7 @@ named. Nothing is extracted yet and the model is not built.
 | wwl_peak | at most 1.5 V | 1.433 V | ff_1p32V_85C (worst) | met |
 | writability | at least 3.5 sigma | 8.4 sigma (window 0 to 12.8 sigma) | sf_1p08V_m40C (smallest of four corners) | no figure at ss (skew session has no operating point), pending |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
-| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.41 V or more from mid-supply (first samples at fs) | fs_1p08V_85C, ff_1p32V_85C | see signoff run |
+| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.41 V or more from mid-supply (first samples at fs) | fs_1p08V_85C, ff_1p32V_85C | met |
 | read_access | at most 4 ns | 1.48 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
 | leakage | at most 2 nA a bit | 7.43 nA a bit | ff_1p32V_85C | missed, pending |
 | write_energy | at most 1 pJ a word | 1.89 pJ | tt_1p20V_25C | missed, pending |
@@ -126,8 +126,8 @@ and the tests are
     make test
 
 Both build what they need first (the generated netlists and the compiled controller).
-`.ci/run` runs the tests and then the whole sign-off, which takes about an hour on
-8 cores.
+`.ci/run` runs the tests and then the whole sign-off, which took 57 to 60 minutes on
+8 cores (doc/timing.rst).
 
 ## Sign-off
 
