@@ -39,14 +39,14 @@ def full_array():
     return "\n".join(lines) + "\n"
 
 
-def cut_array():
-    # Whole cells on the critical row and column. Elsewhere only the devices on
-    # live lines stay: both access devices and the read stack, with the cell
-    # holding Q = 0, QB = 1, which leaks most into RBL while a 1 is read.
-    lines = [HEADER, f".subckt array_cut {array_ports()}"]
+def partial_array(name, whole, read_stack):
+    # Whole cells where whole(row, column) holds. Elsewhere only the devices on
+    # live lines stay, with the cell holding Q = 0 and QB = 1: both access devices,
+    # and the read stack where read_stack is set.
+    lines = [HEADER, f".subckt {name} {array_ports()}"]
     for row in range(ROWS):
         for column in range(COLUMNS):
-            if row == CRITICAL_ROW or column == CRITICAL_COLUMN:
+            if whole(row, column):
                 lines.append(f"xc{row}_{column} wwl{row} wbl{column} wblb{column} rwl{row} "
                              f"rbl{column} vdd vss bitcell8t")
                 continue
@@ -54,32 +54,28 @@ def cut_array():
             lines += [
                 f"xpgl{cell} wbl{column} wwl{row} vss vss sg13_lv_nmos w=0.30u l=0.13u",
                 f"xpgr{cell} wblb{column} wwl{row} vdd vss sg13_lv_nmos w=0.30u l=0.13u",
-                f"xrd{cell} rmid{cell} vdd vss vss sg13_lv_nmos w=0.30u l=0.13u",
-                f"xra{cell} rbl{column} rwl{row} rmid{cell} vss sg13_lv_nmos w=0.30u l=0.13u",
             ]
-    lines.append(".ends array_cut")
+            if read_stack:
+                lines += [
+                    f"xrd{cell} rmid{cell} vdd vss vss sg13_lv_nmos w=0.30u l=0.13u",
+                    f"xra{cell} rbl{column} rwl{row} rmid{cell} vss sg13_lv_nmos w=0.30u l=0.13u",
+                ]
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def cut_array():
+    # Critical row and column whole. Q = 0 elsewhere leaks most into RBL while a 1
+    # is read.
+    return partial_array("array_cut", lambda row, column: row == CRITICAL_ROW or column == CRITICAL_COLUMN,
+                         read_stack=True)
 
 
 def row_array():
-    # Whole cells on the critical row only. The other rows keep their access
-    # devices on WBL and WBLB, off, with Q = 0 and QB = 1, as the bit-line load
-    # and leakage that a half-selected column floats against. Their read stacks
-    # go, since no read runs while a row is written.
-    lines = [HEADER, f".subckt array_row {array_ports()}"]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            if row == CRITICAL_ROW:
-                lines.append(f"xc{row}_{column} wwl{row} wbl{column} wblb{column} rwl{row} "
-                             f"rbl{column} vdd vss bitcell8t")
-                continue
-            cell = f"{row}_{column}"
-            lines += [
-                f"xpgl{cell} wbl{column} wwl{row} vss vss sg13_lv_nmos w=0.30u l=0.13u",
-                f"xpgr{cell} wblb{column} wwl{row} vdd vss sg13_lv_nmos w=0.30u l=0.13u",
-            ]
-    lines.append(".ends array_row")
-    return "\n".join(lines) + "\n"
+    # Critical row whole. The other rows are the bit-line load and leakage that a
+    # half-selected column floats against; their read stacks go, since no read
+    # runs while a row is written.
+    return partial_array("array_row", lambda row, column: row == CRITICAL_ROW, read_stack=False)
 
 
 def wire(name, driver, far, length_um):

@@ -109,3 +109,50 @@ operating point ended with "timestep too small" at the clock driver's input node
 search deck, which ramps the supply, ran through at the same corner. The fix to try is
 to start the skew session from a supply ramp as well. The row stays in signoff/pending
 until then.
+
+Pulse steps four times too long
+-------------------------------
+
+The first pulse generator turned the edge back at the selected tap, so each code cost
+four gate stages and two rhigh RC delays: 234 ps a step at tt, T_WL(0) of 393 ps and
+about 7.6 ns at code 31, past the falling clock edge. It is now two single-direction
+chains, even and odd codes, one cell for two codes, and the tap cell ends the pulse
+through a group line into a precharged done node. It also went from 822 to 143 devices.
+
+Pulse step tracking the corners too widely
+------------------------------------------
+
+Minimum-length gates and the rhigh RC changed their delay about 2.2 to 2.3 times from
+ff to ss, against the 1.8 times that a 50 to 90 ps step window allows. The delay cell now
+takes its delay from long-channel devices (L of 0.25 to 0.3 um), which track about 1.5
+times. In the sweep at ss (benches/pulse_sweep.sp, schematic) one step, code 1 to 2, is
+still 129 ps, because the boost lands inside that pulse.
+
+Kick before the rail had recovered
+----------------------------------
+
+The kick landed while the rail was still low from charging the selected WWL, which then
+stood at 1.127 V (94 % of VDD) and gained only 37 mV of boost at tt. The rail precharge
+is now 8 um and the kick waits on a long-channel delay.
+
+Deselected drivers draining the boosted rail
+--------------------------------------------
+
+With the row-gate pull-ups on VDD, each of the fifteen deselected driver PMOS sat at
+minus the boost from gate to source. A DC probe at ff and 85 C gave 69 nA each, 1.04 uA
+in all, and 18 mV of rail droop. The pull-ups now run from VWWL, so those PMOS sit at
+zero (11.5 nA each), and the booster bench shows 6.5 mV of droop at ff in CI. The same
+change removed a 35 to 40 mV overshoot at the end of the pulse, where the rising driver
+gate had coupled into the word line.
+
+Slow end of the pulse
+---------------------
+
+The word-line driver's end path (gate rise 80 ps, word-line fall 86 ps at tt) added to
+T_WL(0). The row-gate pull-up on the pulse input is now 1.2 um and the driver NMOS 2 um.
+
+Sweep deck printed no code
+--------------------------
+
+``echo twl_$&code\_ns`` in the pulse sweep printed ``twl_ =`` with no usable name. The
+rewritten deck prints ``twl_ns_$code``, the code expanded as a variable.

@@ -217,34 +217,17 @@ def test_cycle_level_reads_each_cycle(tmp_path):
     assert bench.cycle_level(columns, time_name, 2, VDD, write=True) == 1
 
 
-def test_cycle_level_refuses_a_late_word_line(tmp_path):
-    columns, time_name = skew_table(tmp_path / "skew.txt", 1, fall_after=4.7e-9)
+@pytest.mark.parametrize("table, cycle, write", [
+    ({"fall_after": 4.7e-9}, 1, True),      # word line still high near the falling edge
+    ({}, 0, True),                          # no pulse in the cycle that should write
+    ({"idle_pulse": True}, 0, False),       # a pulse in the idle cycle
+    ({"undecided": True}, 1, True),         # cell left between the thresholds
+    ({}, 2, True),                          # run ends before the judging time
+], ids=["late_word_line", "missing_pulse", "pulse_in_idle_cycle", "undecided_cell", "run_too_short"])
+def test_cycle_level_refuses(tmp_path, table, cycle, write):
+    columns, time_name = skew_table(tmp_path / "skew.txt", 1, **table)
     with pytest.raises(bench.BenchError):
-        bench.cycle_level(columns, time_name, 1, VDD, write=True)
-
-
-def test_cycle_level_refuses_a_missing_pulse(tmp_path):
-    columns, time_name = skew_table(tmp_path / "skew.txt", 1)
-    with pytest.raises(bench.BenchError):
-        bench.cycle_level(columns, time_name, 0, VDD, write=True)
-
-
-def test_cycle_level_refuses_a_pulse_in_the_idle_cycle(tmp_path):
-    columns, time_name = skew_table(tmp_path / "skew.txt", 1, idle_pulse=True)
-    with pytest.raises(bench.BenchError):
-        bench.cycle_level(columns, time_name, 0, VDD, write=False)
-
-
-def test_cycle_level_refuses_an_undecided_cell(tmp_path):
-    columns, time_name = skew_table(tmp_path / "skew.txt", 1, undecided=True)
-    with pytest.raises(bench.BenchError):
-        bench.cycle_level(columns, time_name, 1, VDD, write=True)
-
-
-def test_cycle_level_needs_the_run_to_reach_the_judging_time(tmp_path):
-    columns, time_name = skew_table(tmp_path / "skew.txt", 1)
-    with pytest.raises(bench.BenchError):
-        bench.cycle_level(columns, time_name, 2, VDD, write=True)
+        bench.cycle_level(columns, time_name, cycle, VDD, write=write)
 
 
 def test_garbled_skew_table_fails():
