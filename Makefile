@@ -5,17 +5,23 @@ PYTHON ?= python3
 
 VENV := build/venv
 
-.PHONY: setup build netlists test function-typ
+LAYOUT_DIR := build/layout
+
+.PHONY: setup build netlists layout test function-typ
 setup: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
-build: netlists cosim
+build: netlists cosim layout
 
 netlists:
 	$(PYTHON) cells/gen_netlists.py build/netlists
+
+layout: setup
+	$(VENV)/bin/python layout/array.py $(LAYOUT_DIR)
 
 test: setup build
 	$(VENV)/bin/python -m pytest -q tests
@@ -65,3 +71,23 @@ FLOW_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
 .PHONY: flow-bench
 flow-bench:
 	@sh flow/run_flow.sh $(FLOW_DIR)
+
+# LAYOUT RULES
+
+RULES_DIR := build/layout_rules
+
+.PHONY: layout-check
+layout-check: setup
+	@mkdir -p $(RULES_DIR)
+	@$(VENV)/bin/python layout/rules.py $(LAYOUT_DIR)/array16x16.gds array16x16 --check >$(RULES_DIR)/rules.txt \
+		|| { cat $(RULES_DIR)/rules.txt; exit 1; }
+	@cat $(RULES_DIR)/rules.txt
+
+# LAYOUT PLOT
+# doc/bitcell8t_layout.png is written here and committed
+
+.PHONY: layout-plot
+layout-plot: layout
+	klayout -zz -rd gds=$(LAYOUT_DIR)/array16x16.gds -rd cell=bitcell8t \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd out=doc/bitcell8t_layout.png -r doc/plot_layout.py

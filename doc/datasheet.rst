@@ -3,10 +3,11 @@ Fossa datasheet
 
 Fossa is a 64-word by 4-bit 8T SRAM macro on IHP SG13G2 sg13_lv devices, with a
 16 by 16 array in 4-way column interleave and one shared bootstrapped write word line.
-Its pulse code is set at start-up by the controller's search. Nothing is drawn yet, so
-every figure here is from the schematic with the estimated wire loads of
-cells/wireload16.spice, run by ``signoff sim signoff/fossa.toml BENCH --corner CORNER``
-unless another run is named.
+Its pulse code is set at start-up by the controller's search. The bit-cell array is
+drawn (layout/array.py), but the macro's benches still simulate the schematic array with
+the estimated wire loads of cells/wireload16.spice. Every figure here is from the
+schematic, run by ``signoff sim signoff/fossa.toml BENCH --corner CORNER``, unless it is
+marked as extracted or another run is named.
 
 Operation
 ---------
@@ -88,5 +89,49 @@ loads), one column a corner.
 
 Write energy is 1.89 pJ a word at tt (limit 1 pJ) and idle leakage 7.43 nA a bit at
 ff_1p32V_85C (limit 2 nA), both from supply current in a transient of the whole macro.
+
+Array layout
+------------
+
+The array is drawn by layout/array.py with gdstk under the kit's ordinary logic rules.
+The cell is drawn once and stepped 16 by 16, mirrored in x and y so that neighbours share
+edge contacts, word-line poly pads and wells. Metal1 wires the cell, Metal2 carries WBL,
+RBL, WBLB and VDD up each column, and Metal3 carries WWL, RWL and VSS along each row.
+Substrate-tie columns sit at both edges and between columns 7 and 8. N-well tie rows,
+each with a VDD strap, sit below row 0 and above row 15.
+
+.. figure:: bitcell8t_layout.png
+
+   The bit cell as drawn (written by ``make layout-plot`` with doc/plot_layout.py).
+
+The figures below come from ``signoff run signoff/fossa_array.toml`` and
+``signoff sim signoff/fossa_array.toml array_leakage --corner ff_1p32V_85C`` on the
+extracted array (capacitance only), and from ``make layout-check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cell pitch
+     - 4.18 by 1.45 um (6.06 um2)
+   * - Array with ties
+     - 69.58 by 25.2 um (1,753 um2, 6.85 um2 a bit)
+   * - DRC (kit deck), LVS (Magic and netgen)
+     - no violation, 2,048 devices and 82 ports matched
+   * - Extracted wiring capacitance, whole array
+     - 1,305 fF
+   * - WWL, RWL (one line, wiring only)
+     - 33 fF, 37 fF
+   * - WBL, WBLB, RBL (one line, wiring only)
+     - 8.4 fF, 5.8 fF, 8.4 fF
+   * - Farthest N+ from a substrate tie (LU.b, own measure)
+     - 16.67 um (limit 20 um)
+   * - Array leakage at ff_1p32V_85C, checkerboard
+     - 2.34 nA a bit (limit 2 nA), 57 % through the vdd pin
+
+The word lines carry about 3.6 times the 9 fF that cells/wireload16.spice estimates, so
+the macro's booster and word-line figures will move once its benches take the extracted
+array.
 
 Limits that are not met are listed, with their best figure, in signoff/pending.

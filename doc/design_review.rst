@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification,
-working concrete cases through it. A second reading added cases 10 to 13. Each row
-names the run or test that covers it and whether that exists yet.
+working concrete cases through it. A second reading added cases 10 to 13, and the
+review of the first cut added cases 14 to 21. Their figures come from per-block supply
+meters, a one-cell write-window sweep and the CI run of the first cut, all on the
+schematic with estimated wire loads.
+Each row names the run or test that covers it and whether that exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +113,43 @@ names the run or test that covers it and whether that exists yet.
      - k_w and k_h are the smaller limit over both values, with the skew
        directions mirrored for each.
      - writability, k_write0, k_write1, k_half0, k_half1 (exists)
+   * - 14
+     - With CLK stopped high nothing holds RBL. At ff and 85 C it leaks to 0.61 V in about 100 us, the 16 sense inverters draw 272 uA, and the open output latch turns the word's 1 bits to 0.
+     - blocks
+     - A keeper on every RBL, sized between the leakage of 15 cells at ff and the read stack at ss.
+     - leakage as the worst of three stopped states with Q checked (not yet)
+   * - 15
+     - The periphery leaks 1.36 uA at ff, against 512 nA for the whole macro, because it was sized for 1.48 ns of access against 4 ns.
+     - blocks
+     - A leakage budget per block, met by fewer, smaller, stacked and longer devices, and a leaner cell.
+     - leakage (exists, missed); array_leakage on the extracted array (exists, missed at 2.34 nA a bit)
+   * - 16
+     - Write energy is 1.73 pJ at code 3: clock nets and latches 0.69 pJ, precharge of 12 half-selected lines 0.50 pJ, pulse generator 0.31 pJ.
+     - blocks
+     - An energy budget per block, and the bench writes at the code that the search sets.
+     - write_energy (exists, missed)
+   * - 17
+     - The kick lands 320 to 456 ps after the WWL rises, so at code 3 the WWL peaks at 1.21 V (tt) and at code 0 below the supply, while a nominal cell writes in 70 to 95 ps. No write in operation is boosted.
+     - blocks the technique
+     - The kick lands early in every pulse.
+     - booster bench at codes 0 and 31 (not yet)
+   * - 18
+     - The search sets code 3 (c_min 0) at every corner, because T_WL(0) is 277 to 404 ps against 70 to 95 ps needed.
+     - costs the technique
+     - Spend the writability margin on a leaner cell, so that the search lands above code 0 at the slow corners.
+     - T_WL(code) against T_crit(0) in doc/, function code at each corner (not yet)
+   * - 19
+     - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
+     - blocks
+     - A supply ramp in the skew session, 0.1 sigma everywhere, a bracket widened until its top fails, bounds by count.
+     - writability at five corners, model_agreement (not yet)
+   * - 20
+     - Code across extremes was planned across two processes, so a die searched hot at 1.32 V and writing cold at 1.08 V was never run.
+     - costs margin
+     - Search and write on the same process at the two extremes, both ways.
+     - runs recorded in doc/ (not yet)
+   * - 21
+     - A model fault aimed at the writability bench reruns a 20 to 40 minute bench at five corners.
+     - costs CI time
+     - Aim it at the booster's code-0 row and show the model's word-line level move.
+     - the second circuit fault (not yet)

@@ -156,3 +156,34 @@ Sweep deck printed no code
 
 ``echo twl_$&code\_ns`` in the pulse sweep printed ``twl_ =`` with no usable name. The
 rewritten deck prints ``twl_ns_$code``, the code expanded as a variable.
+
+Checkerboard not written in the array-leakage deck
+--------------------------------------------------
+
+The first array_leakage deck wrote all eight even rows at once, then all eight odd rows,
+with one kit buffer for each group of eight bit lines. Each buffer then fought 64
+selected cells, WBL stopped at 0.55 V, and at ff_1p32V_85C every cell read back 1 (the
+deck's own pattern check stopped the run). The deck now writes one row at a time, so a
+buffer fights one cell a line, like the macro's write driver.
+
+Array leakage over its limit
+----------------------------
+
+The extracted array draws 2.34 nA a bit at ff_1p32V_85C against the 2 nA of
+array_leakage, with 57 % through the vdd pin and the rest from the bit lines at VDD. A
+DC probe of single devices at that corner gives 0.53 nA off current for an NMOS of
+0.30/0.13, the same at W = 0.15 and rising with L (1.34 nA at L = 0.18), 0.77 nA at
+0.45/0.13, and 0.43 nA for the 0.15/0.20 pull-up (0.12 nA at L = 0.50). A cell holding
+0 leaks through its off pull-up, off pull-down, the access device on the 0 side and the
+read access device. The change to try is a longer pull-up and a narrower pull-down,
+bought with the writability margin and checked against the half-select rows. The row
+stays in signoff/pending until then.
+
+Layout measure refused as a sign-off bench
+------------------------------------------
+
+The own LU.b and wide-line measure first ran as a command bench of
+signoff/fossa_array.toml. signoff voids a command bench that never reads
+``$SIGNOFF_NETLIST``, and the measure reads shapes, not a netlist. It now runs as
+``make layout-check`` in CI, which fails on a broken rule, and the planted layout fault
+is caught by the same target.

@@ -56,6 +56,65 @@ cycles) and the pattern of 16 writes, 16 reads and the four row-share writes and
 ``signoff sim signoff/fossa.toml function --corner tt_1p20V_25C``, so the bench has
 ``minutes = 45``.
 
+Bench costs
+-----------
+
+Each bench was run once with ``signoff sim`` at the corner named, on one core, while
+other simulations shared the machine, so these CPU times are upper bounds. A bench's
+``minutes`` in its configuration is about twice its figure here, and a sample of
+halfselect is one run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU (min)
+     - Runs in CI
+   * - function
+     - tt_1p20V_25C
+     - 27.7
+     - 5 corners
+   * - writability (search 13 min of wall time, skew trials 5)
+     - tt_1p20V_25C
+     - 14.1
+     - 5 corners
+   * - halfselect, one sample at reltol 1e-4 and 0.1 ns
+     - tt_1p20V_25C
+     - 2.2
+     - 30 samples at 2 corners
+   * - halfselect, one sample at reltol 1e-3 and 0.5 ns
+     - tt_1p20V_25C
+     - 1.2 to 1.4
+     - 30 samples at 2 corners
+   * - read
+     - tt_1p20V_25C
+     - 4.2
+     - 5 corners
+   * - leakage (benches/supply.sp)
+     - tt_1p20V_25C
+     - 4.5
+     - ff_1p32V_85C
+   * - write_energy (benches/supply.sp)
+     - tt_1p20V_25C
+     - 4.5
+     - tt_1p20V_25C
+   * - booster
+     - tt_1p20V_25C
+     - 1.9
+     - 5 corners
+   * - array_leakage (fossa_array, extracted)
+     - ff_1p32V_85C
+     - 2.3
+     - ff_1p32V_85C
+   * - drc, lvs and pex of the array (fossa_array)
+     - none
+     - 0.5
+     - once
+
+The halfselect deck now runs at reltol 1e-3 with a 0.5 ns step limit (914 timepoints a
+sample against 2,700), which halves the largest item of the sign-off after function.
+
 CI
 --
 

@@ -12,8 +12,10 @@ skew, in units of each device's own mismatch sigma, at which a write still lands
 half-selected cell flips, at the code that the search sets.
 
 Every block is a hand-written SPICE subcircuit in cells/, and the controller is
-rtl/fossa_ctrl.sv with rtl/fossa_search.sv. Nothing is drawn yet, so every figure below
-comes from the schematic with estimated wire loads.
+rtl/fossa_ctrl.sv with rtl/fossa_search.sv. The bit-cell array is drawn by
+layout/array.py (gdstk) and passes the kit's DRC and LVS, but the macro's benches still
+simulate the schematic array with estimated wire loads, so the macro's figures below
+come from the schematic.
 
 ## Block diagram
 
@@ -63,6 +65,17 @@ are the same top with the array replaced by the critical row and column (array_c
 by the critical row alone (array_row), the rest kept as the devices that load the live
 lines. All three tops are written by cells/gen_netlists.py.
 
+## Array layout
+
+layout/array.py draws the 8T cell once (4.18 by 1.45 um) and steps it 16 by 16, mirrored
+in x and y, with substrate-tie columns at both edges and in the middle and n-well tie
+rows at the top and bottom. Metal2 carries the bit lines and VDD, Metal3 the word lines
+and VSS. signoff/fossa_array.toml (kind analog) runs the kit's DRC, LVS and capacitance
+extraction on it and the array_leakage bench on the extracted netlist. layout/rules.py
+measures two of the kit's rules on the same GDS as well: the farthest N+ area from a
+substrate tie (LU.b) and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+doc/datasheet.rst has the array's figures.
+
 ## Ports
 
 | Port | Direction | Meaning |
@@ -106,6 +119,7 @@ named. Nothing is extracted yet and the model is not built.
 | flow_route | 0 violations | 0 | routed controller | met |
 | flow_slack_slow | at least 0 ns | 0.083 ns | kit slow Liberty, 5 % derate | met |
 | flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
+| array_leakage (fossa_array) | at most 2 nA a bit | 2.34 nA a bit, extracted array | ff_1p32V_85C | missed, pending |
 
 The booster bench also prints the WWL just before the kick (1.09 V at ss, 1.34 V at ff)
 and the rail droop over T_WL(31) (6.5 mV at ff), and T_WL(31) is 2.91 ns at ss. The
@@ -115,9 +129,10 @@ figures are lower bounds.
 
 ## Running
 
-The EDA tools (ngspice, Icarus Verilog, OpenROAD-flow-scripts, Yosys) and the kit are
-expected on the machine, as is the sign-off command `signoff`. From a fresh clone, the
-main job, the function bench at typical (about 30 minutes of one core), is
+The EDA tools (ngspice, Icarus Verilog, OpenROAD-flow-scripts, Yosys, KLayout, Magic,
+Netgen) and the kit are expected on the machine, as is the sign-off command `signoff`.
+From a fresh clone, the main job, the function bench at typical (about 30 minutes of
+one core), is
 
     make function-typ
 
@@ -125,15 +140,18 @@ and the tests are
 
     make test
 
-Both build what they need first (the generated netlists and the compiled controller).
+Both build what they need first (the generated netlists, the compiled controller and the
+array's GDS). `make layout-check` prints the own LU.b and wide-line measures of the array
+and fails where a rule is broken.
 `.ci/run` runs the tests and then the whole sign-off, which took 57 to 60 minutes on
 8 cores (doc/timing.rst).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, which judges every row of
-the specification from the benches in signoff/fossa.toml. Its configuration includes
-signoff/fossa.limits.toml, an exact copy of the locked limits. Only a last line of
+the specification from the benches in signoff/fossa.toml, and the drawn array in
+signoff/fossa_array.toml. Each configuration includes its exact copy of the locked
+limits (signoff/fossa.limits.toml, signoff/fossa_array.limits.toml). Only a last line of
 SIGNOFF PASS is signed off. Until every row is met the verdict is SIGNOFF OPEN at best,
 and signoff/pending lists each open row with its best figure and each part not yet
 built.
@@ -148,5 +166,6 @@ built.
 | tb/ | Icarus benches and the co-simulation top |
 | flow/ | the OpenROAD flow script of the controller |
 | signoff/ | configuration, the copy of the locked limits, pending list |
+| layout/ | the gdstk script of the array and the own measure of LU.b and wide-line space |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, failures, datasheet, tables and plots |
