@@ -57,15 +57,15 @@ xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 .ic v(xdut.xarray.xc15_12.q)={vdd} v(xdut.xarray.xc15_12.qb)=0 v(xdut.xarray.xc15_13.q)=0 v(xdut.xarray.xc15_13.qb)={vdd} v(xdut.xarray.xc15_14.q)={vdd} v(xdut.xarray.xc15_14.qb)=0 v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
 
 * RUN
-* A looser reltol and a 0.5 ns step limit take a sample from 2,700 to 914
-* timepoints. At tt the closest approach to mid-supply moved by 1.2 mV from the
-* 0.461 V found at reltol 1e-4 and 0.1 ns.
+* reltol 1e-3 takes a sample from about 2,500 to 1,040 timepoints. Keep the
+* 0.1 ns step limit, because with 0.5 ns 14 of 60 samples stopped at node vdd
+* with timestep too small.
 .option reltol=1e-3
 .save v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q)
 + v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q)
 + v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q)
 + v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
-.tran 0.5n 56n
+.tran 0.1n 56n
 
 .control
 set wr_singlescale

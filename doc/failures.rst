@@ -187,3 +187,14 @@ signoff/fossa_array.toml. signoff voids a command bench that never reads
 ``$SIGNOFF_NETLIST``, and the measure reads shapes, not a netlist. It now runs as
 ``make layout-check`` in CI, which fails on a broken rule, and the planted layout fault
 is caught by the same target.
+
+Half-select samples stopped at a 0.5 ns step limit
+--------------------------------------------------
+
+With reltol 1e-3 and a 0.5 ns step limit, 14 of the 60 mismatch samples of the first CI
+run of the drawn array (13 at fs_1p08V_85C, one at ff_1p32V_85C) stopped with "timestep
+too small" at node vdd, during a write at code 31. At reltol 1e-3 with the 0.1 ns limit
+all 60 decks of that run ran through, with 0 flips, worst closest approach to
+mid-supply 0.404 V at fs, and the same margins within 0.5 mV where both settings ran. The
+deck now keeps the 0.1 ns limit, about 56 s of one core a sample against 104 s at
+reltol 1e-4.

@@ -83,9 +83,9 @@ halfselect is one run.
      - tt_1p20V_25C
      - 2.2
      - 30 samples at 2 corners
-   * - halfselect, one sample at reltol 1e-3 and 0.5 ns
-     - tt_1p20V_25C
-     - 1.2 to 1.4
+   * - halfselect, one sample at reltol 1e-3 and 0.1 ns (mean of 60)
+     - fs_1p08V_85C, ff_1p32V_85C
+     - 0.94
      - 30 samples at 2 corners
    * - read
      - tt_1p20V_25C
@@ -112,11 +112,20 @@ halfselect is one run.
      - 0.5
      - once
 
-The halfselect deck now runs at reltol 1e-3 with a 0.5 ns step limit (914 timepoints a
-sample against 2,700), which halves the largest item of the sign-off after function.
+The halfselect deck now runs at reltol 1e-3 with its 0.1 ns step limit (about 1,040
+timepoints a sample against 2,500), which halves the second largest item of the
+sign-off. A 0.5 ns limit saved a little more but stopped 14 of 60 samples
+(doc/failures.rst).
 
 CI
 --
+
+The clean-clone run of ``.ci/run`` that first carried the drawn array, with an empty
+HOME on 8 cores, took 2,598 s of wall time and 327 CPU-minutes of its children (the
+shell's ``times``). Its half-select decks ran at a 0.5 ns step limit and 14 of them
+stopped, so that run failed and its cost is a lower bound. The budget is 200
+CPU-minutes, and the sign-off stays over it (signoff/pending, ci_time).
+
 
 Two runs of ``.ci/run`` on clean clones with an empty HOME, on 8 cores, took 3,612 s and
 3,401 s of wall time (about 362 CPU-minutes each). The five function runs, about 27 CPU
