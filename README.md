@@ -119,7 +119,7 @@ named. Nothing is extracted yet and the model is not built.
 | flow_route | 0 violations | 0 | routed controller | met |
 | flow_slack_slow | at least 0 ns | 0.083 ns | kit slow Liberty, 5 % derate | met |
 | flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
-| array_leakage (fossa_array) | at most 2 nA a bit | 2.34 nA a bit, extracted array | ff_1p32V_85C | missed, pending |
+| array_leakage (fossa_array) | at most 2 nA a bit | 2.34 nA a bit, extracted array (CI run with the drawn array) | ff_1p32V_85C | missed, pending |
 
 The booster bench also prints the WWL just before the kick (1.09 V at ss, 1.34 V at ff)
 and the rail droop over T_WL(31) (6.5 mV at ff), and T_WL(31) is 2.91 ns at ss. The
@@ -143,8 +143,9 @@ and the tests are
 Both build what they need first (the generated netlists, the compiled controller and the
 array's GDS). `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
-`.ci/run` runs the tests and then the whole sign-off, which took 57 to 60 minutes on
-8 cores (doc/timing.rst).
+`.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
+configurations. Its wall and CPU time are recorded in doc/timing.rst, and it is still
+over the 200 CPU-minute budget (signoff/pending, ci_time).
 
 ## Sign-off
 
