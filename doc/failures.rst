@@ -170,8 +170,9 @@ Array leakage over its limit
 ----------------------------
 
 The extracted array draws 2.34 nA a bit at ff_1p32V_85C against the 2 nA of
-array_leakage, with 57 % through the vdd pin and the rest from the bit lines at VDD. A
-DC probe of single devices at that corner gives 0.53 nA off current for an NMOS of
+array_leakage (``signoff sim signoff/fossa_array.toml array_leakage``), with 57 % through
+the vdd pin and the rest from the bit lines at VDD. An ngspice operating point of single
+kit devices at that corner, not kept as a bench, gives 0.53 nA off current for an NMOS of
 0.30/0.13, the same at W = 0.15 and rising with L (1.34 nA at L = 0.18), 0.77 nA at
 0.45/0.13, and 0.43 nA for the 0.15/0.20 pull-up (0.12 nA at L = 0.50). A cell holding
 0 leaks through its off pull-up, off pull-down, the access device on the 0 side and the

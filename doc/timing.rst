@@ -60,7 +60,10 @@ Bench costs
 -----------
 
 Each bench was run once with ``signoff sim`` at the corner named, on one core, while
-other simulations shared the machine, so these CPU times are upper bounds. A bench's
+other simulations shared the machine, so these CPU times are upper bounds. The
+half-select figure at reltol 1e-3 is the mean of the 60 sample decks of a CI run, rerun
+with plain ngspice eight at a time, and the array's drc, lvs and pex come from
+``signoff run signoff/fossa_array.toml``. A bench's
 ``minutes`` in its configuration is about twice its figure here, and a sample of
 halfselect is one run.
 
@@ -125,6 +128,10 @@ HOME on 8 cores, took 2,598 s of wall time and 327 CPU-minutes of its children (
 shell's ``times``). Its half-select decks ran at a 0.5 ns step limit and 14 of them
 stopped, so that run failed and its cost is a lower bound. The budget is 200
 CPU-minutes, and the sign-off stays over it (signoff/pending, ci_time).
+
+The next clean-clone run, with the half-select decks back at the 0.1 ns limit, passed
+(both configurations SIGNOFF OPEN) in 2,563 s of wall time and 320 CPU-minutes of its
+children. A 2-core machine would need about 160 minutes for it, past the 2-hour limit.
 
 
 Two runs of ``.ci/run`` on clean clones with an empty HOME, on 8 cores, took 3,612 s and
