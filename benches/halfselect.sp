@@ -14,15 +14,15 @@ vclock clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 xclock clks clk vdrv bench_drive4
 
 * COMMANDS
-* Row 15 at code 31. Cycle 0 idles, cycles 1 to 4 write groups 0 to 3 with
-* 5, A, 3 and C. Group bits a1 a0 and data move 1 ns after clk falls.
-vwe wes 0 pwl(0 0 11n 0 11.1n {vdd} 51n {vdd} 51.1n 0)
-va0 a0s 0 pwl(0 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd})
-va1 a1s 0 pwl(0 0 31n 0 31.1n {vdd})
-vd0 d0s 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0)
-vd1 d1s 0 pwl(0 0 21n 0 21.1n {vdd} 41n {vdd} 41.1n 0)
-vd2 d2s 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 41n 0 41.1n {vdd})
-vd3 d3s 0 pwl(0 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd})
+* Row 15 at code 31. Cycles 0 to 3 write groups 0 to 3 with 5, A, 3 and C.
+* Group bits a1 a0 and data move 1 ns after clk falls.
+vwe wes 0 pwl(0 {vdd} 41n {vdd} 41.1n 0)
+va0 a0s 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd})
+va1 a1s 0 pwl(0 0 21n 0 21.1n {vdd})
+vd0 d0s 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0)
+vd1 d1s 0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0)
+vd2 d2s 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 31n 0 31.1n {vdd})
+vd3 d3s 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd})
 vlow ls 0 0
 vhigh hs 0 {vdd}
 xwe wes we vdrv bench_drive
@@ -43,11 +43,8 @@ xpw2 hs pw2 vdrv bench_drive
 xpw3 hs pw3 vdrv bench_drive
 xpw4 hs pw4 vdrv bench_drive
 
-xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_row
-xload0 ql0 q0 vdrv 0 sg13g2_buf_1
-xload1 ql1 q1 vdrv 0 sg13g2_buf_1
-xload2 ql2 q2 vdrv 0 sg13g2_buf_1
-xload3 ql3 q3 vdrv 0 sg13g2_buf_1
+* the row carries no read-out, so it has no Q pins to load
+xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 vdd 0 fossa_row
 
 * STORED STATE
 * every cell of row 15 starts at the complement of the word its group gets
@@ -65,7 +62,7 @@ xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 + v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q)
 + v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q)
 + v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
-.tran 0.1n 56n
+.tran 0.1n 46n
 
 .control
 set wr_singlescale

@@ -52,6 +52,9 @@ cwire1 q1 0 10f
 cwire2 q2 0 10f
 cwire3 q3 0 10f
 
+* reltol 1e-3 takes about half the time of the header's 1e-4 and reads 27 ps
+* later at ss_1p08V_m40C (1.511 against 1.484 ns)
+.option reltol=1e-3
 .csparam logic_half={vdd/2}
 .save v(clk) v(q0) v(q1) v(q2) v(q3)
 .tran 0.1n 82n

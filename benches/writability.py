@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 
+import argparse
 import os
 import pathlib
 import re
-import select
 import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -42,22 +41,23 @@ CASES = {
 }
 
 # BISECTION WINDOW
-# Trials land on a 0.1 grid (12.8 is 128 steps). A limit is resolved to 0.1
-# near the 3.5 and 4.5 sigma bars, and only to 0.4 where its whole bracket lies
-# outside FINE_BAND, which saves two trials a case.
+# Trials land on a 0.1 grid (12.8 is 128 steps). Every case is first resolved
+# to 1.6, then the smallest is taken on to 0.1, so that writability is exact to
+# 0.1 wherever it lies. A top that still passes doubles, at most WIDENINGS times.
 K_LOW = 0.0
 K_HIGH = 12.8
 RESOLUTION = 0.1
-COARSE_RESOLUTION = 0.4
-FINE_BAND = (3.0, 5.0)
+COARSE_RESOLUTION = 1.6
+WIDENINGS = 3
 
 # SKEW RUN
-# One transient carries every trial, a write cycle each, after one idle cycle.
-# A cycle is judged just before its clock falls, when the word line must be low
-# again. The next trial's inputs and offsets are set 1 ns after the clock
-# falls, while the input latches are open.
+# One transient carries every trial, a write cycle each. The supply ramps up
+# first, and cycle 0 writes a nominal 0 into the critical cell. A cycle is
+# judged just before its clock falls, when the word line must be low again.
+# The next trial's inputs and offsets are set 1 ns after the clock falls,
+# while the input latches are open.
 PERIOD = 10e-9
-FIRST_EDGE = 2e-9
+FIRST_EDGE = 12e-9
 JUDGE_BEFORE_FALL = 0.05e-9
 SET_AFTER_FALL = 1e-9
 WORD_LINE_DOWN = 0.4e-9
@@ -66,8 +66,8 @@ SKEW_NODES = (f"v({CRITICAL_CELL}.q)", "v(xdut.wwl15)")
 SKEW_TABLE = "skew.txt"
 
 # SEARCH RUN
-# RST_N rises at 22 ns and the search takes 31 cycles, so READY rises at 330 ns.
-SEARCH_STOP = 340e-9
+# RST_N rises at 22 ns and the search takes 25 cycles, so READY rises at 270 ns.
+SEARCH_STOP = 280e-9
 SEARCH_NODES = ("ready", "fail", "code0", "code1", "code2", "code3", "code4")
 
 # Lines of an ngspice log that void its results
@@ -149,30 +149,32 @@ def gate_offsets(sizes, case, k):
 # BISECTION
 
 class Bisection:
-    """Largest k in [low, high] at which a trial passes.
+    """Largest k at or above low at which a trial passes, to a resolution.
 
-    Both ends are tried first. A failure at low gives low and a pass at high
-    gives high, so the bracket never rests on an estimate.
+    Both ends are tried first. A failure at low gives low. A pass at high moves
+    the bracket up to [high, 2 high], so the bracket never rests on an estimate.
     """
 
-    def __init__(self, low=K_LOW, high=K_HIGH):
+    def __init__(self, low=K_LOW, high=K_HIGH, resolution=COARSE_RESOLUTION):
         self.low, self.high = low, high
+        self.resolution = resolution
         self.ends = [low, high]
+        self.widenings = 0
+        self.exact = False
         self.limit = None
 
     @property
     def done(self):
         return self.limit is not None
 
+    @property
+    def refined(self):
+        return self.exact or self.resolution <= RESOLUTION + 1e-12
+
     def next_k(self):
         if self.done:
             return None
         return self.ends[0] if self.ends else round((self.low + self.high) / 2, 6)
-
-    def resolved(self):
-        width = self.high - self.low - 1e-9
-        outside = self.low >= FINE_BAND[1] - 1e-9 or self.high <= FINE_BAND[0] + 1e-9
-        return width <= RESOLUTION or outside and width <= COARSE_RESOLUTION
 
     def record(self, k, passed):
         if k != self.next_k():
@@ -181,14 +183,31 @@ class Bisection:
             self.ends.pop(0)
             if k == self.low and not passed:
                 self.limit = self.low
-            elif k == self.high and passed:
-                self.limit = self.high
+                self.exact = True
+                return
+            if k == self.high and passed:
+                if self.widenings == WIDENINGS:
+                    raise BenchError(f"a trial still passes at k = {k:g}")
+                self.widenings += 1
+                self.low, self.high = self.high, round(2 * self.high, 6)
+                self.ends = [self.high]
+                return
         elif passed:
             self.low = k
         else:
             self.high = k
-        if not self.done and not self.ends and self.resolved():
+        self.settle()
+
+    def settle(self):
+        if not self.ends and self.high - self.low - 1e-9 <= self.resolution:
             self.limit = self.low
+
+    def refine(self):
+        """Reopens the bracket down to RESOLUTION."""
+        self.resolution = RESOLUTION
+        if not self.exact:
+            self.limit = None
+            self.settle()
 
 
 def writability(limits):
@@ -197,12 +216,35 @@ def writability(limits):
     return limits[case], case
 
 
-def skew_limit(trial, low=K_LOW, high=K_HIGH):
-    search = Bisection(low, high)
+def skew_limit(trial, low=K_LOW, high=K_HIGH, resolution=RESOLUTION):
+    search = Bisection(low, high, resolution)
     while not search.done:
         k = search.next_k()
         search.record(k, trial(k))
     return search.limit
+
+
+def refine_smallest(searches):
+    """Reopens the case with the smallest limit if it is still coarse.
+
+    An unrefined case goes first on a tie, so the smallest limit is always one
+    resolved to RESOLUTION. True when a case was reopened.
+    """
+    case = min(searches, key=lambda name: (searches[name].limit, searches[name].refined))
+    if searches[case].refined:
+        return False
+    searches[case].refine()
+    return True
+
+
+def counts(searches, trial):
+    """Whether a trial's result goes into its case.
+
+    A nominal write at k = 0 is also the low-end trial of its case while that
+    is still asked for, which saves a cycle a case.
+    """
+    case, k, counted = trial
+    return counted or searches[case].next_k() == k
 
 
 def next_trial(searches, state):
@@ -210,14 +252,17 @@ def next_trial(searches, state):
 
     A case runs only from the value that it starts from. When every case that
     starts from state is done but others are not, a nominal write flips the cell
-    and is not counted. None when every search is done.
+    and is not counted. Once all are done, the smallest is refined. None when
+    nothing is left.
     """
-    for case, search in searches.items():
-        if not search.done and CASES[case]["stored"] == state:
-            return case, search.next_k(), True
-    if all(search.done for search in searches.values()):
-        return None
-    return ("write1" if state == 0 else "write0"), 0.0, False
+    while True:
+        for case, search in searches.items():
+            if not search.done and CASES[case]["stored"] == state:
+                return case, search.next_k(), True
+        if not all(search.done for search in searches.values()):
+            return ("write1" if state == 0 else "write0"), 0.0, False
+        if not refine_smallest(searches):
+            return None
 
 
 # DECKS
@@ -256,29 +301,17 @@ def skewed_cell(sizes, stack):
     return SKEWED_CELL.format(**values)
 
 
-def initial_state(netlist, vdd):
-    """.ic lines that start every whole cell of the cut at 0.
-
-    Without them the operating point leaves the whole cells at their metastable
-    point. The first trials (write1, half1) start from 0.
-    """
-    lines = []
-    for name in re.findall(r"^(xc\d+_\d+) .* bitcell8t\s*$", netlist, flags=re.M):
-        node = f"xdut.xarray.{name}"
-        lines.append(f".ic v({node}.q)=0 v({node}.qb)={vdd:g}")
-    if not lines:
-        raise BenchError("array_cut has no whole cells")
-    return "\n".join(lines)
-
-
 def input_sources(code, vdd):
-    """DC sources behind every pin, changed between cycles by alter."""
-    lines = ["vwe wes 0 0", "vlow ls 0 0", f"vhigh hs 0 {vdd:g}",
+    """DC sources behind every pin, changed between cycles by alter.
+
+    They start on the nominal write of 0 into group 3 that cycle 0 makes.
+    """
+    lines = [f"vwe wes 0 {vdd:g}", "vlow ls 0 0", f"vhigh hs 0 {vdd:g}",
              "xwe wes we vdrv bench_drive", "xre ls re vdrv bench_drive"]
     for bit in range(4):
         lines += [f"vd{bit} ds{bit} 0 0", f"xd{bit} ds{bit} d{bit} vdrv bench_drive"]
     for bit in range(2):
-        lines += [f"va{bit} as{bit} 0 0", f"xa{bit} as{bit} a{bit} vdrv bench_drive"]
+        lines += [f"va{bit} as{bit} 0 {vdd:g}", f"xa{bit} as{bit} a{bit} vdrv bench_drive"]
     for bit in range(2, 6):
         lines.append(f"xa{bit} hs a{bit} vdrv bench_drive")
     for bit in range(5):
@@ -298,17 +331,19 @@ def skew_deck(header, netlist, code, sizes, vdd):
         skewed_cell(sizes, read_stack(netlist)),
         f".include {ROOT}/benches/drive.inc",
         f".include {ROOT}/cells/fossa_cut.spice",
-        "vsupply vdd 0 {vdd}",
-        "vdrive vdrv 0 {vdd}",
+        # a supply ramp, because at ss_1p08V_m40C no operating point was found
+        # with the supplies up and the cells set by .ic
+        "vsupply vsup 0 pwl(0 0 5n {vdd})",
+        "rsupply vsup vdd 0.5",
+        "cdecouple vdd 0 20p",
+        "vdrive vdrv 0 pwl(0 0 5n {vdd})",
         f"vclock clks 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 100p 100p 4.9n {PERIOD * 1e9:g}n)",
         "xclock clks clk vdrv bench_drive4",
         *input_sources(code, vdd),
         "xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut",
         "xload0 ql0 q0 vdrv 0 sg13g2_buf_1", "xload1 ql1 q1 vdrv 0 sg13g2_buf_1",
         "xload2 ql2 q2 vdrv 0 sg13g2_buf_1", "xload3 ql3 q3 vdrv 0 sg13g2_buf_1",
-        initial_state(netlist, vdd),
-        # KLU needs about three times the Newton iterations of Sparse on this circuit
-        ".option sparse",
+        # Sparse took minutes over the supply ramp at ss_1p08V_m40C, KLU 30 s
         ".save " + " ".join(SKEW_NODES),
         ".end", ""])
 
@@ -349,7 +384,8 @@ def cycle_level(columns, time_name, cycle, vdd, write):
     time = columns[time_name]
     cell = fossa_measure.column(columns, SKEW_NODES[0])
     word_line = fossa_measure.column(columns, SKEW_NODES[1])
-    start = stop_time(cycle - 1) if cycle > 0 else time[0]
+    # cycle 0 starts after the supply ramp, whose glitches on the word line do not count
+    start = max(stop_time(cycle - 1), time[0])
     judge = judge_time(cycle)
     if time[-1] < judge:
         raise BenchError(f"cycle {cycle}: the run ends before the cell is judged")
@@ -376,10 +412,14 @@ def cycle_level(columns, time_name, cycle, vdd, write):
 # NGSPICE SESSION
 
 class Session:
-    """ngspice in pipe mode, so that one transient can be stopped, altered and resumed."""
+    """ngspice in pipe mode, so that one transient can be stopped, altered and resumed.
 
-    def __init__(self, folder, name, deck_text, timeout):
-        self.timeout = timeout
+    Nothing here is bounded in seconds, so that the result never depends on the
+    machine's load. The trial count bounds the run, and the bench's own time
+    limit catches a hung simulator.
+    """
+
+    def __init__(self, folder, name, deck_text):
         (folder / f"{name}.sp").write_text(deck_text)
         self.log = open(folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=folder,
@@ -397,15 +437,9 @@ class Session:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise BenchError("ngspice exited") from None
-        deadline = time.monotonic() + self.timeout
         output = []
         while True:
             if b"\n" not in self.pending:
-                remaining = deadline - time.monotonic()
-                ready, _, _ = select.select([self.process.stdout], [], [], max(remaining, 0))
-                if not ready:
-                    self.close()
-                    raise BenchError(f"ngspice gave no answer in {self.timeout} s")
                 chunk = os.read(self.process.stdout.fileno(), 65536)
                 if not chunk:
                     raise BenchError(f"ngspice exited, see {self.log.name}")
@@ -441,33 +475,30 @@ class Session:
 
 # SKEW TRIALS
 
-def skew_limits(folder, header, netlist, code, sizes, vdd, timeout=2400):
+def skew_limits(folder, header, netlist, code, sizes, vdd):
     searches = {case: Bisection() for case in CASES}
-    session = Session(folder, "skew", skew_deck(header, netlist, code, sizes, vdd), timeout)
+    session = Session(folder, "skew", skew_deck(header, netlist, code, sizes, vdd))
     trials = open(folder / "trials.txt", "w")
     trials.write("cycle case k passed cpu_s\n")
     try:
         session.command("set wr_singlescale", "set wr_vecnames",
                         f"stop when time > {stop_time(0):.4g}",
                         f"tran 0.5n {stop_time(MAX_CYCLES) + PERIOD:.4g}")
-        state, trial, cycle = 0, None, 0
+        trial, cycle = ("write0", 0.0, False), 0
         while True:
             session.command(f"wrdata {SKEW_TABLE} " + " ".join(SKEW_NODES))
             columns, time_name = fossa_measure.read_table(str(folder / SKEW_TABLE))
-            level = cycle_level(columns, time_name, cycle, vdd, write=trial is not None)
-            if trial is None:
-                if level != state:
-                    raise BenchError("the critical cell lost its initial value in the idle cycle")
-            else:
-                case, k, counted = trial
-                passed = level == CASES[case]["after"]
-                kind = "" if counted else " nominal"
-                trials.write(f"{cycle} {case} {k:.2f} {int(passed)} {session.cpu_seconds():.0f}{kind}\n")
-                trials.flush()
-                if counted:
-                    searches[case].record(k, passed)
-                elif not passed:
-                    raise BenchError(f"cycle {cycle}: a nominal {case} failed, the cell cannot be flipped")
+            level = cycle_level(columns, time_name, cycle, vdd, write=True)
+            case, k, _ = trial
+            counted = counts(searches, trial)
+            passed = level == CASES[case]["after"]
+            kind = "" if counted else " nominal"
+            trials.write(f"{cycle} {case} {k:.2f} {int(passed)} {session.cpu_seconds():.0f}{kind}\n")
+            trials.flush()
+            if counted:
+                searches[case].record(k, passed)
+            elif not passed:
+                raise BenchError(f"cycle {cycle}: a nominal {case} failed, the cell cannot be flipped")
             state = level
             trial = next_trial(searches, state)
             if trial is None:
@@ -550,13 +581,9 @@ def build_cosim(folder):
     return vvp
 
 
-def run_deck(folder, name, text, timeout):
+def run_deck(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -568,22 +595,41 @@ def run_deck(folder, name, text, timeout):
 
 def search_code(folder, header, netlist, vdd):
     vvp = build_cosim(folder)
-    run_deck(folder, "search", search_deck(header, netlist, vvp), timeout=1800)
+    run_deck(folder, "search", search_deck(header, netlist, vvp))
     return search_result(folder / "search.txt", vdd)
 
 
 # BENCH
 
-def main():
+def code_argument(text):
+    code = int(text)
+    if not 0 <= code <= 31:
+        raise argparse.ArgumentTypeError(f"code {code} is outside 0 to 31")
+    return code
+
+
+def main(argv=None):
+    # --code and --search-only serve studies outside CI, such as a code found under
+    # other conditions than the write; the sign-off runs the bench without them.
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=code_argument, help="skip the search and write at this code")
+    parser.add_argument("--search-only", action="store_true", help="stop after the search")
+    options = parser.parse_args(argv)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         sizes = device_sizes(netlist)
-        code, fail = search_code(folder, header, netlist, vdd)
-        print(f"code = {code}", flush=True)
-        print(f"search_fail = {fail}", flush=True)
+        if options.code is None:
+            code, fail = search_code(folder, header, netlist, vdd)
+            print(f"code = {code}", flush=True)
+            print(f"search_fail = {fail}", flush=True)
+        else:
+            code = options.code
+            print(f"given_code = {code}", flush=True)
+        if options.search_only:
+            return 0
         limits = skew_limits(folder, header, netlist, code, sizes, vdd)
         for case, limit in limits.items():
             print(f"k_{case} = {limit:.2f}")

@@ -103,10 +103,12 @@ def wire_loads():
     return "\n".join(lines) + "\n"
 
 
-def macro_top(name, array):
-    # Column c = 4 b + g holds bit b of column group g.
+def macro_top(name, array, read_out=True):
+    # Column c = 4 b + g holds bit b of column group g. Without read_out the
+    # column predecoder of the read, the sense and the Q pins go, for benches
+    # that only write.
     ports = ("clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 "
-             "q0 q1 q2 q3 vdd vss")
+             + ("q0 q1 q2 q3 " if read_out else "") + "vdd vss")
     lines = [HEADER, f".subckt {name} {ports}", "", "* INPUT LATCHES AND PHASES",
              "xtiming clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4",
              "+ la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4",
@@ -114,7 +116,8 @@ def macro_top(name, array):
              "* DECODE",
              "xpre_row_low la2 la3 vdd pa0 pa1 pa2 pa3 pay0 pay1 pay2 pay3 vdd vss predecoder",
              "xpre_row_high la4 la5 vdd pb0 pb1 pb2 pb3 pby0 pby1 pby2 pby3 vdd vss predecoder",
-             "xpre_read la0 la1 vdd csn0 csn1 csn2 csn3 cs0 cs1 cs2 cs3 vdd vss predecoder",
+             *(["xpre_read la0 la1 vdd csn0 csn1 csn2 csn3 cs0 cs1 cs2 cs3 vdd vss predecoder"]
+               if read_out else []),
              "xpre_write la0 la1 wph cwn0 cwn1 cwn2 cwn3 cwe0 cwe1 cwe2 cwe3 vdd vss predecoder",
              f"xrow_decoder pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 {bus('rs')} vdd vss row_decoder", "",
              "* WRITE WORD LINE",
@@ -129,10 +132,11 @@ def macro_top(name, array):
         lines.append(f"xprecharge{column} pcb wbld{column} wblbd{column} rbld{column} vdd precharge")
         lines.append(f"xwrite{column} cwe{group} ld{bit} wbld{column} wblbd{column} vdd vss "
                      "write_driver")
-    lines += ["", "* READ OUT"]
-    for bit in range(4):
-        lines.append(f"xsense{bit} " + " ".join(f"rbld{4 * bit + group}" for group in range(4))
-                     + f" cs0 cs1 cs2 cs3 rph q{bit} vdd vss read_sense")
+    if read_out:
+        lines += ["", "* READ OUT"]
+        for bit in range(4):
+            lines.append(f"xsense{bit} " + " ".join(f"rbld{4 * bit + group}" for group in range(4))
+                         + f" cs0 cs1 cs2 cs3 rph q{bit} vdd vss read_sense")
     lines += ["", "* ARRAY AND ITS WIRES",
               "xwires " + " ".join(bus(f"{line}d") for line in ("wwl", "rwl", "wbl", "wblb", "rbl"))
               + " " + " ".join(bus(line) for line in ("wwl", "rwl", "wbl", "wblb", "rbl"))
@@ -151,7 +155,7 @@ def main():
     (here / "fossa_macro.spice").write_text(macro_top("fossa_macro", "array16x16"))
     (here / "fossa_cut.spice").write_text(macro_top("fossa_cut", "array_cut"))
     (here / "array_row.spice").write_text(row_array())
-    (here / "fossa_row.spice").write_text(macro_top("fossa_row", "array_row"))
+    (here / "fossa_row.spice").write_text(macro_top("fossa_row", "array_row", read_out=False))
 
 
 if __name__ == "__main__":

@@ -19,15 +19,18 @@ falling, so a request registered at falling edge k has its Q before falling edge
 
 After RST_N rises the controller probes code 31 with a write and read of 0101 and
 1010 at word 63 (row 15, group 3, which holds the far column), then bisects in five
-probes for the smallest passing code and adds a margin of 3. READY rises after 31
-cycles. FAIL rises if code 31 misses, and the user port is then still enabled at
-code 31.
+probes for the smallest passing code and adds a margin of 3. A probe takes four
+cycles, because the inverse read is judged at the falling edge that ends it, and READY
+rises 25 cycles after RST_N. FAIL rises if code 31 misses, and the user port is then
+still enabled at code 31.
 
 Figures
 -------
 
 The figures below come from the CI run of the first cut (schematic, estimated wire
-loads), one column a corner.
+loads), one column a corner. The writability row comes from ``signoff sim`` of the
+writability bench at each corner after its skew session moved to a supply ramp, with the
+smallest limit resolved to 0.1 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +84,11 @@ loads), one column a corner.
      - 2.48
      - 2.88
    * - Writability, smaller limit (sigma)
-     - 12.8 or more
-     - no figure (doc/failures.rst)
-     - 12.4
-     - 8.4
-     - 11.2
+     - 13.8
+     - 8.8
+     - 12.5
+     - 8.5
+     - 11.6
 
 Write energy is 1.89 pJ a word at tt (limit 1 pJ) and idle leakage 7.43 nA a bit at
 ff_1p32V_85C (limit 2 nA), both from supply current in a transient of the whole macro.

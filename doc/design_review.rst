@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification,
 working concrete cases through it. A second reading added cases 10 to 13, and the
-review of the first cut added cases 14 to 21. Their figures come from per-block supply
+review of the first cut added cases 14 to 22. Their figures come from per-block supply
 meters, a one-cell write-window sweep and the CI run of the first cut, all on the
 schematic with estimated wire loads.
 Each row names the run or test that covers it and whether that exists yet.
@@ -141,8 +141,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 19
      - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
      - blocks
-     - A supply ramp in the skew session, 0.1 sigma everywhere, a bracket widened until its top fails, bounds by count.
-     - writability at five corners, model_agreement (not yet)
+     - The skew session starts from a supply ramp on KLU and writes a nominal 0 in its first cycle. Every case is bracketed to 1.6 sigma and the smallest is resolved to 0.1 sigma, a passing top doubles until it fails, and the session is bounded by trial count, not seconds.
+     - writability at five corners (exists, 8.5 sigma at sf and 8.8 at ss); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
    * - 20
      - Code across extremes was planned across two processes, so a die searched hot at 1.32 V and writing cold at 1.08 V was never run.
      - costs margin
@@ -153,3 +153,8 @@ Each row names the run or test that covers it and whether that exists yet.
      - costs CI time
      - Aim it at the booster's code-0 row and show the model's word-line level move.
      - the second circuit fault (not yet)
+   * - 22
+     - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
+     - blocks landing on a small machine
+     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles (READY after 25 cycles, not 31), a half-select row without the read-out and its idle cycle, and the read bench at reltol 1e-3. The per-cycle cost is set by the periphery's device count, so the rest needs a leaner periphery.
+     - doc/timing.rst, CI wall and CPU time (exists); the budget is still missed (signoff/pending, ci_time)

@@ -199,3 +199,19 @@ all 60 decks of that run ran through, with 0 flips, worst closest approach to
 mid-supply 0.404 V at fs, and the same margins within 0.5 mV where both settings ran. The
 deck now keeps the 0.1 ns limit, about 56 s of one core a sample against 104 s at
 reltol 1e-4.
+
+Skew session with no operating point at ss
+------------------------------------------
+
+The skew session of the writability bench started with the supplies up and every whole
+cell of the cut set by ``.ic``. At ss_1p08V_m40C the operating point failed through gmin
+and source stepping, and the solver returned NaN at the first bench buffer, so no
+writability figure existed at that corner. The session now starts from a supply ramp,
+as the search run does, and its cycle 0 writes a nominal 0 into the critical cell.
+
+Two things failed on the way. With the Sparse solver, which the session had used
+because it needed fewer iterations from ``.ic``, the 18 ns of ramp and the first write
+took over 8 minutes of one core at ss, against 30 s with KLU, so the session runs on KLU.
+The cycle judge also took the word line's glitch during the ramp (0.33 V at 4.2 ns) for a
+pulse edge and stopped with "no single write word-line pulse". A cycle is now judged from
+1 ns after the previous clock fall, which for cycle 0 lies after the ramp.

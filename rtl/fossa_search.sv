@@ -24,14 +24,13 @@ module fossa_search #(
     WRITE_TRUE,
     READ_TRUE,
     WRITE_INVERSE,
-    READ_INVERSE,
-    CHECK
+    READ_INVERSE
   } phase_t;
 
   phase_t     phase;
   logic [2:0] probe;
   logic [4:0] low, high;
-  logic       true_ok, inverse_ok;
+  logic       true_ok;
 
   // BISECTION
   logic       probe_pass;
@@ -39,7 +38,9 @@ module fossa_search #(
   logic [5:0] margin_sum;
   logic [4:0] final_code;
 
-  assign probe_pass = true_ok && inverse_ok;
+  // The inverse read is judged at the falling edge that ends it, so the next
+  // probe starts without an idle cycle.
+  assign probe_pass = true_ok && (q == ~PATTERN);
 
   always_comb begin
     next_low  = low;
@@ -57,15 +58,10 @@ module fossa_search #(
   // READ COMPARE
   // Each read is compared at the falling edge after the high phase in which it ran.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
-      true_ok    <= 1'b0;
-      inverse_ok <= 1'b0;
-    end else begin
-      if (phase == READ_TRUE)
-        true_ok <= (q == PATTERN);
-      if (phase == READ_INVERSE)
-        inverse_ok <= (q == ~PATTERN);
-    end
+    if (!rst_n)
+      true_ok <= 1'b0;
+    else if (phase == READ_TRUE)
+      true_ok <= (q == PATTERN);
 
   // PROBE SEQUENCE
   always_ff @(negedge clk or negedge rst_n)
@@ -111,18 +107,14 @@ module fossa_search #(
           re    <= 1'b1;
         end
 
-        READ_INVERSE: begin
-          phase <= CHECK;
+        default: begin
+          low   <= next_low;
+          high  <= next_high;
           re    <= 1'b0;
           probe <= probe + 3'd1;
-        end
-
-        default: begin
-          low  <= next_low;
-          high <= next_high;
           // An unknown read counts as a miss, so the branch on a pass comes first.
-          if (probe_pass || probe != 3'd1) begin
-            if (probe == 3'(PROBES)) begin
+          if (probe_pass || probe != 3'd0) begin
+            if (probe == 3'(PROBES - 1)) begin
               done <= 1'b1;
               code <= final_code;
               pw   <= final_code;

@@ -96,10 +96,12 @@ def test_half_select_margin_takes_the_deepest_dip(tmp_path):
     half_select_table(tmp_path / "t.txt")
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
     time = columns[time_name]
-    # column 7 holds 1 and is half-selected in write 0 (15 to 25 ns): dip to 0.9 V;
-    # column 10 holds 1 and is half-selected in write 1 (25 to 35 ns): dip to 0.8 V
-    for name, low, start, end in (("v(xdut.xarray.xc15_7.q)", 0.9, 18e-9, 19e-9),
-                                  ("v(xdut.xarray.xc15_10.q)", 0.8, 28e-9, 29e-9)):
+    # column 7 holds 1 and is half-selected in write 0: dip to 0.9 V;
+    # column 10 holds 1 and is half-selected in write 1: dip to 0.8 V
+    first = 5e-9 + measure.HALF_SELECT_FIRST_CYCLE * PERIOD
+    for name, low, start in (("v(xdut.xarray.xc15_7.q)", 0.9, first + 3e-9),
+                             ("v(xdut.xarray.xc15_10.q)", 0.8, first + PERIOD + 3e-9)):
+        end = start + 1e-9
         columns[name] = [low if start <= moment <= end else value
                          for moment, value in zip(time, columns[name])]
     flips, misses, margin = measure.half_select(columns, time_name, VDD)

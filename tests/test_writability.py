@@ -131,16 +131,21 @@ class Threshold:
         return k <= self.limit
 
 
-@pytest.mark.parametrize("limit, expected, trials", [
-    (4.23, 4.2, 9), (3.5, 3.5, 9), (4.95, 4.9, 9), (3.05, 3.0, 9),
-    # outside 3 to 5 sigma the bracket stops at 0.4
-    (1.37, 1.2, 7), (5.55, 5.2, 7), (9.0, 8.8, 7),
+@pytest.mark.parametrize("limit, expected", [
+    (4.23, 4.2), (3.5, 3.5), (4.95, 4.9), (3.05, 3.0), (1.37, 1.3), (5.55, 5.5), (9.0, 9.0),
 ])
-def test_skew_limit_finds_a_known_threshold(limit, expected, trials):
+def test_skew_limit_finds_a_known_threshold(limit, expected):
     trial = Threshold(limit)
     assert bench.skew_limit(trial) == pytest.approx(expected, abs=1e-9)
     assert trial.asked[:2] == [bench.K_LOW, bench.K_HIGH]
-    assert len(trial.asked) == trials
+    assert len(trial.asked) == 9
+
+
+@pytest.mark.parametrize("limit, expected", [(1.37, 0.0), (5.55, 4.8), (9.0, 8.0)])
+def test_coarse_skew_limit_stops_at_a_bracket_of_1p6(limit, expected):
+    trial = Threshold(limit)
+    assert bench.skew_limit(trial, resolution=bench.COARSE_RESOLUTION) == pytest.approx(expected, abs=1e-9)
+    assert len(trial.asked) == 5
 
 
 def test_skew_limit_fails_at_the_low_end():
@@ -149,10 +154,17 @@ def test_skew_limit_fails_at_the_low_end():
     assert trial.asked == [bench.K_LOW]
 
 
-def test_skew_limit_passes_at_the_high_end():
-    trial = Threshold(100.0)
-    assert bench.skew_limit(trial) == bench.K_HIGH
-    assert trial.asked == [bench.K_LOW, bench.K_HIGH]
+def test_skew_limit_widens_past_a_passing_top():
+    # 8.79 capped at 12.8 would have read 12.8; 30 needs two widenings
+    trial = Threshold(30.04)
+    assert bench.skew_limit(trial) == pytest.approx(30.0, abs=1e-9)
+    assert trial.asked[:4] == [bench.K_LOW, bench.K_HIGH, 2 * bench.K_HIGH, 4 * bench.K_HIGH]
+    assert all(k <= 4 * bench.K_HIGH for k in trial.asked)
+
+
+def test_skew_limit_that_never_fails_is_an_error():
+    with pytest.raises(bench.BenchError):
+        bench.skew_limit(Threshold(1000.0))
 
 
 def test_skew_limit_of_an_inverted_trial_is_the_low_end():
@@ -173,6 +185,49 @@ def test_writability_is_the_smallest_limit_in_either_order():
     limits = {"write1": 4.2, "write0": 4.4, "half1": 3.0, "half0": 5.1}
     assert bench.writability(limits) == (3.0, "half1")
     assert bench.writability(dict(reversed(list(limits.items())))) == (3.0, "half1")
+
+
+def run_searches(thresholds):
+    """The trial loop of skew_limits against known limits, with the cell state it implies."""
+    searches = {case: bench.Bisection() for case in bench.CASES}
+    state, counted_trials = 0, 0
+    while (trial := bench.next_trial(searches, state)) is not None:
+        case, k, _ = trial
+        counted = bench.counts(searches, trial)
+        passed = k <= thresholds[case]
+        if counted:
+            searches[case].record(k, passed)
+            counted_trials += 1
+        after = bench.CASES[case]["after"]
+        state = after if passed else 1 - after
+        assert counted_trials < 80
+    return {case: search.limit for case, search in searches.items()}
+
+
+@pytest.mark.parametrize("thresholds, expected", [
+    # write0 and half0 share the coarse bracket 3.2 to 4.8, so both are refined
+    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 4.5}, {"write0": 4.2, "half0": 4.5}),
+    # write1 stays at the low end of its coarse bracket
+    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 8.5}, {"write0": 4.2, "write1": 4.8}),
+    # equal limits: both are refined
+    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 4.25}, {"write0": 4.2, "half0": 4.2}),
+    # the smallest lies far from the bars
+    ({"write1": 1.37, "write0": 6.0, "half1": 7.0, "half0": 8.0}, {"write1": 1.3}),
+])
+def test_smallest_case_is_refined_in_either_order(thresholds, expected):
+    for order in (thresholds, dict(reversed(list(thresholds.items())))):
+        limits = run_searches(order)
+        for case, value in expected.items():
+            assert limits[case] == pytest.approx(value, abs=1e-9)
+        assert bench.writability(limits)[0] == pytest.approx(min(expected.values()), abs=1e-9)
+
+
+def test_a_nominal_write_counts_only_as_a_pending_low_end():
+    searches = {case: bench.Bisection() for case in bench.CASES}
+    assert bench.counts(searches, ("write0", 0.0, False))
+    searches["write0"].record(bench.K_LOW, True)
+    assert not bench.counts(searches, ("write0", 0.0, False))
+    assert bench.counts(searches, ("write0", bench.K_HIGH, True))
 
 
 def test_next_trial_follows_the_stored_value():
@@ -230,6 +285,30 @@ def test_cycle_level_refuses(tmp_path, table, cycle, write):
         bench.cycle_level(columns, time_name, cycle, VDD, write=write)
 
 
+def ramp_table(path, glitch_at):
+    """Cycle 0 writes a 1, with a 0.3 V word-line glitch at glitch_at."""
+    step = 0.02e-9
+    times = [index * step for index in range(int(bench.stop_time(0) / step) + 1)]
+    rise = bench.rising_edge(0) + 0.7e-9
+    fall = bench.rising_edge(0) + 1.8e-9
+    word_line = [1.3 if rise <= time < fall else 0.3 if glitch_at <= time < glitch_at + 0.5e-9 else 0.0
+                 for time in times]
+    cell = [VDD if time >= rise + 0.3e-9 else 0.0 for time in times]
+    write_table(path, {"time": times, Q: cell, WORD_LINE: word_line})
+    return fossa_measure.read_table(str(path))
+
+
+def test_cycle_0_ignores_the_supply_ramp(tmp_path):
+    columns, time_name = ramp_table(tmp_path / "skew.txt", glitch_at=4e-9)
+    assert bench.cycle_level(columns, time_name, 0, VDD, write=True) == 1
+
+
+def test_cycle_0_refuses_a_glitch_after_the_ramp(tmp_path):
+    columns, time_name = ramp_table(tmp_path / "skew.txt", glitch_at=bench.stop_time(-1) + 1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_level(columns, time_name, 0, VDD, write=True)
+
+
 def test_garbled_skew_table_fails():
     with pytest.raises(fossa_measure.MeasureError):
         fossa_measure.read_table(str(CASES / "writability_garbled_skew.txt"))
@@ -244,7 +323,7 @@ def test_skew_table_without_the_word_line_fails(tmp_path):
 
 # SEARCH RESULT
 
-def search_table(path, code, fail, ready_at=330e-9, end=bench.SEARCH_STOP, bit_level=None):
+def search_table(path, code, fail, ready_at=270e-9, end=bench.SEARCH_STOP, bit_level=None):
     step = 1e-9
     times = [index * step for index in range(int(round(end / step)) + 1)]
     columns = {"time": times}
@@ -273,7 +352,7 @@ def test_search_without_ready_fails(tmp_path):
 
 def test_search_that_ends_early_fails(tmp_path):
     with pytest.raises(bench.BenchError):
-        bench.search_result(search_table(tmp_path / "s.txt", 5, 0, ready_at=200e-9, end=300e-9), VDD)
+        bench.search_result(search_table(tmp_path / "s.txt", 5, 0, ready_at=200e-9, end=250e-9), VDD)
 
 
 def test_search_with_an_undecided_code_bit_fails(tmp_path):
@@ -299,7 +378,9 @@ def test_skew_deck_skews_only_the_critical_cell():
     skewed = [line for line in deck.splitlines() if line.startswith("x") and line.endswith(" bitcell8t_skew")]
     assert len(skewed) == 1
     assert "\nxc15_15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd vss bitcell8t_skew\n" in deck
-    assert len([line for line in deck.splitlines() if line.startswith(".ic ")]) == 31
+    # the supply ramps, and cycle 0 sets the cell, so nothing starts from .ic
+    assert not [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert "vsupply vsup 0 pwl(0 0 5n {vdd})" in deck
 
 
 def test_pins_follow_the_code():
@@ -339,7 +420,7 @@ def test_fatal_lines():
 
 def test_session_runs_and_stops_on_an_error(tmp_path):
     deck = "* divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n.end\n"
-    session = bench.Session(tmp_path, "divider", deck, timeout=60)
+    session = bench.Session(tmp_path, "divider", deck)
     try:
         output = session.command("op", "print v(out)")
         assert any("5.000000e-01" in line for line in output)
@@ -348,3 +429,11 @@ def test_session_runs_and_stops_on_an_error(tmp_path):
     finally:
         session.close()
     assert (tmp_path / "divider.log").is_file()
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("argv", [["--code", "32"], ["--code", "-1"], ["--code", "three"]])
+def test_code_outside_the_range_is_refused(argv):
+    with pytest.raises(SystemExit):
+        bench.main(argv)

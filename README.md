@@ -107,7 +107,7 @@ named. Nothing is extracted yet and the model is not built.
 | function | 0 bits missed | 0 bits, code 3 at each corner | all five | met |
 | function_row_share (own row) | 0 bits missed | 0 bits | all five | met |
 | wwl_peak | at most 1.5 V | 1.433 V | ff_1p32V_85C (worst) | met |
-| writability | at least 3.5 sigma | 8.4 sigma (window 0 to 12.8 sigma) | sf_1p08V_m40C (smallest of four corners) | no figure at ss (skew session has no operating point), pending |
+| writability | at least 3.5 sigma | 8.5 sigma (13.8 tt, 8.8 ss, 12.5 ff, 11.6 fs), `signoff sim` of writability at each corner | sf_1p08V_m40C (worst) | met |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
 | half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.41 V or more from mid-supply (first samples at fs) | fs_1p08V_85C, ff_1p32V_85C | met |
 | read_access | at most 4 ns | 1.48 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
@@ -123,9 +123,10 @@ named. Nothing is extracted yet and the model is not built.
 
 The booster bench also prints the WWL just before the kick (1.09 V at ss, 1.34 V at ff)
 and the rail droop over T_WL(31) (6.5 mV at ff), and T_WL(31) is 2.91 ns at ss. The
-writability limits k_write and k_half are the smaller over both data values; where a
-case still passes at the top of the 0 to 12.8 sigma window, 12.8 is printed, so those
-figures are lower bounds.
+writability limits k_write and k_half are the smaller over both data values. The
+writability figure, the smallest of the four, is resolved to 0.1 sigma, and the other
+three are the low ends of brackets 1.6 sigma wide. A bracket whose top still passes is
+doubled until it fails.
 
 ## Running
 
