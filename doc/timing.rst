@@ -50,11 +50,15 @@ generator was cut from 822 to about 140 devices in the same step.
 Function bench
 --------------
 
-The function run is 755 ns: the supply ramp and reset (3 cycles), the search (31
-cycles) and the pattern of 16 writes, 16 reads and the four row-share writes and reads
-(42 cycles). At tt_1p20V_25C it took 26.6 min of one core in
-``signoff sim signoff/fossa.toml function --corner tt_1p20V_25C``, so the bench has
-``minutes = 45``.
+The function run is 695 ns: the supply ramp and reset (3 cycles), the search (25
+cycles, a probe of four) and the pattern of 16 writes, 16 reads and the four row-share
+writes and reads (42 cycles). At tt_1p20V_25C it took 24.0 min of wall time and 13,789
+timepoints in ``signoff sim signoff/fossa.toml function --corner tt_1p20V_25C``, with up
+to three other runs on the machine, so the bench keeps ``minutes = 55``. The search of
+31 cycles took 14,600 timepoints. A write cycle costs about 220 timepoints and an idle
+one about 120, almost all of them within 1.5 ns of a clock edge, and ngspice spends 90 %
+of its time evaluating devices (the cost deck at tt: 67 of 74 s in matrix load), so the
+cost of a cycle follows the device count.
 
 Bench costs
 -----------
@@ -78,9 +82,9 @@ halfselect is one run.
      - tt_1p20V_25C
      - 27.7
      - 5 corners
-   * - writability (search 13 min of wall time, skew trials 5)
-     - tt_1p20V_25C
-     - 14.1
+   * - writability (search 8.3 min of wall time, 34 skew trials 12.4 min of CPU)
+     - ss_1p08V_m40C
+     - 20.7
      - 5 corners
    * - halfselect, one sample at reltol 1e-4 and 0.1 ns
      - tt_1p20V_25C
@@ -90,10 +94,18 @@ halfselect is one run.
      - fs_1p08V_85C, ff_1p32V_85C
      - 0.94
      - 30 samples at 2 corners
-   * - read
-     - tt_1p20V_25C
-     - 4.2
+   * - read at reltol 1e-3
+     - ss_1p08V_m40C
+     - 1.6
      - 5 corners
+   * - halfselect, row without read-out, one sample (994 timepoints)
+     - tt_1p20V_25C
+     - 0.79
+     - 30 samples at 2 corners
+   * - halfselect, row without read-out, 30 samples eight at a time (mean)
+     - fs_1p08V_85C
+     - 0.86
+     - 30 samples at 2 corners
    * - leakage (benches/supply.sp)
      - tt_1p20V_25C
      - 4.5
