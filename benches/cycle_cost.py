@@ -19,24 +19,36 @@ TOTALS = {"time": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)$
           "iterations": re.compile(r"^Transient iterations = (\d+)$")}
 
 
-def device_count(top):
-    """sg13_lv devices below one subcircuit of the cells in cells/."""
+def device_count(top, folder=ROOT / "cells"):
+    """sg13_lv devices below one subcircuit of the cells in folder, nested ones included."""
     children = {}
-    current = None
-    for path in sorted((ROOT / "cells").glob("*.spice")):
+    open_cells = []
+    pending = False  # the last line was an instance that a + line may go on
+    for path in sorted(Path(folder).glob("*.spice")):
         for line in path.read_text().splitlines():
             fields = line.split(";")[0].split("$")[0].split()
             if not fields or fields[0].startswith("*"):
                 continue
             if fields[0].lower() == ".subckt":
-                current = fields[1]
-                children[current] = []
+                open_cells.append(fields[1])
+                children[fields[1]] = []
             elif fields[0].lower() == ".ends":
-                current = None
-            elif current and fields[0][0] in "xX":
-                children[current].append([field for field in fields[1:] if "=" not in field][-1])
+                if not open_cells:
+                    raise SystemExit(f"{path.name}: .ends without .subckt")
+                open_cells.pop()
+            elif fields[0].startswith("+"):
+                if pending:
+                    words = [field for field in fields[1:] if "=" not in field]
+                    if words:
+                        children[open_cells[-1]][-1] = words[-1]
+                continue
+            elif open_cells and fields[0][0] in "xX":
+                children[open_cells[-1]].append([field for field in fields[1:] if "=" not in field][-1])
+                pending = True
+                continue
+            pending = False
     if top not in children:
-        raise SystemExit(f"no subcircuit {top} in cells/")
+        raise SystemExit(f"no subcircuit {top} in {folder}")
 
     def count(name):
         return sum(1 if child.startswith("sg13_lv_") else count(child) if child in children else 0

@@ -33,21 +33,21 @@ cwire3 q3 0 10f
 * a pass or fail of the pattern needs no tighter tolerance, and this one halves the timepoints
 .option reltol=1e-3
 .csparam logic_half={vdd/2}
-* search ends near 270 ns and the last row-share read is sampled before 690 ns
+* search ends near 280 ns and the last row-share read is sampled before 700 ns
 .save v(clk) v(ready) v(fail) v(q0) v(q1) v(q2) v(q3) v(code0) v(code1) v(code2) v(code3) v(code4)
-.tran 0.5n 695n
+.tran 0.5n 705n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata function.txt v(clk) v(ready) v(q0) v(q1) v(q2) v(q3)
-meas tran code_bit0 find v(code0) at=690n
-meas tran code_bit1 find v(code1) at=690n
-meas tran code_bit2 find v(code2) at=690n
-meas tran code_bit3 find v(code3) at=690n
-meas tran code_bit4 find v(code4) at=690n
-meas tran fail_level find v(fail) at=690n
+meas tran code_bit0 find v(code0) at=700n
+meas tran code_bit1 find v(code1) at=700n
+meas tran code_bit2 find v(code2) at=700n
+meas tran code_bit3 find v(code3) at=700n
+meas tran code_bit4 find v(code4) at=700n
+meas tran fail_level find v(fail) at=700n
 let half = logic_half
 let code = (code_bit0 gt half) + 2 * (code_bit1 gt half) + 4 * (code_bit2 gt half) + 8 * (code_bit3 gt half) + 16 * (code_bit4 gt half)
 let failed = fail_level gt half

@@ -56,8 +56,9 @@ xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 vdd 0 fossa_row
 * RUN
 * reltol 1e-3 takes a sample from about 2,500 to 1,040 timepoints. Keep the
 * 0.1 ns step limit, because with 0.5 ns 14 of 60 samples stopped at node vdd
-* with timestep too small.
-.option reltol=1e-3
+* with timestep too small. abstol 1e-11 carries the sample that stopped where
+* the longest pulse ends, a picoamp tolerance against microamp cell currents.
+.option reltol=1e-3 abstol=1e-11
 .save v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q)
 + v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q)
 + v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q)

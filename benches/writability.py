@@ -40,14 +40,16 @@ CASES = {
     "half0": {"stored": 1, "group": 0, "word": 0xA, "after": 1},
 }
 
-# BISECTION WINDOW
-# Trials land on a 0.1 grid (12.8 is 128 steps). Every case is first resolved
-# to 1.6, then the smallest is taken on to 0.1, so that writability is exact to
-# 0.1 wherever it lies. A top that still passes doubles, at most WIDENINGS times.
+# SEARCH WINDOW
+# Writability is the smallest of the four case limits, so only the case that
+# sets it is resolved to 0.1 sigma. Every case is first tried at one top, which
+# doubles, at most WIDENINGS times, while all four pass. The case that failed
+# lowest is bisected down to 0.1 on a 0.1 grid, and each other case is then
+# tried once just below that failure: a pass shows that its own limit is no
+# smaller, and a failure makes it the case to bisect.
 K_LOW = 0.0
 K_HIGH = 12.8
 RESOLUTION = 0.1
-COARSE_RESOLUTION = 1.6
 WIDENINGS = 3
 
 # SKEW RUN
@@ -66,8 +68,8 @@ SKEW_NODES = (f"v({CRITICAL_CELL}.q)", "v(xdut.wwl15)")
 SKEW_TABLE = "skew.txt"
 
 # SEARCH RUN
-# RST_N rises at 22 ns and the search takes 25 cycles, so READY rises at 270 ns.
-SEARCH_STOP = 280e-9
+# RST_N rises at 22 ns and the search takes 26 cycles, so READY rises at 280 ns.
+SEARCH_STOP = 290e-9
 SEARCH_NODES = ("ready", "fail", "code0", "code1", "code2", "code3", "code4")
 
 # Lines of an ngspice log that void its results
@@ -146,68 +148,79 @@ def gate_offsets(sizes, case, k):
     return offsets
 
 
-# BISECTION
+# SEARCH
 
-class Bisection:
-    """Largest k at or above low at which a trial passes, to a resolution.
+def on_grid(k):
+    return round(round(k / RESOLUTION) * RESOLUTION, 6)
 
-    Both ends are tried first. A failure at low gives low. A pass at high moves
-    the bracket up to [high, 2 high], so the bracket never rests on an estimate.
+
+class SmallestLimit:
+    """Smallest over the cases of the largest k at which a case's trial passes.
+
+    Each case keeps the largest k that passed (low, K_LOW until one has) and the
+    smallest that failed (high, None until one has). The bound is the smallest
+    failure of any case. A case is settled once its low lies within RESOLUTION
+    of min(its high, the bound), so the smallest low is then the figure to
+    RESOLUTION, and every other low is a floor of its own limit.
     """
 
-    def __init__(self, low=K_LOW, high=K_HIGH, resolution=COARSE_RESOLUTION):
-        self.low, self.high = low, high
-        self.resolution = resolution
-        self.ends = [low, high]
-        self.widenings = 0
-        self.exact = False
-        self.limit = None
+    def __init__(self, cases, top=K_HIGH, widenings=WIDENINGS):
+        self.low = {case: K_LOW for case in cases}
+        self.high = {case: None for case in cases}
+        self.top = top
+        self.ceiling = top * 2 ** widenings
+
+    @property
+    def bound(self):
+        failures = [high for high in self.high.values() if high is not None]
+        return min(failures) if failures else None
+
+    def level(self):
+        """The top that every case is tried at before any goes higher."""
+        level = self.top
+        while all(low >= level for low in self.low.values()):
+            if 2 * level > self.ceiling:
+                raise BenchError(f"every case still passes at k = {level:g}")
+            level = 2 * level
+        return level
+
+    def settled(self, case, bound):
+        top = bound if self.high[case] is None else min(self.high[case], bound)
+        return top - self.low[case] <= RESOLUTION + 1e-9
+
+    def holder_settled(self):
+        bound = self.bound
+        return any(self.high[case] == bound and self.settled(case, bound) for case in self.low)
+
+    def next_k(self, case):
+        """The k that case asks for next, or None while it waits or once it is settled."""
+        bound, low, high = self.bound, self.low[case], self.high[case]
+        if bound is None:
+            level = self.level()
+            return level if low < level else None
+        if self.settled(case, bound):
+            return None
+        if high != bound and self.holder_settled():
+            return on_grid(bound - RESOLUTION)
+        top = bound if high is None else min(high, bound)
+        return on_grid((low + top) / 2)
 
     @property
     def done(self):
-        return self.limit is not None
+        return self.bound is not None and all(self.settled(case, self.bound) for case in self.low)
 
-    @property
-    def refined(self):
-        return self.exact or self.resolution <= RESOLUTION + 1e-12
-
-    def next_k(self):
-        if self.done:
-            return None
-        return self.ends[0] if self.ends else round((self.low + self.high) / 2, 6)
-
-    def record(self, k, passed):
-        if k != self.next_k():
-            raise BenchError(f"trial at k = {k} was not asked for")
-        if self.ends:
-            self.ends.pop(0)
-            if k == self.low and not passed:
-                self.limit = self.low
-                self.exact = True
-                return
-            if k == self.high and passed:
-                if self.widenings == WIDENINGS:
-                    raise BenchError(f"a trial still passes at k = {k:g}")
-                self.widenings += 1
-                self.low, self.high = self.high, round(2 * self.high, 6)
-                self.ends = [self.high]
-                return
-        elif passed:
-            self.low = k
+    def record(self, case, k, passed):
+        if k != self.next_k(case):
+            raise BenchError(f"trial of {case} at k = {k} was not asked for")
+        if passed:
+            self.low[case] = k
         else:
-            self.high = k
-        self.settle()
+            self.high[case] = k
 
-    def settle(self):
-        if not self.ends and self.high - self.low - 1e-9 <= self.resolution:
-            self.limit = self.low
-
-    def refine(self):
-        """Reopens the bracket down to RESOLUTION."""
-        self.resolution = RESOLUTION
-        if not self.exact:
-            self.limit = None
-            self.settle()
+    def limits(self):
+        if not self.done:
+            raise BenchError("the skew search is not finished")
+        return dict(self.low)
 
 
 def writability(limits):
@@ -216,53 +229,20 @@ def writability(limits):
     return limits[case], case
 
 
-def skew_limit(trial, low=K_LOW, high=K_HIGH, resolution=RESOLUTION):
-    search = Bisection(low, high, resolution)
-    while not search.done:
-        k = search.next_k()
-        search.record(k, trial(k))
-    return search.limit
-
-
-def refine_smallest(searches):
-    """Reopens the case with the smallest limit if it is still coarse.
-
-    An unrefined case goes first on a tie, so the smallest limit is always one
-    resolved to RESOLUTION. True when a case was reopened.
-    """
-    case = min(searches, key=lambda name: (searches[name].limit, searches[name].refined))
-    if searches[case].refined:
-        return False
-    searches[case].refine()
-    return True
-
-
-def counts(searches, trial):
-    """Whether a trial's result goes into its case.
-
-    A nominal write at k = 0 is also the low-end trial of its case while that
-    is still asked for, which saves a cycle a case.
-    """
-    case, k, counted = trial
-    return counted or searches[case].next_k() == k
-
-
-def next_trial(searches, state):
+def next_trial(search, state):
     """(case, k, counted) for the next cycle, with the critical cell holding state.
 
-    A case runs only from the value that it starts from. When every case that
-    starts from state is done but others are not, a nominal write flips the cell
-    and is not counted. Once all are done, the smallest is refined. None when
-    nothing is left.
+    A case runs only from the value that it starts from. When no case that
+    starts from state asks for a trial but the search is not done, a nominal
+    write flips the cell and is not counted. None when the search is done.
     """
-    while True:
-        for case, search in searches.items():
-            if not search.done and CASES[case]["stored"] == state:
-                return case, search.next_k(), True
-        if not all(search.done for search in searches.values()):
-            return ("write1" if state == 0 else "write0"), 0.0, False
-        if not refine_smallest(searches):
-            return None
+    for case in search.low:
+        k = search.next_k(case)
+        if k is not None and CASES[case]["stored"] == state:
+            return case, k, True
+    if search.done:
+        return None
+    return ("write1" if state == 0 else "write0"), 0.0, False
 
 
 # DECKS
@@ -476,7 +456,7 @@ class Session:
 # SKEW TRIALS
 
 def skew_limits(folder, header, netlist, code, sizes, vdd):
-    searches = {case: Bisection() for case in CASES}
+    search = SmallestLimit(CASES)
     session = Session(folder, "skew", skew_deck(header, netlist, code, sizes, vdd))
     trials = open(folder / "trials.txt", "w")
     trials.write("cycle case k passed cpu_s\n")
@@ -489,18 +469,17 @@ def skew_limits(folder, header, netlist, code, sizes, vdd):
             session.command(f"wrdata {SKEW_TABLE} " + " ".join(SKEW_NODES))
             columns, time_name = fossa_measure.read_table(str(folder / SKEW_TABLE))
             level = cycle_level(columns, time_name, cycle, vdd, write=True)
-            case, k, _ = trial
-            counted = counts(searches, trial)
+            case, k, counted = trial
             passed = level == CASES[case]["after"]
             kind = "" if counted else " nominal"
             trials.write(f"{cycle} {case} {k:.2f} {int(passed)} {session.cpu_seconds():.0f}{kind}\n")
             trials.flush()
             if counted:
-                searches[case].record(k, passed)
+                search.record(case, k, passed)
             elif not passed:
                 raise BenchError(f"cycle {cycle}: a nominal {case} failed, the cell cannot be flipped")
             state = level
-            trial = next_trial(searches, state)
+            trial = next_trial(search, state)
             if trial is None:
                 break
             cycle += 1
@@ -512,7 +491,7 @@ def skew_limits(folder, header, netlist, code, sizes, vdd):
     finally:
         session.close()
         trials.close()
-    return {case: search.limit for case, search in searches.items()}
+    return search.limits()
 
 
 # SEARCH
@@ -631,6 +610,7 @@ def main(argv=None):
         if options.search_only:
             return 0
         limits = skew_limits(folder, header, netlist, code, sizes, vdd)
+        # the smallest is resolved to RESOLUTION; the others are floors of their limits
         for case, limit in limits.items():
             print(f"k_{case} = {limit:.2f}")
         sigma, _ = writability(limits)

@@ -20,9 +20,11 @@ falling, so a request registered at falling edge k has its Q before falling edge
 After RST_N rises the controller probes code 31 with a write and read of 0101 and
 1010 at word 63 (row 15, group 3, which holds the far column), then bisects in five
 probes for the smallest passing code and adds a margin of 3. A probe takes four
-cycles, because the inverse read is judged at the falling edge that ends it, and READY
-rises 25 cycles after RST_N. FAIL rises if code 31 misses, and the user port is then
-still enabled at code 31.
+cycles: each read is registered at the falling edge that ends it, and the next probe's
+code is formed from those registers while its first write waits for CLK rising. One
+cycle after the last probe counts it, so READY rises 26 cycles after RST_N. FAIL rises
+six cycles after RST_N if code 31 misses, and the user port is then still enabled at
+code 31.
 
 Figures
 -------

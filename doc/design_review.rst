@@ -102,8 +102,9 @@ Each row names the run or test that covers it and whether that exists yet.
      - Bisecting only inside a window around the model's figure lets a wrong model
        set the transistor result that is meant to check it.
      - blocks
-     - The skew search simulates both ends of its bracket (0 and 8 sigma) before
-       bisecting, so no estimate bounds the result.
+     - The skew search tries every case at a fixed top of 12.8 sigma, doubled while
+       all four pass, and bisects down from there to 0, so no estimate bounds the
+       result.
      - writability (exists)
    * - 13
      - The 8T cell is asymmetric (the read stack loads QB), yet the write and
@@ -112,7 +113,9 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks
      - k_w and k_h are the smaller limit over both values, with the skew
        directions mirrored for each.
-     - writability, k_write0, k_write1, k_half0, k_half1 (exists)
+     - writability, k_write0, k_write1, k_half0, k_half1 (exists; the case that sets the
+       figure is resolved to 0.1 sigma, and each other one is shown to pass just below
+       that case's failure)
    * - 14
      - With CLK stopped high nothing holds RBL. At ff and 85 C it leaks to 0.61 V in about 100 us, the 16 sense inverters draw 272 uA, and the open output latch turns the word's 1 bits to 0.
      - blocks
@@ -141,7 +144,7 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 19
      - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
      - blocks
-     - The skew session starts from a supply ramp on KLU and writes a nominal 0 in its first cycle. Every case is bracketed to 1.6 sigma and the smallest is resolved to 0.1 sigma, a passing top doubles until it fails, and the session is bounded by trial count, not seconds.
+     - The skew session starts from a supply ramp on KLU and writes a nominal 0 in its first cycle. Every case is tried at one top, which doubles while all four pass; the case that fails lowest is bisected to 0.1 sigma and each other case is tried once just below its failure, so the smallest limit is exact to 0.1 sigma in about 15 trials, and the session is bounded by trial count, not seconds.
      - writability at five corners (exists, 8.5 sigma at sf and 8.8 at ss); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
    * - 20
      - Code across extremes was planned across two processes, so a die searched hot at 1.32 V and writing cold at 1.08 V was never run.
@@ -156,5 +159,5 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
-     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles (READY after 25 cycles, not 31), a half-select row without the read-out and its idle cycle, and the read bench at reltol 1e-3. The per-cycle cost is set by the periphery's device count, so the rest needs a leaner periphery.
+     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, and the read bench at reltol 1e-3. The per-cycle cost is set by the periphery's device count, so the rest needs a leaner periphery.
      - doc/timing.rst, CI wall and CPU time (exists); the budget is still missed (signoff/pending, ci_time)

@@ -117,7 +117,8 @@ The first pulse generator turned the edge back at the selected tap, so each code
 four gate stages and two rhigh RC delays: 234 ps a step at tt, T_WL(0) of 393 ps and
 about 7.6 ns at code 31, past the falling clock edge. It is now two single-direction
 chains, even and odd codes, one cell for two codes, and the tap cell ends the pulse
-through a group line into a precharged done node. It also went from 822 to 143 devices.
+through a group line into a precharged done node. It has 391 devices by a count that
+follows nested subcircuits (143 were counted at the time, without the delay cells).
 
 Pulse step tracking the corners too widely
 ------------------------------------------
@@ -215,3 +216,28 @@ took over 8 minutes of one core at ss, against 30 s with KLU, so the session run
 The cycle judge also took the word line's glitch during the ramp (0.33 V at 4.2 ns) for a
 pulse edge and stopped with "no single write word-line pulse". A cycle is now judged from
 1 ns after the previous clock fall, which for cycle 0 lies after the ramp.
+
+Inverse read judged in the compare cycle
+----------------------------------------
+
+The four-cycle search probe judged the inverse read at the falling edge that ends it and
+fed that compare straight into the bisection, so Q passed a 4-bit compare, the pass
+select, the code adder and the code multiplexer inside the 1 ns that the read leaves
+before that edge. The routed start-up logic then missed setup by 1.121 ns at the kit's
+slow Liberty corner (CI run of 7443a78). Both reads are now registered at the falling
+edge that ends them, as the true read always was, and the next probe's code is formed
+from those registers while its first write waits for CLK rising. The flow then gave
+0.0725 ns of slow slack and 0.127 ns of fast slack (make flow-bench), and READY rises one
+cycle later, 26 cycles after RST_N.
+
+Half-select sample stopped in its first write
+---------------------------------------------
+
+With the idle cycle gone, sample 9 at ff_1p32V_85C stopped at 7.2 ns with timestep too
+small at node vdd, where the longest pulse ends and the last delay cells of the pulse
+generator switch within one 79 ps step. The same deck ran through at reltol 1e-4, with
+trapezoidal integration, with a 50 ps step limit and with abstol 1e-11 (plain ngspice on
+the sample's deck). The deck now sets abstol 1e-11, which also took the fewest
+timepoints (843 against 1,185 at a 50 ps limit). With it all 60 samples at fs and ff ran
+through with 0 flips and a worst margin of 0.406 V, at 796 timepoints a sample on
+average (signoff sim of halfselect at both corners).

@@ -5,12 +5,14 @@ Cycle cost of the whole macro
 -----------------------------
 
 benches/cycle_cost.py runs benches/cycle_cost.sp, the whole macro (schematic,
-fossa_macro, 2,602 sg13_lv devices with the gated pulse generator) through a supply
+fossa_macro with the gated pulse generator) through a supply
 ramp, a write, a read, a second write and an idle cycle of the critical word at code 31,
 at ss_1p08V_m40C on one core. It writes doc/cycle_cost.csv. ngspice reported 259.4 s of
 analysis and 7,957 iterations for 60 ns, and the script shares that time out by the
 timepoints of each cycle. The machine was running other simulations at the same time,
-so the CPU figures are upper bounds.
+so the CPU figures are upper bounds. The macro has 3,467 sg13_lv devices. The 2,602 in
+the header of doc/cycle_cost.csv came from a count that stopped at the first nested
+subcircuit (pulse_cell in pulse_gen); the count is fixed and the table was not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +47,7 @@ write at ss (doc/failures.rst). A write then costs about 62 s, over the 40 s tha
 function run of about 75 cycles can afford. We cut timepoints rather than the pattern:
 the function deck runs at reltol 1e-3, which halved the timepoints of an eight-cycle
 read run on the cut (3,068 to 1,439), and uses KLU and a 0.5 ns step limit. The pulse
-generator was cut from 822 to about 140 devices in the same step.
+generator was cut to its gated form, 391 devices, in the same step.
 
 Function bench
 --------------

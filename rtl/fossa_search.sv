@@ -24,60 +24,73 @@ module fossa_search #(
     WRITE_TRUE,
     READ_TRUE,
     WRITE_INVERSE,
-    READ_INVERSE
+    READ_INVERSE,
+    SETTLE
   } phase_t;
 
   phase_t     phase;
   logic [2:0] probe;
   logic [4:0] low, high;
-  logic       true_ok;
+  logic [4:0] trial;        // code of the probe in flight
+  logic       true_ok, inverse_ok;
+  logic       judged;       // inverse_ok holds a probe that low and high do not count yet
 
   // BISECTION
+  // Both reads are registered at the falling edge that ends them, so q meets
+  // one flip-flop's setup only. The next probe's code is formed from those
+  // registers in the low phase of its first write, before the macro latches
+  // close on CLK rising.
   logic       probe_pass;
   logic [4:0] next_low, next_high, next_trial;
   logic [5:0] margin_sum;
   logic [4:0] final_code;
 
-  // The inverse read is judged at the falling edge that ends it, so the next
-  // probe starts without an idle cycle.
-  assign probe_pass = true_ok && (q == ~PATTERN);
+  assign probe_pass = true_ok && inverse_ok;
 
   always_comb begin
     next_low  = low;
     next_high = high;
     if (probe_pass)
-      next_high = pw;
+      next_high = trial;
     else
-      next_low = pw + 5'd1;
+      next_low = trial + 5'd1;
   end
 
   assign next_trial = 5'((6'(next_low) + 6'(next_high)) >> 1);
   assign margin_sum = 6'(next_high) + 6'(MARGIN);
   assign final_code = margin_sum[5] ? 5'd31 : margin_sum[4:0];
 
+  assign pw = judged ? next_trial : trial;
+
   // READ COMPARE
   // Each read is compared at the falling edge after the high phase in which it ran.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)
-      true_ok <= 1'b0;
-    else if (phase == READ_TRUE)
-      true_ok <= (q == PATTERN);
+    if (!rst_n) begin
+      true_ok    <= 1'b0;
+      inverse_ok <= 1'b0;
+    end else begin
+      if (phase == READ_TRUE)
+        true_ok <= (q == PATTERN);
+      if (phase == READ_INVERSE)
+        inverse_ok <= (q == ~PATTERN);
+    end
 
   // PROBE SEQUENCE
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase <= START;
-      probe <= '0;
-      low   <= '0;
-      high  <= 5'd31;
-      a     <= '0;
-      d     <= '0;
-      we    <= 1'b0;
-      re    <= 1'b0;
-      pw    <= '0;
-      done  <= 1'b0;
-      fail  <= 1'b0;
-      code  <= '0;
+      phase  <= START;
+      probe  <= '0;
+      low    <= '0;
+      high   <= 5'd31;
+      trial  <= '0;
+      judged <= 1'b0;
+      a      <= '0;
+      d      <= '0;
+      we     <= 1'b0;
+      re     <= 1'b0;
+      done   <= 1'b0;
+      fail   <= 1'b0;
+      code   <= '0;
     end else if (!done) begin
       case (phase)
         START: begin
@@ -85,13 +98,30 @@ module fossa_search #(
           a     <= CRITICAL_ADDRESS;
           d     <= PATTERN;
           we    <= 1'b1;
-          pw    <= 5'd31;
+          trial <= 5'd31;
         end
 
         WRITE_TRUE: begin
           phase <= READ_TRUE;
           we    <= 1'b0;
           re    <= 1'b1;
+          if (judged) begin
+            // The last probe is counted now, while this write ran at its outcome.
+            low    <= next_low;
+            high   <= next_high;
+            trial  <= next_trial;
+            judged <= 1'b0;
+            // An unknown read counts as a miss, so the branch on a pass comes first.
+            if (probe_pass || probe != 3'd1) begin
+              // the search goes on with this write
+            end else begin
+              fail  <= 1'b1;
+              done  <= 1'b1;
+              code  <= 5'd31;
+              trial <= 5'd31;
+              re    <= 1'b0;
+            end
+          end
         end
 
         READ_TRUE: begin
@@ -107,29 +137,25 @@ module fossa_search #(
           re    <= 1'b1;
         end
 
-        default: begin
-          low   <= next_low;
-          high  <= next_high;
-          re    <= 1'b0;
-          probe <= probe + 3'd1;
-          // An unknown read counts as a miss, so the branch on a pass comes first.
-          if (probe_pass || probe != 3'd0) begin
-            if (probe == 3'(PROBES - 1)) begin
-              done <= 1'b1;
-              code <= final_code;
-              pw   <= final_code;
-            end else begin
-              phase <= WRITE_TRUE;
-              d     <= PATTERN;
-              we    <= 1'b1;
-              pw    <= next_trial;
-            end
+        READ_INVERSE: begin
+          re     <= 1'b0;
+          probe  <= probe + 3'd1;
+          judged <= 1'b1;
+          if (probe == 3'(PROBES - 1)) begin
+            phase <= SETTLE;
           end else begin
-            fail <= 1'b1;
-            done <= 1'b1;
-            code <= 5'd31;
-            pw   <= 5'd31;
+            phase <= WRITE_TRUE;
+            d     <= PATTERN;
+            we    <= 1'b1;
           end
+        end
+
+        default: begin
+          // SETTLE: the last probe is counted with no command in flight.
+          judged <= 1'b0;
+          done   <= 1'b1;
+          code   <= final_code;
+          trial  <= final_code;
         end
       endcase
     end

@@ -4,8 +4,8 @@
 module tb_ctrl;
 
   localparam int MARGIN        = 3;
-  localparam int SEARCH_CYCLES = 24;    // falling edges from reset release to READY
-  localparam int FAIL_CYCLES   = 4;     // the same when code 31 misses
+  localparam int SEARCH_CYCLES = 25;    // falling edges from reset release to READY
+  localparam int FAIL_CYCLES   = 5;     // the same when code 31 misses
   localparam int NEVER         = 32;    // pass code that no pulse reaches
   localparam int OPERATIONS    = 40;
 

@@ -42,3 +42,24 @@ def test_device_count_known_answers():
 def test_device_count_unknown_cell_fails():
     with pytest.raises(SystemExit):
         cycle_cost.device_count("nokit_cell")
+
+
+def test_device_count_counts_past_a_nested_subcircuit():
+    # outer: two inverters of inner, the second on a continuation line, then one
+    # more device after inner's .ends; top: two of outer, and a resistor that is
+    # no transistor
+    folder = CASES / "device_count"
+    assert cycle_cost.device_count("inner", folder) == 2
+    assert cycle_cost.device_count("outer", folder) == 5
+    assert cycle_cost.device_count("top", folder) == 10
+
+
+def test_device_count_of_the_project_blocks_with_nested_cells():
+    # read_sense holds sense_inv and mux_nand2 inside it
+    assert cycle_cost.device_count("read_sense") == 46
+
+
+def test_device_count_stray_ends_fails(tmp_path):
+    (tmp_path / "stray.spice").write_text(".subckt a x vss\nxn x x vss vss sg13_lv_nmos\n.ends a\n.ends b\n")
+    with pytest.raises(SystemExit):
+        cycle_cost.device_count("a", tmp_path)

@@ -117,65 +117,91 @@ def test_mirror_offsets_swap_sides():
     assert write0["pdr"] > 0 > write0["pdl"]
 
 
-# BISECTION
+# SEARCH
 
 class Threshold:
-    """A trial that passes up to a known k, and records what it was asked."""
+    """Trials that pass up to a known k for each case, recording what was asked."""
 
-    def __init__(self, limit):
-        self.limit = limit
+    def __init__(self, limits):
+        self.limits = limits
         self.asked = []
 
-    def __call__(self, k):
-        self.asked.append(k)
-        return k <= self.limit
+    def __call__(self, case, k):
+        self.asked.append((case, k))
+        return k <= self.limits[case]
+
+
+def run_search(thresholds):
+    """The trial loop of skew_limits against known limits, with the cell state it implies."""
+    search = bench.SmallestLimit(thresholds)
+    trial = Threshold(thresholds)
+    state, cycles = 0, 0
+    while (step := bench.next_trial(search, state)) is not None:
+        case, k, counted = step
+        passed = trial(case, k) if counted else True
+        if counted:
+            search.record(case, k, passed)
+        after = bench.CASES[case]["after"]
+        stored = bench.CASES[case]["stored"]
+        if passed:
+            state = after
+        else:
+            state = stored if case.startswith("write") else 1 - stored
+        cycles += 1
+        assert cycles < bench.MAX_CYCLES
+    return search.limits(), trial.asked, cycles
 
 
 @pytest.mark.parametrize("limit, expected", [
     (4.23, 4.2), (3.5, 3.5), (4.95, 4.9), (3.05, 3.0), (1.37, 1.3), (5.55, 5.5), (9.0, 9.0),
 ])
-def test_skew_limit_finds_a_known_threshold(limit, expected):
-    trial = Threshold(limit)
-    assert bench.skew_limit(trial) == pytest.approx(expected, abs=1e-9)
-    assert trial.asked[:2] == [bench.K_LOW, bench.K_HIGH]
-    assert len(trial.asked) == 9
+def test_one_case_finds_a_known_threshold(limit, expected):
+    limits, asked, _ = run_search({"write1": limit})
+    assert limits["write1"] == pytest.approx(expected, abs=1e-9)
+    assert asked[0] == ("write1", bench.K_HIGH)
+    # 12.8 and seven halvings of it down to 0.1
+    assert len(asked) == 8
 
 
-@pytest.mark.parametrize("limit, expected", [(1.37, 0.0), (5.55, 4.8), (9.0, 8.0)])
-def test_coarse_skew_limit_stops_at_a_bracket_of_1p6(limit, expected):
-    trial = Threshold(limit)
-    assert bench.skew_limit(trial, resolution=bench.COARSE_RESOLUTION) == pytest.approx(expected, abs=1e-9)
-    assert len(trial.asked) == 5
+def test_a_case_that_fails_everywhere_reads_the_low_end():
+    limits, asked, _ = run_search({"write1": -1.0})
+    assert limits["write1"] == bench.K_LOW
+    assert min(k for _, k in asked) == pytest.approx(0.1)
 
 
-def test_skew_limit_fails_at_the_low_end():
-    trial = Threshold(-1.0)
-    assert bench.skew_limit(trial) == bench.K_LOW
-    assert trial.asked == [bench.K_LOW]
+def test_the_top_widens_while_every_case_passes():
+    # 8.79 under a fixed top of 12.8 would have read 12.8; 30 needs two widenings
+    limits, asked, _ = run_search({"write1": 30.04, "write0": 40.0})
+    assert limits["write1"] == pytest.approx(30.0, abs=1e-9)
+    tops = [k for _, k in asked[:5]]
+    assert tops == [bench.K_HIGH, bench.K_HIGH, 2 * bench.K_HIGH, 2 * bench.K_HIGH, 4 * bench.K_HIGH]
+    # write0 passed at 29.9, just under write1's failure at 30.1, and reads no lower
+    assert 30.0 <= limits["write0"] <= 40.0
 
 
-def test_skew_limit_widens_past_a_passing_top():
-    # 8.79 capped at 12.8 would have read 12.8; 30 needs two widenings
-    trial = Threshold(30.04)
-    assert bench.skew_limit(trial) == pytest.approx(30.0, abs=1e-9)
-    assert trial.asked[:4] == [bench.K_LOW, bench.K_HIGH, 2 * bench.K_HIGH, 4 * bench.K_HIGH]
-    assert all(k <= 4 * bench.K_HIGH for k in trial.asked)
-
-
-def test_skew_limit_that_never_fails_is_an_error():
+def test_a_case_that_never_fails_is_an_error():
     with pytest.raises(bench.BenchError):
-        bench.skew_limit(Threshold(1000.0))
+        run_search({"write1": 1000.0})
 
 
-def test_skew_limit_of_an_inverted_trial_is_the_low_end():
-    # a trial with its sign swapped passes only at large k
-    assert bench.skew_limit(lambda k: k > 3.0) == bench.K_LOW
-
-
-def test_bisection_refuses_a_trial_it_did_not_ask_for():
-    search = bench.Bisection()
+def test_an_inverted_trial_is_an_error_not_a_figure():
+    # a trial with its sign swapped passes only at large k and never fails above
+    search = bench.SmallestLimit({"write1": None})
     with pytest.raises(bench.BenchError):
-        search.record(3.2, True)
+        while not search.done:
+            k = search.next_k("write1")
+            search.record("write1", k, k > 3.0)
+
+
+def test_search_refuses_a_trial_it_did_not_ask_for():
+    search = bench.SmallestLimit(bench.CASES)
+    with pytest.raises(bench.BenchError):
+        search.record("write1", 3.2, True)
+
+
+def test_unfinished_search_has_no_limits():
+    with pytest.raises(bench.BenchError):
+        bench.SmallestLimit(bench.CASES).limits()
 
 
 def test_writability_is_the_smallest_limit_in_either_order():
@@ -187,62 +213,62 @@ def test_writability_is_the_smallest_limit_in_either_order():
     assert bench.writability(dict(reversed(list(limits.items())))) == (3.0, "half1")
 
 
-def run_searches(thresholds):
-    """The trial loop of skew_limits against known limits, with the cell state it implies."""
-    searches = {case: bench.Bisection() for case in bench.CASES}
-    state, counted_trials = 0, 0
-    while (trial := bench.next_trial(searches, state)) is not None:
-        case, k, _ = trial
-        counted = bench.counts(searches, trial)
-        passed = k <= thresholds[case]
-        if counted:
-            searches[case].record(k, passed)
-            counted_trials += 1
-        after = bench.CASES[case]["after"]
-        state = after if passed else 1 - after
-        assert counted_trials < 80
-    return {case: search.limit for case, search in searches.items()}
-
-
-@pytest.mark.parametrize("thresholds, expected", [
-    # write0 and half0 share the coarse bracket 3.2 to 4.8, so both are refined
-    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 4.5}, {"write0": 4.2, "half0": 4.5}),
-    # write1 stays at the low end of its coarse bracket
-    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 8.5}, {"write0": 4.2, "write1": 4.8}),
-    # equal limits: both are refined
-    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 4.25}, {"write0": 4.2, "half0": 4.2}),
-    # the smallest lies far from the bars
-    ({"write1": 1.37, "write0": 6.0, "half1": 7.0, "half0": 8.0}, {"write1": 1.3}),
+@pytest.mark.parametrize("thresholds, figure, case", [
+    ({"write1": 6.3, "write0": 4.23, "half1": 9.0, "half0": 4.5}, 4.2, "write0"),
+    ({"write1": 6.3, "write0": 4.53, "half1": 9.0, "half0": 4.25}, 4.2, "half0"),
+    ({"write1": 1.37, "write0": 6.0, "half1": 7.0, "half0": 8.0}, 1.3, "write1"),
+    ({"write1": 17.6, "write0": 17.6, "half1": 12.8, "half0": 12.5}, 12.5, "half0"),
+    ({"write1": 8.8, "write0": 9.0, "half1": 14.4, "half0": 12.8}, 8.8, "write1"),
+    # equal limits: either case may set the figure
+    ({"write1": 13.8, "write0": 14.0, "half1": 14.1, "half0": 13.8}, 13.8, None),
 ])
-def test_smallest_case_is_refined_in_either_order(thresholds, expected):
+def test_smallest_case_is_resolved_in_either_order(thresholds, figure, case):
     for order in (thresholds, dict(reversed(list(thresholds.items())))):
-        limits = run_searches(order)
-        for case, value in expected.items():
-            assert limits[case] == pytest.approx(value, abs=1e-9)
-        assert bench.writability(limits)[0] == pytest.approx(min(expected.values()), abs=1e-9)
-
-
-def test_a_nominal_write_counts_only_as_a_pending_low_end():
-    searches = {case: bench.Bisection() for case in bench.CASES}
-    assert bench.counts(searches, ("write0", 0.0, False))
-    searches["write0"].record(bench.K_LOW, True)
-    assert not bench.counts(searches, ("write0", 0.0, False))
-    assert bench.counts(searches, ("write0", bench.K_HIGH, True))
+        limits, _, cycles = run_search(order)
+        value, _ = bench.writability(limits)
+        assert value == pytest.approx(figure, abs=1e-9)
+        if case is not None:
+            assert limits[case] == pytest.approx(figure, abs=1e-9)
+        # every other case reads a floor of its own limit, no lower than the figure
+        for name, threshold in order.items():
+            assert figure - 1e-9 <= limits[name] <= threshold + 1e-9
+        assert cycles <= 30
 
 
 def test_next_trial_follows_the_stored_value():
-    searches = {case: bench.Bisection() for case in bench.CASES}
-    assert bench.next_trial(searches, 0) == ("write1", bench.K_LOW, True)
-    assert bench.next_trial(searches, 1) == ("write0", bench.K_LOW, True)
-    searches["write1"].record(bench.K_LOW, False)
-    assert bench.next_trial(searches, 0) == ("half1", bench.K_LOW, True)
-    searches["half1"].record(bench.K_LOW, False)
-    assert bench.next_trial(searches, 0) == ("write1", 0.0, False)
-    assert bench.next_trial(searches, 1) == ("write0", bench.K_LOW, True)
-    searches["write0"].record(bench.K_LOW, False)
-    searches["half0"].record(bench.K_LOW, False)
-    assert bench.next_trial(searches, 0) is None
-    assert bench.next_trial(searches, 1) is None
+    search = bench.SmallestLimit(bench.CASES)
+    assert bench.next_trial(search, 0) == ("write1", bench.K_HIGH, True)
+    assert bench.next_trial(search, 1) == ("write0", bench.K_HIGH, True)
+    search.record("write1", bench.K_HIGH, True)
+    search.record("half1", bench.K_HIGH, True)
+    # both cases that start from 0 wait at the top until the others are tried
+    assert bench.next_trial(search, 0) == ("write1", 0.0, False)
+    search.record("half0", bench.K_HIGH, True)
+    search.record("write0", bench.K_HIGH, False)
+    # write0 failed lowest and is bisected; the rest passed above its failure
+    assert bench.next_trial(search, 1) == ("write0", 6.4, True)
+    assert bench.next_trial(search, 0) == ("write1", 0.0, False)
+
+
+def test_other_cases_are_tried_just_below_a_settled_failure():
+    search = bench.SmallestLimit(bench.CASES)
+    search.record("write1", bench.K_HIGH, True)
+    search.record("write0", bench.K_HIGH, False)
+    # half1 was not tried at the top before write0 failed, so it is bisected too
+    assert search.next_k("half1") == pytest.approx(6.4)
+    for k, passed in ((6.4, True), (9.6, True), (11.2, True), (12.0, True), (12.4, False), (12.2, True),
+                      (12.3, False)):
+        search.record("write0", k, passed)
+    assert search.next_k("write1") is None
+    # write0 settled at 12.2, so each other case is tried once at 12.2
+    assert search.next_k("half1") == pytest.approx(12.2)
+    search.record("half1", 12.2, True)
+    assert search.next_k("half1") is None
+    search.record("half0", 12.2, False)
+    # half0 failed there, so it is the case to bisect now and write0 is settled
+    assert search.next_k("half0") == pytest.approx(6.1)
+    assert search.next_k("write0") is None
+    assert not search.done
 
 
 # CYCLE JUDGING

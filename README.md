@@ -124,9 +124,10 @@ named. Nothing is extracted yet and the model is not built.
 The booster bench also prints the WWL just before the kick (1.09 V at ss, 1.34 V at ff)
 and the rail droop over T_WL(31) (6.5 mV at ff), and T_WL(31) is 2.91 ns at ss. The
 writability limits k_write and k_half are the smaller over both data values. The
-writability figure, the smallest of the four, is resolved to 0.1 sigma, and the other
-three are the low ends of brackets 1.6 sigma wide. A bracket whose top still passes is
-doubled until it fails.
+writability figure, the smallest of the four, is resolved to 0.1 sigma; each of the
+other three prints the largest skew at which it passed, a floor of its own limit no
+lower than the figure. Every case is first tried at 12.8 sigma, doubled while all four
+pass.
 
 ## Running
 
