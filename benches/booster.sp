@@ -1,4 +1,4 @@
-* fossa write word-line booster on its full rail load, longest code
+* fossa write word-line booster on its full rail load, shortest and longest code
 .include $ROOT/benches/drive.inc
 
 * SUPPLIES
@@ -17,14 +17,17 @@ vstart starts 0 pulse(0 {vdd} 5.3n 100p 100p 4.6n 10n)
 xstart starts start vdrv bench_drive
 
 * CODE AND ROW SELECT
-* code 31, row 15 selected, the other fifteen rows held off
+* Code 31 in the first write, which follows the supply ramp, code 0 in the
+* second and code 31 in the third. The code moves 1 ns after clk falls. Row 15
+* is selected and the other fifteen rows are held off.
 vhigh hs 0 {vdd}
 vlow ls 0 0
-xpw0 hs pw0 vdrv bench_drive
-xpw1 hs pw1 vdrv bench_drive
-xpw2 hs pw2 vdrv bench_drive
-xpw3 hs pw3 vdrv bench_drive
-xpw4 hs pw4 vdrv bench_drive
+vcode codes 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 21n 0 21.1n {vdd})
+xpw0 codes pw0 vdrv bench_drive
+xpw1 codes pw1 vdrv bench_drive
+xpw2 codes pw2 vdrv bench_drive
+xpw3 codes pw3 vdrv bench_drive
+xpw4 codes pw4 vdrv bench_drive
 xselect hs rs15 vdrv bench_drive
 xdeselect ls rsoff vdrv bench_drive
 
@@ -89,7 +92,7 @@ xcell15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd 0 bitcell8t
 
 .control
 save v(vdd) v(pulse) v(vwwl) v(wwld15) v(wwl15) v(xbooster.bottom)
-tran 2p 21n
+tran 2p 31n
 
 * RUN CHECK
 let points = length(time)
@@ -98,20 +101,21 @@ if points < 100
   quit 1
 end
 let stop = time[points - 1]
-if stop < 20.9e-9
+if stop < 30.9e-9
   echo error: the transient stopped at $&stop s
   quit 1
 end
 
-* SECOND WRITE
-* The first write follows the supply ramp, so the second one, from 15 ns,
-* is measured. The kick starts when the bottom plate passes 10 % of VDD.
-* The droop is the rail's slope between 0.2 ns after the kick and 0.1 ns
-* before pulse starts to fall (90 % of VDD), times the word-line width. The
-* edges themselves couple into the rail and are left out.
-let half = v(vdd)[points - 1] / 2
-let kick_level = v(vdd)[points - 1] / 10
-let end_level = v(vdd)[points - 1] * 0.9
+* EDGES
+* The first write follows the supply ramp and is not measured. The kick starts
+* when the bottom plate passes 10 % of VDD.
+let supply = v(vdd)[points - 1]
+let half = supply / 2
+let kick_level = supply / 10
+let end_level = supply * 0.9
+let t_rise0 = -1
+let t_kick0 = -1
+let peak0 = -1
 let t_rise = -1
 let t_fall = -1
 let t_kick = -1
@@ -121,20 +125,41 @@ let line_far = -1
 let line_before = -1
 let rail_start = -1
 let rail_end = -1
-meas tran t_rise when v(wwl15)=$&half rise=1 from=15n
-meas tran t_fall when v(wwl15)=$&half fall=1 from=15n
-meas tran t_kick when v(xbooster.bottom)=$&kick_level rise=1 from=15n
-meas tran t_end when v(pulse)=$&end_level fall=1 from=15n
+
+* CODE 0
+* The peak, not the kick, shows whether code 0 is boosted, because a kick that
+* comes after the word line has fallen lifts nothing. A short pulse may end
+* before any kick, and the kick delay is then left at -1.
+let bottom0 = -1
+meas tran t_rise0 when v(wwl15)=$&half rise=1 from=15n to=25n
+meas tran peak0 max v(wwl15) from=15n to=25n
+meas tran bottom0 max v(xbooster.bottom) from=15n to=25n
+if t_rise0 < 0 or peak0 < 0 or bottom0 < -0.5
+  echo error: the code 0 word line was not found
+  quit 1
+end
+if bottom0 > kick_level
+  meas tran t_kick0 when v(xbooster.bottom)=$&kick_level rise=1 from=15n to=25n
+end
+
+* CODE 31
+* The droop is the rail's slope between 0.2 ns after the kick and 0.1 ns
+* before pulse starts to fall (90 % of VDD), times the word-line width. The
+* edges themselves couple into the rail and are left out.
+meas tran t_rise when v(wwl15)=$&half rise=1 from=25n
+meas tran t_fall when v(wwl15)=$&half fall=1 from=25n
+meas tran t_kick when v(xbooster.bottom)=$&kick_level rise=1 from=25n
+meas tran t_end when v(pulse)=$&end_level fall=1 from=25n
 if t_rise < 0 or t_fall < 0 or t_kick < 0 or t_end < 0
-  echo error: an edge of the second write was not found
+  echo error: an edge of the code 31 write was not found
   quit 1
 end
 if t_fall < t_rise or t_kick < t_rise or t_end < t_kick
-  echo error: the edges of the second write are out of order
+  echo error: the edges of the code 31 write are out of order
   quit 1
 end
-meas tran line_near max v(wwld15) from=15n to=21n
-meas tran line_far max v(wwl15) from=15n to=21n
+meas tran line_near max v(wwld15) from=25n to=31n
+meas tran line_far max v(wwl15) from=25n to=31n
 meas tran line_before find v(wwl15) at=$&t_kick
 let t_settled = t_kick + 0.2e-9
 let t_last = t_end - 0.1e-9
@@ -145,7 +170,7 @@ end
 meas tran rail_start find v(vwwl) at=$&t_settled
 meas tran rail_end find v(vwwl) at=$&t_last
 if line_near < 0 or line_far < 0 or line_before < 0 or rail_start < 0 or rail_end < 0
-  echo error: a level of the second write was not found
+  echo error: a level of the code 31 write was not found
   quit 1
 end
 
@@ -156,10 +181,20 @@ if line_far > line_near
 end
 let width = (t_fall - t_rise) * 1e9
 let droop = (rail_start - rail_end) / (t_last - t_settled) * (t_fall - t_rise) * 1000
+let kick_delay = (t_kick - t_rise) * 1e12
+let boost0 = (peak0 - supply) * 1000
+let kick_delay0 = -1
+if t_kick0 > 0
+  let kick_delay0 = (t_kick0 - t_rise0) * 1e12
+end
 echo wwl_max_v = $&wwl_max
 echo wwl_before_kick_v = $&line_before
 echo droop_mv = $&droop
 echo pulse_ns = $&width
+echo kick_delay_ps = $&kick_delay
+echo wwl_peak_code0_v = $&peak0
+echo boost_code0_mv = $&boost0
+echo kick_delay_code0_ps = $&kick_delay0
 quit 0
 .endc
 .end

@@ -1,39 +1,35 @@
 .subckt booster pulse clk vwwl vdd vss
 
 * KICK DELAY
-xd1p d1 pulse vdd vdd sg13_lv_pmos w=0.6u l=0.25u
-xd1n d1 pulse vss vss sg13_lv_nmos w=0.3u l=0.25u
-xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.25u
-xd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.25u
-xd3p d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.25u
-xd3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.25u
-xd4p d4 d3 vdd vdd sg13_lv_pmos w=0.6u l=0.25u
-xd4n d4 d3 vss vss sg13_lv_nmos w=0.3u l=0.25u
+* The kick waits two gates after pulse, about when the selected word line
+* crosses half the supply, so that it lands inside the code 0 pulse. The line
+* draws the rest of its charge from the rail after the release, which the
+* larger capacitor makes up.
+xd1p d1 pulse vdd vdd sg13_lv_pmos w=0.6u l=0.13u     $ minimum gate, light load on pulse
+xd1n d1 pulse vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u        $ minimum gate, about 25 ps at tt
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * KICK ENABLE
-xkpa kb pulse vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xkpb kb d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xkpc kb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xkna kb pulse km1 vss sg13_lv_nmos w=0.9u l=0.13u
-xknb km1 d4 km2 vss sg13_lv_nmos w=0.9u l=0.13u
-xknc km2 clk vss vss sg13_lv_nmos w=0.9u l=0.13u
+xkpa kb pulse vdd vdd sg13_lv_pmos w=1u l=0.13u        $ reset edge only
+xkpb kb d2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkpc kb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkna kb d2 km1 vss sg13_lv_nmos w=2.4u l=0.13u         $ late input at the output, three in series at 3x
+xknb km1 pulse km2 vss sg13_lv_nmos w=2.4u l=0.13u     $ drives the kick inverter and the release, about 14 fF
+xknc km2 clk vss vss sg13_lv_nmos w=2.4u l=0.13u
 
 * PRECHARGE RELEASE
-xmp pgm kb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmp pgm kb vdd vdd sg13_lv_pmos w=1.5u l=0.13u         $ FO4 into the precharge gate
 xmn pgm kb vss vss sg13_lv_nmos w=1u l=0.13u
-xpre vwwl pgm vdd vwwl sg13_lv_pmos w=8u l=0.13u ng=4
-xhp pg kb vwwl vwwl sg13_lv_pmos w=0.3u l=0.13u
+xpre vwwl pgm vdd vwwl sg13_lv_pmos w=8u l=0.13u ng=4  $ holds the rail while the line charges
+xhp pg kb vwwl vwwl sg13_lv_pmos w=0.3u l=0.13u        $ minimum, from the rail so the gate follows the boost
 xhn pg kb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xhold vwwl pg vdd vwwl sg13_lv_pmos w=1u l=0.13u
+xhold vwwl pg vdd vwwl sg13_lv_pmos w=1u l=0.13u       $ keeps the rail at VDD between writes
 
 * KICK DRIVER
-xk1p k1 kb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xk1n k1 kb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xk2p k2 k1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xk2n k2 k1 vss vss sg13_lv_nmos w=0.8u l=0.13u
-xk3p bottom k2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xk3n bottom k2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xk3p bottom kb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ one stage, bottom plate and its wire about 30 fF
+xk3n bottom kb vss vss sg13_lv_nmos w=2u l=0.13u ng=2   $ falls with clk, not timed
 
 * BOOTSTRAP CAPACITOR
-xcb vwwl bottom cap_cmim w=3.3u l=3.3u
+xcb vwwl bottom cap_cmim w=4.2u l=4.2u                  $ 26 fF, code 31 peak at ff 1.43 V against 1.5 V
 .ends booster

@@ -241,3 +241,28 @@ the sample's deck). The deck now sets abstol 1e-11, which also took the fewest
 timepoints (843 against 1,185 at a 50 ps limit). With it all 60 samples at fs and ff ran
 through with 0 flips and a worst margin of 0.406 V, at 796 timepoints a sample on
 average (signoff sim of halfselect at both corners).
+
+Kick after the shortest pulse
+-----------------------------
+
+The booster delayed the kick by four long-L gates and drove the capacitor through three
+more, so at code 0 the bottom plate rose only after pulse had fallen and the word line
+peaked 16 mV below VDD at tt (9 mV at ss). We tried five changes in the booster bench
+(signoff sim, schematic, code 0 and code 31 writes):
+
+- Two long-L delay gates: the kick came 205 ps after the word line's half-supply point
+  at tt, still too late, and code 0 peaked 14 mV below VDD.
+- No delay, kick from NAND2(pulse, clk): the rail was released while the line was still
+  charging, so the line stood at 1.107 V before the kick and code 31 peaked at only
+  1.225 V at tt.
+- Two minimum-length delay gates: kick at 160 ps, code 0 still 12 mV below VDD.
+- Two minimum-length gates and a one-stage kick driver: kick at 53 ps, code 0 48 mV above
+  VDD, but code 31 fell to 1.255 V because the line now draws part of its charge from the
+  released rail.
+- Four minimum-length gates with that driver: code 0 13 mV above VDD at tt and 14 mV below
+  at ss.
+
+The booster now uses the fourth form with the capacitor grown from 3.3 to 4.2 um square
+(about 16 to 26 fF), which makes up the charge that the line takes from the rail. Code 0
+then peaks 81 mV above VDD at tt, 61 mV at ss, 105 mV at ff, 57 mV at sf and 90 mV at fs,
+and code 31 peaks at 1.297 V at tt and 1.429 V at ff, where it was 1.296 V and 1.433 V.
