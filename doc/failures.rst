@@ -215,3 +215,33 @@ took over 8 minutes of one core at ss, against 30 s with KLU, so the session run
 The cycle judge also took the word line's glitch during the ramp (0.33 V at 4.2 ns) for a
 pulse edge and stopped with "no single write word-line pulse". A cycle is now judged from
 1 ns after the previous clock fall, which for cycle 0 lies after the ramp.
+
+Input latches stuck through shared keeper rails
+-----------------------------------------------
+
+A leaner timing block first gave its 17 input latches one keeper foot and one keeper
+head, switched by the clock and shared by all of them. While the latches were open the
+shared foot floated, and a latch whose storage node was rising still had its keeper
+NMOS on, because its output had not yet moved. That NMOS reached, through the floating
+foot, the keeper NMOS of every latch that held a 1, and their clocked inverters held
+their storage nodes low. The write-enable latch stopped at 0.34 V and rph never rose in
+the read cycle (benches/timing_block.sp at tt_1p20V_25C, schematic). Every latch now has
+its own clocked device under the keeper NMOS.
+
+Long keeper NMOS leaked more than the latch
+-------------------------------------------
+
+The next cut used an unclocked keeper, with a 0.15 by 1 um NMOS weak enough to lose to
+the clocked inverter. Because of the reverse short-channel effect of sg13_lv_nmos, that
+device alone leaked about 5.5 nA at ff_1p32V_85C, and one latch holding 0 drew 8.2 nA
+(operating point of one latch, schematic). The keeper pull-down is now two 0.15 um
+devices of minimum length in series, one of them clocked by ck. The pull-up stays a
+long PMOS, whose leakage falls with length.
+
+Bisection read a voltage as a pass
+----------------------------------
+
+The setup and hold search in benches/timing_block.sp first wrote ``let captured =
+la1_end > half``. In the ngspice control language ``>`` outside an ``if`` redirects
+output, so ``captured`` took the voltage itself, every step counted as a pass and the
+search ran to the end of its window. The deck now compares with ``gt``.
