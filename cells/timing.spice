@@ -75,14 +75,14 @@ xwpp wph wph_b vdd vdd sg13_lv_pmos w=1.4u l=0.18u ng=1 ; off at idle, longer fo
 
 * READ PHASE
 * rph = clk and latched re and not latched we.
-xrgn1 rph_b clk rph_n1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; NAND3 at 2.4 x unit, FO2.5 on the rph inverter
-xrgn2 rph_n1 re_q rph_n2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; settles in the low phase
-xrgn3 rph_n2 we_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; settles in the low phase
+xrgn1 rph_b clk rph_n1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; NAND3 at 3.2 x unit, FO2.5 on the rph inverter
+xrgn2 rph_n1 re_q rph_n2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; settles in the low phase
+xrgn3 rph_n2 we_b vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; settles in the low phase
 xrgp1 rph_b clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; falling rph, behind the clk-gated pull-down
 xrgp2 rph_b re_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; not timed
 xrgp3 rph_b we_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; not timed
-xrpn rph rph_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; FO3.2 into about 40 fF
-xrpp rph rph_b vdd vdd sg13_lv_pmos w=3.5u l=0.18u ng=1 ; off at idle, longer for a third of the leakage
+xrpn rph rph_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; FO2.9 into about 40 fF
+xrpp rph rph_b vdd vdd sg13_lv_pmos w=4.2u l=0.18u ng=1 ; off at idle, longer for a third of the leakage
 
 * WRITE START
 * A scaled replica of the predecoder NAND3 and inverter, loaded like the
