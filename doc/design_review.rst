@@ -124,8 +124,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 15
      - The periphery leaks 1.36 uA at ff, against 512 nA for the whole macro, because it was sized for 1.48 ns of access against 4 ns.
      - blocks
-     - A leakage budget per block, met by fewer, smaller, stacked and longer devices, and a leaner cell.
-     - leakage (exists, missed); array_leakage on the extracted array (exists, missed at 2.34 nA a bit)
+     - A leakage budget per block, met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA in its own bench.
+     - leakage (exists, missed); array_leakage on the extracted array (exists, missed at 2.34 nA a bit); benches/timing_block.sp (exists)
    * - 16
      - Write energy is 1.73 pJ at code 3: clock nets and latches 0.69 pJ, precharge of 12 half-selected lines 0.50 pJ, pulse generator 0.31 pJ.
      - blocks
@@ -134,8 +134,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 17
      - The kick lands 320 to 456 ps after the WWL rises, so at code 3 the WWL peaks at 1.21 V (tt) and at code 0 below the supply, while a nominal cell writes in 70 to 95 ps. No write in operation is boosted.
      - blocks the technique
-     - The kick lands early in every pulse.
-     - booster bench at codes 0 and 31 (not yet)
+     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. The code 0 word line peaks 57 mV (sf) to 105 mV (ff) above VDD, and code 31 still peaks at 1.43 V at ff.
+     - booster bench at codes 0 and 31 with the own row boost_code0, at least 30 mV (exists; the old booster gave -16 mV at tt); planted fault long_kick_delay (exists)
    * - 18
      - The search sets code 3 (c_min 0) at every corner, because T_WL(0) is 277 to 404 ps against 70 to 95 ps needed.
      - costs the technique
