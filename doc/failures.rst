@@ -215,3 +215,44 @@ took over 8 minutes of one core at ss, against 30 s with KLU, so the session run
 The cycle judge also took the word line's glitch during the ramp (0.33 V at 4.2 ns) for a
 pulse edge and stopped with "no single write word-line pulse". A cycle is now judged from
 1 ns after the previous clock fall, which for cycle 0 lies after the ramp.
+
+Ramp pulse generator tracking too little at ss
+----------------------------------------------
+
+The leaner pulse generator times the pulse with one ramp on a capacitor bank. The first
+try charged a bank of PMOS gate capacitors, selected through their source and drain,
+from a PMOS current. At ss the step was only 1.24 times the tt step, against 1.45 in the
+delay chain (development deck with 55 fF on the pulse line, schematic), because the
+gate capacitors lose their inversion layer near the end of the ramp at -40 C. The ramp
+now falls through an NMOS sink onto cap_cmim capacitors.
+
+Note that the kit's MIM corner runs against the transistors here: the ss and sf corners
+take cap bcs (0.9 times the area capacitance) and ff and fs take cap wcs (1.1 times). The
+sink length was chosen with that in the loop.
+
+Deselected gate capacitors still loading the ramp
+-------------------------------------------------
+
+A bank of NMOS gate capacitors, deselected by raising their source and drain to VDD,
+still loaded the ramp through depletion and overlap capacitance. T_WL(0) at the pulse
+line was 765 ps at tt (development deck, schematic), against 277 ps for the delay chain
+at the far end of the word line. The cap_cmim bank has no such share, because a
+deselected capacitor floats on a PMOS switch.
+
+Long steps at the carries
+-------------------------
+
+Each selected bit added a fixed share of MIM perimeter and switch junction, so the
+steps into codes 4, 8 and 16 were about 12 ps shorter than the others at tt. Narrowing
+every capacitor by a fixed width fixed it, but 0.36 um overshot and made the carry into
+code 16 86 ps against 60 ps elsewhere. With 0.06 um narrower capacitors and switch widths
+in proportion to the weights the steps at tt lie between 58 and 66 ps (development deck,
+schematic).
+
+Sink too short for ss
+---------------------
+
+With a 0.3/0.5 um sink, T_WL(31) at the pulse line was 3.15 ns at ss against 2.16 ns at
+tt (development deck, schematic), above the 3.0 ns limit. A 1 um sink tracks the corners
+as the delay chain did (2.65 ns at ss against 2.02 ns at tt), because a longer channel is
+less sensitive to the supply and Vth at 1.08 V and -40 C.
