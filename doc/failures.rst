@@ -256,3 +256,21 @@ With a 0.3/0.5 um sink, T_WL(31) at the pulse line was 3.15 ns at ss against 2.1
 tt (development deck, schematic), above the 3.0 ns limit. A 1 um sink tracks the corners
 as the delay chain did (2.65 ns at ss against 2.02 ns at tt), because a longer channel is
 less sensitive to the supply and Vth at 1.08 V and -40 C.
+
+Ramp pulse generator, open items
+--------------------------------
+
+The first cut of the ramp generator misses three targets in the pulse_gen bench
+(schematic). They are not fixed yet.
+
+- Leakage with clk stopped high and start high is 47 nA at ff_1p32V_85C. The ramp then
+  sits at 0 V, so the plates of the deselected capacitors have been pulled down with it
+  and their PMOS switches (up to 4.2 um at code 3) see the full supply across them.
+  Longer switch channels, or a plate reset to VDD through the fill path, should remove
+  most of it. The output PMOS (3 um) is the other large path.
+- At fs_1p08V_85C the steps are 77 to 116 ps and T_WL(31) is 3.22 ns, because the
+  detector threshold falls with the slow PMOS while the hot NMOS sink and the wcs
+  capacitors lengthen the ramp. A threshold set by NMOS devices alone, or a ramp about
+  5 % shorter, is the next step.
+- The write at code 3 costs 157 fJ at tt. An estimate from the gate area puts about half
+  of it in the pulse line's own load (sixteen driver inputs and the booster).
