@@ -17,7 +17,7 @@ xfillc ramp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xfills
 * and follows the ramp down from VDD, so it never forward-biases its switch. Each
 * capacitor is 0.22 um narrower than its weight, which cancels the fixed
 * perimeter and junction share that a selected bit would otherwise add.
-xbase ramp vss cap_cmim w=1.6u l=1.2u                  $ about 0.8 step, sets T_WL(0)
+xbase ramp vss cap_cmim w=3.1u l=1.2u                  $ about 1.4 steps, sets T_WL(0) long enough for the code 0 kick
 xcap0 ramp plate0 cap_cmim w=1.94u l=1.2u              $ one step, about 3.7 fF
 xcap1 ramp plate1 cap_cmim w=3.94u l=1.2u
 xcap2 ramp plate2 cap_cmim w=7.94u l=1.2u

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading it against the specification
 working concrete cases through it. A second reading added cases 10 to 13, and the
 review of the first cut added cases 14 to 22. Their figures come from per-block supply
 meters, a one-cell write-window sweep and the CI run of the first cut, all on the
-schematic with estimated wire loads.
+schematic with estimated wire loads. Case 23 reviews the change of the pulse generator
+from delay cells to a ramp.
 Each row names the run or test that covers it and whether that exists yet.
 
 .. list-table::
@@ -134,7 +135,7 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 17
      - The kick lands 320 to 456 ps after the WWL rises, so at code 3 the WWL peaks at 1.21 V (tt) and at code 0 below the supply, while a nominal cell writes in 70 to 95 ps. No write in operation is boosted.
      - blocks the technique
-     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. The code 0 word line peaks 57 mV (sf) to 105 mV (ff) above VDD, and code 31 still peaks at 1.43 V at ff.
+     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. With the ramp pulse generator the code 0 word line peaks 70 mV (sf) to 112 mV (ff) above VDD, and code 31 still peaks at 1.43 V at ff.
      - booster bench at codes 0 and 31 with the own row boost_code0, at least 30 mV (exists; the old booster gave -16 mV at tt); planted fault long_kick_delay (exists)
    * - 18
      - The search sets code 3 (c_min 0) at every corner, because T_WL(0) is 277 to 404 ps against 70 to 95 ps needed.
@@ -161,3 +162,8 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks landing on a small machine
      - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, and the read bench at reltol 1e-3. The per-cycle cost is set by the periphery's device count, so the rest needs a leaner periphery.
      - doc/timing.rst, CI wall and CPU time (exists); the budget is still missed (signoff/pending, ci_time)
+   * - 23
+     - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps.
+     - costs margin
+     - Each capacitor is 0.22 um narrower than its weight to cancel the perimeter and switch junction at the carries, and the 1 um sink was sized across the corners with the MIM corner in.
+     - benches/pulse_gen.sp at five corners and benches/pulse_gen_mc.sp, 10 samples at ss and ff with every step positive (exists, outside CI); the function and writability rows at five corners (CI)

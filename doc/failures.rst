@@ -355,3 +355,14 @@ The first cut of the ramp generator misses three targets in the pulse_gen bench
   5 % shorter, is the next step.
 - The write at code 3 costs 157 fJ at tt. An estimate from the gate area puts about half
   of it in the pulse line's own load (sixteen driver inputs and the booster).
+
+Code 0 kick lost with the ramp generator
+----------------------------------------
+
+With the ramp pulse generator in place of the delay cells, the booster's own row
+boost_code0 fell to 23.8 mV at sf and 24.8 mV at ss against at least 30 mV (signoff run
+of that row alone). The code 0 pulse was a few picoseconds shorter and its output edge
+slower, and at code 0 the far end of the word line is still rising when the kick
+arrives. A capacitor of 4.6 um square in the booster gave 33 mV but took code 31 to
+1.455 V at ff. The base capacitor of the ramp went from 1.6 to 3.1 um wide instead, which
+adds about 50 ps to every code, and the row then read 70 mV at sf and 75 mV at ss.

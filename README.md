@@ -32,7 +32,7 @@ come from the schematic.
   |          |               |                    |
  predecoder  column select   write start          read phase
  2 x (2:4)   (2:4)           |                    |
-  |          |              pulse_gen (delay cells enabled up to the code's tap)
+  |          |              pulse_gen (one ramp on a binary cap_cmim bank)
  row_decoder |               |
  16 NOR2     |              booster (VWWL rail, cap_cmim kick)
   |          |               |
@@ -49,11 +49,11 @@ come from the schematic.
 | Bit cell | cells/bitcell8t.spice | 6T write core, read stack on QB and RWL |
 | Array | cells/array16x16.spice | 256 cells, written by cells/gen_netlists.py |
 | Wire loads | cells/wireload16.spice | estimated R and C of every array line and the VWWL rail, written by cells/gen_netlists.py |
-| Timing | cells/timing.spice | input latches, clock phases, write start |
+| Timing | cells/timing.spice | one input latch instanced 17 times, clock phases, write start |
 | Predecoder | cells/predecoder.spice | static 2:4 decode, row and column |
 | Row decoder | cells/row_decoder.spice | 16 NOR2 of the predecoded lines |
-| Pulse generator | cells/pulse_gen.spice | delay cells enabled by a thermometer of the code, reset in parallel while CLK is low |
-| Booster | cells/booster.spice | VWWL precharge with its gate driven from VWWL, cap_cmim bootstrap, kick driver |
+| Pulse generator | cells/pulse_gen.spice | a ramp discharged at a set current from a binary-weighted cap_cmim bank that the code selects, refilled while CLK is low |
+| Booster | cells/booster.spice | VWWL precharge with its gate driven from VWWL, cap_cmim bootstrap, kick two gates after the pulse |
 | WWL driver | cells/wwl_driver.spice | NAND of row select and pulse, inverter on VWWL |
 | RWL driver | cells/rwl_driver.spice | NAND of row select and read phase, inverter on VDD |
 | Precharge | cells/precharge.spice | cross-coupled PMOS on WBL and WBLB, precharge of all three lines |
