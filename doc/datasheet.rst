@@ -17,6 +17,12 @@ phase. While CLK is low the bit lines precharge, VWWL is held at VDD, the pulse
 generator resets and the input latches are open. fossa_ctrl drives the macro from CLK
 falling, so a request registered at falling edge k has its Q before falling edge k + 1.
 
+In a write the pulse generator discharges one node at a set current from VDD. PW selects
+a binary-weighted bank of cap_cmim capacitors on that node, and the pulse ends when the
+node crosses half the supply, so each code adds about 60 ps at tt. The booster releases
+the VWWL precharge and kicks its capacitor two gates after the pulse starts, so every
+write is boosted, code 0 included.
+
 After RST_N rises the controller probes code 31 with a write and read of 0101 and
 1010 at word 63 (row 15, group 3, which holds the far column), then bisects in five
 probes for the smallest passing code and adds a margin of 3. A probe takes four
@@ -29,10 +35,8 @@ code 31.
 Figures
 -------
 
-The figures below come from the CI run of the first cut (schematic, estimated wire
-loads), one column a corner. The writability row comes from ``signoff sim`` of the
-writability bench at each corner after its skew session moved to a supply ramp, with the
-smallest limit resolved to 0.1 sigma.
+The figures below come from the clean-clone CI run of dd9f449 (schematic, estimated wire
+loads), one column a corner.
 
 .. list-table::
    :header-rows: 1
@@ -56,44 +60,52 @@ smallest limit resolved to 0.1 sigma.
      - 0
      - 0
    * - Read access (ns)
-     - 0.89
-     - 1.48
-     - 0.63
+     - 0.92
+     - 1.52
+     - 0.66
+     - 1.19
      - 1.17
-     - 1.15
    * - WWL peak at code 31 (V)
-     - 1.296
-     - 1.160
-     - 1.433
-     - 1.161
-     - 1.172
-   * - WWL before the kick (V)
-     - 1.216
-     - 1.094
-     - 1.339
-     - 1.096
-     - 1.094
+     - 1.298
+     - 1.166
+     - 1.431
+     - 1.162
+     - 1.178
+   * - WWL before the kick at code 31 (V)
+     - 1.111
+     - 1.035
+     - 1.184
+     - 1.032
+     - 0.996
+   * - WWL peak above VDD at code 0 (mV)
+     - 96
+     - 75
+     - 112
+     - 70
+     - 100
    * - VWWL droop over the pulse (mV)
-     - 3.2
-     - 2.3
-     - 6.5
-     - 2.8
-     - 4.3
+     - 2.6
+     - 1.0
+     - 7.1
+     - 1.5
+     - 3.4
    * - T_WL(31) (ns)
      - 2.19
-     - 2.91
-     - 1.82
-     - 2.48
-     - 2.88
+     - 2.87
+     - 2.12
+     - 2.26
+     - 3.28
    * - Writability, smaller limit (sigma)
-     - 13.8
-     - 8.8
-     - 12.5
-     - 8.5
-     - 11.6
+     - 13.3
+     - 12.3
+     - 12.1
+     - 11.7
+     - 11.2
 
-Write energy is 1.89 pJ a word at tt (limit 1 pJ) and idle leakage 7.43 nA a bit at
+Write energy is 1.33 pJ a word at tt (limit 1 pJ) and idle leakage 5.72 nA a bit at
 ff_1p32V_85C (limit 2 nA), both from supply current in a transient of the whole macro.
+In the half-select run (30 samples each at fs and ff, longest code) no cell flipped, and
+the half-selected cells stayed 0.383 V (fs) and 0.448 V (ff) or more from mid-supply.
 
 Array layout
 ------------

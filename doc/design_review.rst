@@ -160,8 +160,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
-     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, and the read bench at reltol 1e-3. The per-cycle cost is set by the periphery's device count, so the rest needs a leaner periphery.
-     - doc/timing.rst, CI wall and CPU time (exists); the budget is still missed (signoff/pending, ci_time)
+     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count, so the rest needs a leaner periphery and cell.
+     - doc/timing.rst, CI wall and CPU time (exists, 257 CPU-minutes at dd9f449 against 348 before); the budget is still missed (signoff/pending, ci_time)
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps.
      - costs margin

@@ -366,3 +366,16 @@ slower, and at code 0 the far end of the word line is still rising when the kick
 arrives. A capacitor of 4.6 um square in the booster gave 33 mV but took code 31 to
 1.455 V at ff. The base capacitor of the ramp went from 1.6 to 3.1 um wide instead, which
 adds about 50 ps to every code, and the row then read 70 mV at sf and 75 mV at ss.
+
+Leakage and write energy, second attempt
+----------------------------------------
+
+The leaner timing block (192 devices against 226, 92 nA at ff against 333 nA in its own
+bench), the ramp pulse generator (31 devices against 391, 23 nA against 209 nA) and the
+booster with a one-stage kick took the macro's idle leakage at ff_1p32V_85C from 7.43 to
+5.72 nA a bit, and the write energy at tt from 1.89 to 1.33 pJ a word (CI run of
+dd9f449, schematic). Both rows are still missed. The macro idles at 1.46 uA against
+512 nA, and the array's 256 cells alone are about 0.5 uA (2.34 nA a bit on the extracted
+array), so the third attempt needs a leaner cell as well as the remaining periphery. The
+write energy is still taken at code 16, and the 12 half-selected columns that drain their
+0-side lines are the next largest share after the clock and latches.

@@ -52,103 +52,80 @@ generator was cut to its gated form, 391 devices, in the same step.
 Function bench
 --------------
 
-The function run is 695 ns: the supply ramp and reset (3 cycles), the search (25
-cycles, a probe of four) and the pattern of 16 writes, 16 reads and the four row-share
-writes and reads (42 cycles). At tt_1p20V_25C it took 24.0 min of wall time and 13,789
-timepoints in ``signoff sim signoff/fossa.toml function --corner tt_1p20V_25C``, with up
-to three other runs on the machine, so the bench keeps ``minutes = 55``. The search of
-31 cycles took 14,600 timepoints. A write cycle costs about 220 timepoints and an idle
-one about 120, almost all of them within 1.5 ns of a clock edge, and ngspice spends 90 %
-of its time evaluating devices (the cost deck at tt: 67 of 74 s in matrix load), so the
-cost of a cycle follows the device count.
+The function run is 705 ns: the supply ramp and reset (3 cycles), the search (26
+cycles, a probe of four and one to count the last probe) and the pattern of 16 writes,
+16 reads and the four row-share writes and reads (42 cycles). With the ramp pulse
+generator and the leaner timing block the macro has 3,065 sg13_lv devices against 3,467,
+and the run takes 11,500 to 12,200 timepoints against 13,789 before. In the clean-clone
+CI run of dd9f449 the five corners ran side by side with three other runs on 8 cores and
+took 24 to 26 minutes of wall time each, so the bench keeps ``minutes = 55``. A write
+cycle costs about 200 timepoints and an idle one about 120, almost all of them within
+1.5 ns of a clock edge, and ngspice spends 90 % of its time evaluating devices (the cost
+deck at tt: 67 of 74 s in matrix load), so the cost of a cycle follows the device count.
 
 Bench costs
 -----------
 
-Each bench was run once with ``signoff sim`` at the corner named, on one core, while
-other simulations shared the machine, so these CPU times are upper bounds. The
-half-select figure at reltol 1e-3 is the mean of the 60 sample decks of a CI run, rerun
-with plain ngspice eight at a time, and the array's drc, lvs and pex come from
-``signoff run signoff/fossa_array.toml``. A bench's
-``minutes`` in its configuration is about twice its figure here, and a sample of
-halfselect is one run.
+The times below are the wall times of each run in the clean-clone CI run of dd9f449 (8
+cores, each run on one core, eight runs at a time), so they are upper bounds of the
+single-core CPU time. A bench's ``minutes`` in its configuration is at least twice its
+figure here, and a sample of halfselect is one run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - CPU (min)
+     - Run (min)
      - Runs in CI
+     - ``minutes``
    * - function
-     - tt_1p20V_25C
-     - 27.7
+     - 24 to 26
      - 5 corners
-   * - writability (search 8.3 min of wall time, 34 skew trials 12.4 min of CPU)
-     - ss_1p08V_m40C
-     - 20.7
+     - 55
+   * - writability (search, then 17 to 28 skew cycles of about 20 s)
+     - 12 to 15
      - 5 corners
-   * - halfselect, one sample at reltol 1e-4 and 0.1 ns
-     - tt_1p20V_25C
-     - 2.2
+     - 50
+   * - halfselect, one sample (about 710 timepoints)
+     - 0.62 (mean of 60)
      - 30 samples at 2 corners
-   * - halfselect, one sample at reltol 1e-3 and 0.1 ns (mean of 60)
-     - fs_1p08V_85C, ff_1p32V_85C
-     - 0.94
-     - 30 samples at 2 corners
-   * - read at reltol 1e-3
-     - ss_1p08V_m40C
-     - 1.6
+     - 5
+   * - read
+     - 1.4 to 1.6
      - 5 corners
-   * - halfselect, row without read-out, one sample (994 timepoints)
-     - tt_1p20V_25C
-     - 0.79
-     - 30 samples at 2 corners
-   * - halfselect, row without read-out, 30 samples eight at a time (mean)
-     - fs_1p08V_85C
-     - 0.86
-     - 30 samples at 2 corners
+     - 10
+   * - booster (codes 31, 0 and 31)
+     - 1.2 to 1.5
+     - 5 corners, and the planted fault at 2
+     - 5
    * - leakage (benches/supply.sp)
-     - tt_1p20V_25C
-     - 4.5
+     - 3.6
      - ff_1p32V_85C
+     - 10
    * - write_energy (benches/supply.sp)
+     - 3.4
      - tt_1p20V_25C
-     - 4.5
-     - tt_1p20V_25C
-   * - booster
-     - tt_1p20V_25C
-     - 1.9
-     - 5 corners
+     - 10
    * - array_leakage (fossa_array, extracted)
-     - ff_1p32V_85C
      - 2.3
      - ff_1p32V_85C
-   * - drc, lvs and pex of the array (fossa_array)
-     - none
-     - 0.5
-     - once
+     - 10
 
-The halfselect deck now runs at reltol 1e-3 with its 0.1 ns step limit (about 1,040
-timepoints a sample against 2,500), which halves the second largest item of the
-sign-off. A 0.5 ns limit saved a little more but stopped 14 of 60 samples
-(doc/failures.rst).
+The block benches benches/timing_block.sp, benches/pulse_gen.sp and
+benches/pulse_gen_mc.sp feed no row, so ``signoff run`` does not run them.
 
 CI
 --
 
-The clean-clone run of ``.ci/run`` that first carried the drawn array, with an empty
-HOME on 8 cores, took 2,598 s of wall time and 327 CPU-minutes of its children (the
-shell's ``times``). Its half-select decks ran at a 0.5 ns step limit and 14 of them
-stopped, so that run failed and its cost is a lower bound. The budget is 200
-CPU-minutes, and the sign-off stays over it (signoff/pending, ci_time).
+The clean-clone run of ``.ci/run`` at dd9f449, with an empty HOME on 8 cores, passed
+(both configurations SIGNOFF OPEN) in 2,242 s of wall time and 257 CPU-minutes of its
+children (the shell's ``times``). The five function runs are about 125 of those, the
+five writability runs about 64 and the 60 half-select samples about 37. A 2-core machine
+would need about 130 minutes, still past the 2-hour limit, and the budget of 200
+CPU-minutes is still missed (signoff/pending, ci_time).
 
-The next clean-clone run, with the half-select decks back at the 0.1 ns limit, passed
-(both configurations SIGNOFF OPEN) in 2,563 s of wall time and 320 CPU-minutes of its
-children. A 2-core machine would need about 160 minutes for it, past the 2-hour limit.
-
-
-Two runs of ``.ci/run`` on clean clones with an empty HOME, on 8 cores, took 3,612 s and
-3,401 s of wall time (about 362 CPU-minutes each). The five function runs, about 27 CPU
-minutes each, set the first half; the 60 half-select samples and the writability
-searches fill the second. This is twice the 30-minute aim and inside the 2-hour limit.
+The run before, at 7443a78, took 3,072 s and 348 CPU-minutes and failed on a half-select
+sample that stopped at ff and on the routed controller's slow slack (doc/failures.rst).
+The lower cost comes from the writability search, which now resolves only the smallest
+case (17 to 28 cycles a corner against about 34 to 49), and from 402 fewer devices in the
+macro, which take 16 % off a cycle of the cut and 22 % off the half-select row.

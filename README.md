@@ -97,8 +97,8 @@ k + 1.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, taken from the two CI runs
-of the first cut (`.ci/run`, `signoff run signoff/fossa.toml`) unless another run is
+Every figure is from the schematic with estimated wire loads, taken from the clean-clone
+CI run of dd9f449 (`.ci/run`, `signoff run signoff/fossa.toml`) unless another run is
 named. Nothing is extracted yet and the model is not built.
 
 | Row | Limit | Figure | Corner | Status |
@@ -106,28 +106,29 @@ named. Nothing is extracted yet and the model is not built.
 | function_typ | 0 bits missed | 0 bits, code 3 | tt_1p20V_25C | met |
 | function | 0 bits missed | 0 bits, code 3 at each corner | all five | met |
 | function_row_share (own row) | 0 bits missed | 0 bits | all five | met |
-| wwl_peak | at most 1.5 V | 1.433 V | ff_1p32V_85C (worst) | met |
-| writability | at least 3.5 sigma | 8.5 sigma (13.8 tt, 8.8 ss, 12.5 ff, 11.6 fs), `signoff sim` of writability at each corner | sf_1p08V_m40C (worst) | met |
+| wwl_peak | at most 1.5 V | 1.431 V | ff_1p32V_85C (worst) | met |
+| boost_code0 (own row) | at least 30 mV above VDD | 70 mV (75 mV at ss) | sf_1p08V_m40C (worst) | met |
+| writability | at least 3.5 sigma | 11.2 sigma (13.3 tt, 12.3 ss, 12.1 ff, 11.7 sf) | fs_1p08V_85C (worst) | met |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
-| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.41 V or more from mid-supply (first samples at fs) | fs_1p08V_85C, ff_1p32V_85C | met |
-| read_access | at most 4 ns | 1.48 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
-| leakage | at most 2 nA a bit | 7.43 nA a bit | ff_1p32V_85C | missed, pending |
-| write_energy | at most 1 pJ a word | 1.89 pJ | tt_1p20V_25C | missed, pending |
+| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.383 V or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
+| read_access | at most 4 ns | 1.52 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
+| leakage | at most 2 nA a bit | 5.72 nA a bit | ff_1p32V_85C | missed, pending |
+| write_energy | at most 1 pJ a word | 1.33 pJ | tt_1p20V_25C | missed, pending |
 | model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | flow_route | 0 violations | 0 | routed controller | met |
-| flow_slack_slow | at least 0 ns | 0.083 ns | kit slow Liberty, 5 % derate | met |
+| flow_slack_slow | at least 0 ns | 0.0725 ns | kit slow Liberty, 5 % derate | met |
 | flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
-| array_leakage (fossa_array) | at most 2 nA a bit | 2.34 nA a bit, extracted array (CI run with the drawn array) | ff_1p32V_85C | missed, pending |
+| array_leakage (fossa_array) | at most 2 nA a bit | 2.34 nA a bit, extracted array | ff_1p32V_85C | missed, pending |
 
-The booster bench also prints the WWL just before the kick (1.09 V at ss, 1.34 V at ff)
-and the rail droop over T_WL(31) (6.5 mV at ff), and T_WL(31) is 2.91 ns at ss. The
-writability limits k_write and k_half are the smaller over both data values. The
-writability figure, the smallest of the four, is resolved to 0.1 sigma; each of the
-other three prints the largest skew at which it passed, a floor of its own limit no
-lower than the figure. Every case is first tried at 12.8 sigma, doubled while all four
-pass.
+The booster bench also prints the WWL just before the kick at code 31 (1.03 V at ss,
+1.18 V at ff) and the rail droop over T_WL(31) (7.1 mV at ff), and T_WL(31) is 2.87 ns at
+ss and 3.28 ns at fs. The writability limits k_write and k_half are the smaller over both
+data values. The writability figure, the smallest of the four, is resolved to 0.1 sigma;
+each of the other three prints the largest skew at which it passed, a floor of its own
+limit no lower than the figure. Every case is first tried at 12.8 sigma, doubled while
+all four pass.
 
 ## Running
 
