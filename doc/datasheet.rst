@@ -107,6 +107,49 @@ ff_1p32V_85C (limit 2 nA), both from supply current in a transient of the whole 
 In the half-select run (30 samples each at fs and ff, longest code) no cell flipped, and
 the half-selected cells stayed 0.383 V (fs) and 0.448 V (ff) or more from mid-supply.
 
+Code across extremes
+--------------------
+
+The code is found once, at start-up, and must still write when the die has since moved to
+the other end of supply and temperature. We ran the writability bench on ss and sf dies at
+1.32 V and 85 C (``signoff sim signoff/fossa.toml writability --corner CORNER --at
+vdd=1.32 --at temp=85``, schematic). Its search set code 3 on both, the same code that the
+CI run of dd9f449 found at 1.08 V and -40 C. Both directions therefore reduce to runs that
+exist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Searched at
+     - Written at
+     - Code
+     - Writability (sigma)
+   * - ss
+     - 1.32 V, 85 C
+     - 1.08 V, -40 C
+     - 3
+     - 12.3 (CI run)
+   * - ss
+     - 1.08 V, -40 C
+     - 1.32 V, 85 C
+     - 3
+     - 14.3
+   * - sf
+     - 1.32 V, 85 C
+     - 1.08 V, -40 C
+     - 3
+     - 11.7 (CI run)
+   * - sf
+     - 1.08 V, -40 C
+     - 1.32 V, 85 C
+     - 3
+     - 13.8
+
+The half-select limit sets the hot figures (k_half 14.3 at ss and 13.8 at sf). The
+margin M stays at 3, because the search lands on code 0 at every condition run so far,
+so a smaller margin would only shorten a pulse that already carries more than 11 sigma.
+
 Array layout
 ------------
 
