@@ -147,8 +147,8 @@ exist:
      - 13.8
 
 The half-select limit sets the hot figures (k_half 14.3 at ss and 13.8 at sf). The
-margin M stays at 3, because the search lands on code 0 at every condition run so far,
-so a smaller margin would only shorten a pulse that already carries more than 11 sigma.
+margin M stays at 3. The search lands on code 0 under every condition run so far, so the
+code in use is M itself, and at code 3 every one of these runs holds more than 11 sigma.
 
 Array layout
 ------------
