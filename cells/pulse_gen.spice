@@ -15,7 +15,7 @@ xfillc ramp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xfills
 * CODE BANK
 * A selected capacitor has its bottom plate held at VDD. A deselected one floats
 * and follows the ramp down from VDD, so it never forward-biases its switch. Each
-* capacitor is 0.22 um narrower than its weight, which cancels the fixed
+* capacitor is 0.06 um narrower than its weight, which cancels the fixed
 * perimeter and junction share that a selected bit would otherwise add.
 xbase ramp vss cap_cmim w=3.1u l=1.2u                  $ about 1.4 steps, sets T_WL(0) long enough for the code 0 kick
 xcap0 ramp plate0 cap_cmim w=1.94u l=1.2u              $ one step, about 3.7 fF

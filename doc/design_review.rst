@@ -125,7 +125,7 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 15
      - The periphery leaks 1.36 uA at ff, against 512 nA for the whole macro, because it was sized for 1.48 ns of access against 4 ns.
      - blocks
-     - A leakage budget per block, met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA in its own bench.
+     - A leakage budget per block, met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA (benches/timing_block.sp, schematic, outputs loaded by kit capacitors sized to their next stages).
      - leakage (exists, missed); array_leakage on the extracted array (exists, missed at 2.34 nA a bit); benches/timing_block.sp (exists)
    * - 16
      - Write energy is 1.73 pJ at code 3: clock nets and latches 0.69 pJ, precharge of 12 half-selected lines 0.50 pJ, pulse generator 0.31 pJ.
@@ -135,8 +135,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 17
      - The kick lands 320 to 456 ps after the WWL rises, so at code 3 the WWL peaks at 1.21 V (tt) and at code 0 below the supply, while a nominal cell writes in 70 to 95 ps. No write in operation is boosted.
      - blocks the technique
-     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. With the ramp pulse generator the code 0 word line peaks 70 mV (sf) to 112 mV (ff) above VDD, and code 31 still peaks at 1.43 V at ff.
-     - booster bench at codes 0 and 31 with the own row boost_code0, at least 30 mV (exists; the old booster gave -16 mV at tt); planted fault long_kick_delay (exists)
+     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. With the ramp pulse generator the code 0 word line peaks 70 mV (sf) to 112 mV (ff) above VDD, and code 31 still peaks at 1.43 V at ff (booster bench in the CI run of dd9f449, schematic).
+     - booster bench at codes 0 and 31 with the own row boost_code0, at least 30 mV (exists; the old booster gave -16 mV at tt in signoff sim of booster, schematic); planted fault long_kick_delay (exists)
    * - 18
      - The search sets code 3 (c_min 0) at every corner, because T_WL(0) is 277 to 404 ps against 70 to 95 ps needed.
      - costs the technique
@@ -163,7 +163,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count, so the rest needs a leaner periphery and cell.
      - doc/timing.rst, CI wall and CPU time (exists, 257 CPU-minutes at dd9f449 against 348 before); the budget is still missed (signoff/pending, ci_time)
    * - 23
-     - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps.
+     - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin
-     - Each capacitor is 0.22 um narrower than its weight to cancel the perimeter and switch junction at the carries, and the 1 um sink was sized across the corners with the MIM corner in.
+     - Each capacitor is 0.06 um narrower than its weight (2 um a step) to cancel the perimeter and switch junction at the carries, and the 1 um sink was sized across the corners with the MIM corner in.
      - benches/pulse_gen.sp at five corners and benches/pulse_gen_mc.sp, 10 samples at ss and ff with every step positive (exists, outside CI); the function and writability rows at five corners (CI)

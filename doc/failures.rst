@@ -237,7 +237,7 @@ With the idle cycle gone, sample 9 at ff_1p32V_85C stopped at 7.2 ns with timest
 small at node vdd, where the longest pulse ends and the last delay cells of the pulse
 generator switch within one 79 ps step. The same deck ran through at reltol 1e-4, with
 trapezoidal integration, with a 50 ps step limit and with abstol 1e-11 (plain ngspice on
-the sample's deck). The deck now sets abstol 1e-11, which also took the fewest
+the sample's deck, schematic). The deck now sets abstol 1e-11, which also took the fewest
 timepoints (843 against 1,185 at a 50 ps limit). With it all 60 samples at fs and ff ran
 through with 0 flips and a worst margin of 0.406 V, at 796 timepoints a sample on
 average (signoff sim of halfselect at both corners).
@@ -361,7 +361,7 @@ Code 0 kick lost with the ramp generator
 
 With the ramp pulse generator in place of the delay cells, the booster's own row
 boost_code0 fell to 23.8 mV at sf and 24.8 mV at ss against at least 30 mV (signoff run
-of that row alone). The code 0 pulse was a few picoseconds shorter and its output edge
+of that row alone, schematic). The code 0 pulse was a few picoseconds shorter and its output edge
 slower, and at code 0 the far end of the word line is still rising when the kick
 arrives. A capacitor of 4.6 um square in the booster gave 33 mV but took code 31 to
 1.455 V at ff. The base capacitor of the ramp went from 1.6 to 3.1 um wide instead, which
@@ -379,3 +379,14 @@ dd9f449, schematic). Both rows are still missed. The macro idles at 1.46 uA agai
 array), so the third attempt needs a leaner cell as well as the remaining periphery. The
 write energy is still taken at code 16, and the 12 half-selected columns that drain their
 0-side lines are the next largest share after the clock and latches.
+
+Booster bench stopped on a missing code 0 kick
+----------------------------------------------
+
+The first booster bench with a code 0 write measured the kick time there with a plain
+``meas ... when``. With the old booster no kick came inside the code 0 pulse, the measure
+failed and signoff voided the run ("the measure t_kick0 found nothing"), although the
+word-line peak was there. The bench now measures the bottom plate's maximum first and
+times the kick only when the plate passes 10 % of VDD, so a missing kick prints a kick
+delay of -1 and the peak still decides the row.
+

@@ -113,6 +113,9 @@ figure here, and a sample of halfselect is one run.
 
 The block benches benches/timing_block.sp, benches/pulse_gen.sp and
 benches/pulse_gen_mc.sp feed no row, so ``signoff run`` does not run them.
+benches/timing_block.sp loads the timing block's outputs with kit capacitors sized to
+their next stages rather than with the stages themselves, and benches/pulse_gen_mc.sp
+lumps each word line into 30 fF. The function and read benches carry the real loads.
 
 CI
 --
