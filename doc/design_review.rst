@@ -146,7 +146,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
      - blocks
      - The skew session starts from a supply ramp on KLU and writes a nominal 0 in its first cycle. Every case is tried at one top, which doubles while all four pass; the case that fails lowest is bisected to 0.1 sigma and each other case is tried once just below its failure, so the smallest limit is exact to 0.1 sigma in about 15 trials, and the session is bounded by trial count, not seconds.
-     - writability at five corners (exists, 8.5 sigma at sf and 8.8 at ss); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
+     - writability at five corners (exists, 11.2 sigma at fs and 12.3 at ss in the CI run of dd9f449, schematic); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
    * - 20
      - Code across extremes was planned across two processes, so a die searched hot at 1.32 V and writing cold at 1.08 V was never run.
      - costs margin

@@ -127,6 +127,10 @@ five writability runs about 64 and the 60 half-select samples about 37. A 2-core
 would need about 130 minutes, still past the 2-hour limit, and the budget of 200
 CPU-minutes is still missed (signoff/pending, ci_time).
 
+The clean-clone run at 3d73590, which changed only comments, documents and
+signoff/pending, passed the same way in 2,195 s and 253 CPU-minutes, with the same
+figures.
+
 The run before, at 7443a78, took 3,072 s and 348 CPU-minutes and failed on a half-select
 sample that stopped at ff and on the routed controller's slow slack (doc/failures.rst).
 The lower cost comes from the writability search, which now resolves only the smallest
