@@ -6,6 +6,11 @@
 .subckt sense_inv rbl sn vdd vss
 xp sn rbl vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xn sn rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Keeper for a stopped clock, when the precharge is off. The 16 off stacks on a
+* line leak about 8 nA at ff and 85 C, which leaves RBL 0.2 mV below VDD. Minimum
+* width and L = 1 um give 3.2 uA at ss and -40 C against 31 uA from one read stack
+* at RBL = 0.8 V, so a stored 0 still pulls RBL through the trip.
+xk rbl sn vdd vdd sg13_lv_pmos w=0.15u l=1.00u
 .ends sense_inv
 xs0 rbl0 sn0 vdd vss sense_inv
 xs1 rbl1 sn1 vdd vss sense_inv
