@@ -4,8 +4,9 @@
 
 * HOLD TIMES
 * Each stopped state is held for hold, and its current is averaged over the two
-* windows that end it. With CLK high a floating WBLB drifts to about 0.2 V over some
-* 10 us at ff, so the supply current still moves by a few nA at 6 us.
+* windows that end it. With CLK high the write bit lines float, and WBLB of columns
+* 0 and 15 falls to about 0.2 V over some 20 us at ff, so the current still rises by
+* about 2 nA after 6 us.
 .param hold=10u
 .param window=2u
 .param t_low=20n
@@ -67,7 +68,7 @@ xload3 ql3 q3 vdrv 0 sg13g2_buf_1
 .csparam t_read={t_read}
 .csparam t_end={t_end}
 .csparam window={window}
-.save i(vsupply) v(q0) v(q1) v(q2) v(q3) v(xdut.rbld15) v(xdut.rbld7)
+.save i(vsupply) v(q0) v(q1) v(q2) v(q3) v(xdut.rbld15)
 .tran 1n {t_end} 0 100n
 
 .control

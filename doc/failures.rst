@@ -390,3 +390,18 @@ word-line peak was there. The bench now measures the bottom plate's maximum firs
 times the kick only when the plate passes 10 % of VDD, so a missing kick prints a kick
 delay of -1 and the peak still decides the row.
 
+Read bit lines floating with the clock stopped high
+---------------------------------------------------
+
+While CLK is high the precharge is off, and nothing held RBL. We ran benches/leakage.sp
+at ff_1p32V_85C with the keeper device taken out of a copy of the bench's netlist
+(plain ngspice, schematic). Ten microseconds after an idle cycle the RBL of a stored 1
+had fallen to 0.80 V and the macro drew 176 uA, and ten microseconds after a read it
+stood at 0.70 V with 262 uA, both still rising, because the skewed sense inverters
+conduct as their inputs fall. The clock-low state was not affected (1,395 nA), since the
+precharge holds every line there.
+
+Each RBL now has a keeper in read_sense, a 0.15/1 um PMOS from VDD gated by the sense
+inverter's output. With it the two high states settle at 1,307 and 1,305 nA, RBL stays
+0.2 mV below VDD, and the worst state is the clock stopped low (signoff sim of leakage,
+schematic). The keeper itself adds 0.7 nA to the macro with the clock low.

@@ -56,7 +56,7 @@ def test_device_count_counts_past_a_nested_subcircuit():
 
 def test_device_count_of_the_project_blocks_with_nested_cells():
     # read_sense holds sense_inv and mux_nand2 inside it
-    assert cycle_cost.device_count("read_sense") == 46
+    assert cycle_cost.device_count("read_sense") == 50
 
 
 def test_device_count_stray_ends_fails(tmp_path):

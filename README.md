@@ -41,7 +41,7 @@ come from the schematic.
                                          |
  precharge x16 --- array16x16 (8T) --- write_driver x16
                                          |
- read_sense: skewed inverter per RBL, 4:1 NAND mux, output latch --> Q[3:0]
+ read_sense: skewed inverter and keeper per RBL, 4:1 NAND mux, output latch --> Q[3:0]
 ```
 
 | Block | File | Contents |
@@ -58,7 +58,7 @@ come from the schematic.
 | RWL driver | cells/rwl_driver.spice | NAND of row select and read phase, inverter on VDD |
 | Precharge | cells/precharge.spice | cross-coupled PMOS on WBL and WBLB, precharge of all three lines |
 | Write driver | cells/write_driver.spice | tri-state pull-down pair gated by column select and WE |
-| Read sense | cells/read_sense.spice | skewed inverter per RBL, 4:1 mux, latch |
+| Read sense | cells/read_sense.spice | skewed inverter and keeper per RBL, 4:1 mux, latch |
 
 cells/fossa_macro.spice wires the blocks. cells/fossa_cut.spice and cells/fossa_row.spice
 are the same top with the array replaced by the critical row and column (array_cut) or
@@ -111,8 +111,8 @@ named. Nothing is extracted yet and the model is not built.
 | writability | at least 3.5 sigma | 11.2 sigma (13.3 tt, 12.3 ss, 12.1 ff, 11.7 sf) | fs_1p08V_85C (worst) | met |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
 | half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.383 V or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
-| read_access | at most 4 ns | 1.52 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
-| leakage | at most 2 nA a bit | 5.72 nA a bit | ff_1p32V_85C | missed, pending |
+| read_access | at most 4 ns | 1.60 ns with the RBL keeper (signoff sim of read; 1.52 ns in CI before it) | ss_1p08V_m40C | met on the schematic, extraction pending |
+| leakage | at most 2 nA a bit | 5.45 nA a bit, clock stopped low, the worst of three stopped states (signoff sim of leakage) | ff_1p32V_85C | missed, pending |
 | write_energy | at most 1 pJ a word | 1.33 pJ | tt_1p20V_25C | missed, pending |
 | model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
 | logic_bench | 0 failures | 0 | RTL | met |
@@ -129,6 +129,11 @@ data values. The writability figure, the smallest of the four, is resolved to 0.
 each of the other three prints the largest skew at which it passed, a floor of its own
 limit no lower than the figure. Every case is first tried at 12.8 sigma, doubled while
 all four pass.
+
+The leakage bench holds the macro in three stopped-clock states, 10 us each: the clock
+stopped low, stopped high after an idle cycle and stopped high after a read. Each state
+must settle, its last two 2 us windows within 0.5 % of each other, and the word read
+must still stand at Q at the end. The row takes the worst settled state.
 
 ## Running
 
