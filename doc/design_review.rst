@@ -121,7 +121,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - With CLK stopped high nothing holds RBL. At ff and 85 C it leaks to 0.61 V in about 100 us, the 16 sense inverters draw 272 uA, and the open output latch turns the word's 1 bits to 0.
      - blocks
      - Every RBL has a keeper in read_sense, a 0.15/1 um PMOS from VDD gated by the sense inverter's output. The 16 off stacks of a line leak about 8 nA at ff and 85 C, and the keeper gives 3.2 uA at ss and -40 C against 31 uA from one read stack at RBL = 0.8 V (operating points of single kit devices). Read access at ss went from 1.52 to 1.60 ns (signoff sim of read, schematic).
-     - leakage on benches/leakage.sp (exists): the clock stopped low, stopped high after an idle cycle and stopped high after a read, each held 10 us with two late windows and a settled flag, and Q checked after the read. At ff_1p32V_85C the three states settle at 1,395, 1,307 and 1,305 nA, and RBL of a stored 1 stays 0.2 mV below VDD (signoff sim of leakage, schematic). With the keeper removed the two high states do not settle and reach 176 and 262 uA. read at ss, sf and ff (1.60, 1.27 and 0.68 ns) and function at tt (0 bits missed at code 3), signoff sim, schematic (exist)
+     - leakage on benches/leakage.sp (exists): the clock stopped low, stopped high after an idle cycle and stopped high after a read, each held 10 us with two late windows and a settled flag, and Q checked after the read. At ff_1p32V_85C the three states settle at 1,395, 1,307 and 1,305 nA, and RBL of a stored 1 stays 0.2 mV below VDD (signoff sim of leakage, schematic). With the keeper removed the two high states do not settle and reach 176 and 262 uA. The read bench at ss, sf and ff (1.60, 1.27 and 0.68 ns) and the function bench at tt (0 bits missed at code 3), signoff sim, schematic (exist)
    * - 15
      - The periphery leaks 1.36 uA at ff, against 512 nA for the whole macro, because it was sized for 1.48 ns of access against 4 ns.
      - blocks
