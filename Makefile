@@ -91,3 +91,46 @@ layout-plot: layout
 	klayout -zz -rd gds=$(LAYOUT_DIR)/array16x16.gds -rd cell=bitcell8t \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		-rd out=doc/bitcell8t_layout.png -r doc/plot_layout.py
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside
+# CI, with the figures recorded in doc/crossings.rst. signoff sets no MIM corner of its
+# own, so the opposite MIM corner reruns the booster and pulse generator decks of the ss
+# and ff runs in plain ngspice with the capacitor library switched.
+
+CROSS_DIR := build/crossings
+CROSS_BENCHES := booster read timing_block pulse_gen halfselect
+CROSS_SIM := signoff sim signoff/fossa.toml $(CROSS_BENCHES) --samples 1 -j 4
+
+.PHONY: crossings
+crossings: build
+	$(CROSS_SIM) --corner ss_1p08V_m40C --at temp=85 --out $(CROSS_DIR)/ss_hot
+	$(CROSS_SIM) --corner ff_1p32V_85C --at temp=-40 --out $(CROSS_DIR)/ff_cold
+	$(CROSS_SIM) --corner ff_1p32V_85C --at vdd=1.08 --out $(CROSS_DIR)/ff_low
+	$(CROSS_SIM) --corner fs_1p08V_85C --at vdd=1.32 --out $(CROSS_DIR)/fs_high
+	signoff sim signoff/fossa.toml booster pulse_gen -j 2 --corner ss_1p08V_m40C,ff_1p32V_85C --out $(CROSS_DIR)/mim
+	for run in $(CROSS_DIR)/mim/spec/*/ss_1p08V_m40C $(CROSS_DIR)/mim/spec/*/ff_1p32V_85C; do \
+	  opposite=$$run-opposite_mim; rm -rf $$opposite; cp -r $$run $$opposite; cp $(CROSS_DIR)/mim/spice/.spiceinit $$opposite/; \
+	  sed -i -e 's/cornerCAP.lib cap_bcs/cornerCAP.lib cap_WCS_SWAP/' -e 's/cornerCAP.lib cap_wcs/cornerCAP.lib cap_bcs/' \
+	    -e 's/cap_WCS_SWAP/cap_wcs/' $$opposite/run.sp; \
+	  grep -m1 cornerCAP $$opposite/run.sp; \
+	  (cd $$opposite && ngspice -b run.sp >run.log 2>&1) || { echo "$$opposite failed"; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ = ' $$opposite/run.log; \
+	done
+
+# The d_cosim output delay is stepped on the writability search, from the header and
+# netlist of one writability run at each corner
+.PHONY: crossings-logic
+crossings-logic: build
+	for corner in ss_1p08V_m40C:1.08 ff_1p32V_85C:1.32; do \
+	  name=$${corner%%:*}; vdd=$${corner##*:}; base=$(CROSS_DIR)/logic_$$name; \
+	  signoff sim signoff/fossa.toml writability --corner $$name --out $$base || exit 1; \
+	  folder=$$(dirname $$(find $$base -name header.spice | head -1)); \
+	  for delay in 20e-12 1e-9; do \
+	    run=$(CROSS_DIR)/logic_$${name}_$$delay; rm -rf $$run; mkdir -p $$run; \
+	    cp $$folder/header.spice $$folder/cells.spice $$run/; \
+	    SIGNOFF_DIR=$$run SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice SIGNOFF_VDD=$$vdd \
+	      python3 benches/writability.py --search-only --logic-delay $$delay >$$run/search_only.log 2>&1; \
+	    echo "$$name delay $$delay: $$(tr '\n' ' ' <$$run/search_only.log)"; \
+	  done; \
+	done

@@ -70,6 +70,7 @@ SKEW_TABLE = "skew.txt"
 # SEARCH RUN
 # RST_N rises at 22 ns and the search takes 26 cycles, so READY rises at 280 ns.
 SEARCH_STOP = 290e-9
+LOGIC_DELAY = 100e-12                # d_cosim output delay, as in benches/function.sp
 SEARCH_NODES = ("ready", "fail", "code0", "code1", "code2", "code3", "code4")
 
 # Lines of an ngspice log that void its results
@@ -496,7 +497,7 @@ def skew_limits(folder, header, netlist, code, sizes, vdd):
 
 # SEARCH
 
-def search_deck(header, netlist, vvp):
+def search_deck(header, netlist, vvp, logic_delay=LOGIC_DELAY):
     return "\n".join([
         "* writability search on the cut",
         f".include {header}",
@@ -513,7 +514,7 @@ def search_deck(header, netlist, vvp):
         "vreset rsts 0 pwl(0 0 22n 0 22.1n {vdd})",
         "xreset rsts rst_n vdrv bench_drive",
         # ngspice lowercases the model card, so the vvp is named from the run folder
-        f'.model fossa_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p',
+        f'.model fossa_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={logic_delay:g}',
         "xlogic clk rst_n q0 q1 q2 q3 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4",
         "+ ready fail code0 code1 code2 code3 code4 vdrv fossa_controller",
         "xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut",
@@ -572,9 +573,9 @@ def run_deck(folder, name, text):
         raise BenchError(f"{name}: {found}, see {name}.log")
 
 
-def search_code(folder, header, netlist, vdd):
+def search_code(folder, header, netlist, vdd, logic_delay=LOGIC_DELAY):
     vvp = build_cosim(folder)
-    run_deck(folder, "search", search_deck(header, netlist, vvp))
+    run_deck(folder, "search", search_deck(header, netlist, vvp, logic_delay))
     return search_result(folder / "search.txt", vdd)
 
 
@@ -588,11 +589,13 @@ def code_argument(text):
 
 
 def main(argv=None):
-    # --code and --search-only serve studies outside CI, such as a code found under
-    # other conditions than the write; the sign-off runs the bench without them.
+    # --code, --search-only and --logic-delay serve studies outside CI, such as a code
+    # found under other conditions than the write; the sign-off runs without them.
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=code_argument, help="skip the search and write at this code")
     parser.add_argument("--search-only", action="store_true", help="stop after the search")
+    parser.add_argument("--logic-delay", type=float, default=LOGIC_DELAY,
+                        help="output delay of the d_cosim instance in seconds")
     options = parser.parse_args(argv)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -601,7 +604,7 @@ def main(argv=None):
     try:
         sizes = device_sizes(netlist)
         if options.code is None:
-            code, fail = search_code(folder, header, netlist, vdd)
+            code, fail = search_code(folder, header, netlist, vdd, options.logic_delay)
             print(f"code = {code}", flush=True)
             print(f"search_fail = {fail}", flush=True)
         else:

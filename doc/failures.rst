@@ -405,3 +405,35 @@ Each RBL now has a keeper in read_sense, a 0.15/1 um PMOS from VDD gated by the 
 inverter's output. With it the two high states settle at 1,307 and 1,305 nA, RBL stays
 0.2 mV below VDD, and the worst state is the clock stopped low (signoff sim of leakage,
 schematic). The keeper itself adds 0.7 nA to the macro with the clock low.
+
+Looser tolerances stop the decks that carry the controller
+----------------------------------------------------------
+
+To bring CI under its CPU budget we tried looser solver settings on the function deck,
+which carries the controller through d_cosim and its bridges. ngspice lowers trtol to 1
+as soon as a deck holds an XSPICE device, and ``set xtrtol=7`` restores the analog
+default. On the first 120 ns of the function run at tt this halved the CPU time (230 to
+115 s), and chgtol 1e-13 took it to 140 s. Neither holds over a whole run (schematic,
+function deck, one run per line):
+
+- xtrtol 7 stopped with "timestep too small, cause unrecorded" at 581 ns at tt, and the
+  writability search at sf stopped the same way at 35 ns. At ss the run passed.
+- chgtol 1e-13 from the start passed at tt in 733 s against 1,371 s, but stopped in the
+  supply ramp at ss (4.3 ns), and the writability skew deck stopped in its ramp at sf.
+- chgtol 1e-13 set after the ramp (``stop``, ``option``, ``resume`` at 25 ns) passed at
+  tt, ff and sf in about 900 s under the same load, and stopped at 131 ns at fs and at
+  626 ns at ss.
+- A d_cosim output delay of 300 or 500 ps, longer than the 0.5 ns step limit allows a
+  step to overshoot an output, did not cure it. At 500 ps the ss run still stopped at
+  436 ns.
+
+The cause is in the event handling between the controller and the analog steps, which
+we could not pin down, so the decks with d_cosim keep the default tolerances. The
+half-select sample, which has no XSPICE device, stopped in 2 of 6 runs at node vdd with
+chgtol 1e-13 and a 0.2 ns step limit and was no faster, so it keeps its settings too.
+The writability skew deck has no XSPICE device either and runs at the header's reltol of
+1e-4. At 1e-3 a trial took about 8 s against 20 s, but the limits moved up: 11.8 against
+11.7 sigma at sf and 11.5 against 11.2 sigma at fs, where the half-selected cell's flip
+is decided near its balance point (signoff sim of writability, schematic). A tolerance
+that flatters the main figure by 0.3 sigma, the whole of the model's allowed error, is
+not acceptable, so the deck stays at 1e-4.
