@@ -7,7 +7,7 @@ VENV := build/venv
 
 LAYOUT_DIR := build/layout
 
-.PHONY: setup build netlists layout test function-typ
+.PHONY: setup build netlists layout test function-typ budget
 setup: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest: requirements.txt
@@ -28,6 +28,12 @@ test: setup build
 
 function-typ: build
 	signoff sim signoff/fossa.toml function --corner tt_1p20V_25C
+
+# Split of leakage and write energy by block, outside CI, about 25 minutes of one core.
+# Each run fails when its shares miss the whole-macro figure by more than 0.1 %.
+budget: build
+	signoff sim signoff/fossa.toml budget --corner ff_1p32V_85C --samples 0 --out build/signoff/budget_ff
+	signoff sim signoff/fossa.toml budget --corner tt_1p20V_25C --samples 0 --out build/signoff/budget_tt
 
 # LOGIC
 

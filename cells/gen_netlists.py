@@ -105,7 +105,7 @@ def wire_loads():
 
 def macro_top(name, array, read_out=True):
     # Column c = 4 b + g holds bit b of column group g. Without read_out the
-    # column predecoder of the read, the sense and the Q pins go, for benches
+    # column decoder of the read, the sense and the Q pins go, for benches
     # that only write.
     ports = ("clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 "
              + ("q0 q1 q2 q3 " if read_out else "") + "vdd vss")
@@ -114,11 +114,11 @@ def macro_top(name, array, read_out=True):
              "+ la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4",
              "+ ck pcb wph rph wstart vdd vss timing", "",
              "* DECODE",
-             "xpre_row_low la2 la3 vdd pa0 pa1 pa2 pa3 pay0 pay1 pay2 pay3 vdd vss predecoder",
-             "xpre_row_high la4 la5 vdd pb0 pb1 pb2 pb3 pby0 pby1 pby2 pby3 vdd vss predecoder",
-             *(["xpre_read la0 la1 vdd csn0 csn1 csn2 csn3 cs0 cs1 cs2 cs3 vdd vss predecoder"]
+             "xpre_row_low la2 la3 pa0 pa1 pa2 pa3 vdd vss predecoder",
+             "xpre_row_high la4 la5 pb0 pb1 pb2 pb3 vdd vss predecoder",
+             *(["xpre_read la0 la1 vdd cs0 cs1 cs2 cs3 vdd vss column_decoder"]
                if read_out else []),
-             "xpre_write la0 la1 wph cwn0 cwn1 cwn2 cwn3 cwe0 cwe1 cwe2 cwe3 vdd vss predecoder",
+             "xpre_write la0 la1 wph cwe0 cwe1 cwe2 cwe3 vdd vss column_decoder",
              f"xrow_decoder pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 {bus('rs')} vdd vss row_decoder", "",
              "* WRITE WORD LINE",
              "xpulse_gen wstart ck lpw0 lpw1 lpw2 lpw3 lpw4 pulse vdd vss pulse_gen",

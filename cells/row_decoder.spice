@@ -2,11 +2,13 @@
 + rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15 vdd vss
 
 * NOR2 OF ACTIVE-LOW PREDECODE
-* Series PMOS at 4x the NMOS width for an FO4-equal rise into two NAND2
-* inputs (word-line drivers) and about 3 um of wire, 4 fF
+* The row select settles while CLK is low, so the series PMOS are long: 0.9/0.25 um
+* rises into two NAND2 inputs (word-line drivers) and 3 um of wire, about 8 fF, in
+* about 0.3 ns at ss, and a row with one input high leaks 0.6 nA at ff against 5 nA
+* at 1.2/0.13 um.
 .subckt row_nor2 a b y vdd vss
-xpa m a vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xpb y b m vdd sg13_lv_pmos w=1.20u l=0.13u
+xpa m a vdd vdd sg13_lv_pmos w=0.90u l=0.25u
+xpb y b m vdd sg13_lv_pmos w=0.90u l=0.25u
 xna y a vss vss sg13_lv_nmos w=0.30u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.30u l=0.13u
 .ends row_nor2

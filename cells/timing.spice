@@ -70,7 +70,7 @@ xwgn1 wph_b clk wph_n vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; NAND2 at 2 x unit, 
 xwgn2 wph_n we_q vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; settles in the low phase
 xwgp1 wph_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; falling wph only, behind the clk-gated pull-down
 xwgp2 wph_b we_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; not timed
-xwpn wph wph_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; FO3.5 on about 20 fF: predecoder enable and the replica
+xwpn wph wph_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; FO3.5 on about 20 fF: column decoder enable and the replica
 xwpp wph wph_b vdd vdd sg13_lv_pmos w=1.4u l=0.18u ng=1 ; off at idle, longer for a third of the leakage
 
 * READ PHASE
@@ -85,14 +85,14 @@ xrpn rph rph_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; FO2.9 into about 40 fF
 xrpp rph rph_b vdd vdd sg13_lv_pmos w=4.2u l=0.18u ng=1 ; off at idle, longer for a third of the leakage
 
 * WRITE START
-* A scaled replica of the predecoder NAND3 and inverter, loaded like the
+* A scaled replica of the column decoder NAND3 and inverter, loaded like the
 * predecoded line, delays the rising edge of wph. It leaves out the row decoder
 * stage and is sized to keep the delay of the full path. The NAND2 stands for the
 * word-line driver and takes clk, so wstart falls with clk like wph.
-xr1n1 rep1 wph rep1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND3, a fifth of the predecoder's
+xr1n1 rep1 wph rep1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND3, a fifth of the column decoder's
 xr1n2 rep1_a vdd vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ; the two tied-high NAND3 devices as one of twice the length
 xr1p rep1 wph vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ; NAND3 pull-up, half scale
-xr2n rep2 rep1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ; predecoder inverter, a fifth of the real one
+xr2n rep2 rep1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ; column decoder inverter, a fifth of the real one
 xr2p rep2 rep1 vdd vdd sg13_lv_pmos w=0.5u l=0.18u ng=1 ; off at idle, longer for leakage and for the replica's delay
 xr4n vss rep2 vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 ; scaled gate load of the row decoder NMOS inputs and the line
 xr4p vdd rep2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; scaled gate load of the row decoder PMOS inputs

@@ -1,7 +1,9 @@
 .subckt write_driver cwe d wbl wblb vdd vss
 
 * DATA COMPLEMENT
-xpd db d vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+* Settles in the low phase, so the pull-up is long and narrow: 0.2 nA at ff
+* against 2.6 nA, with d high in every column of a word of ones.
+xpd db d vdd vdd sg13_lv_pmos w=0.30u l=0.25u
 xnd db d vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * TRI-STATE PULL-DOWN PAIR

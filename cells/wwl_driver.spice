@@ -12,7 +12,7 @@ xnr nmid rs vss vss sg13_lv_nmos w=1.2u l=0.13u      $ as xnp
 
 * WORD-LINE DRIVER
 * source and n-well on the boosted rail, so the word line follows it
-xpd wwl nb vwwl vwwl sg13_lv_pmos w=1.5u l=0.13u ng=1
-xpd2 wwl nb vwwl vwwl sg13_lv_pmos w=1.5u l=0.13u ng=1   $ 3 um in two, FO6 on 16 cells and 45 um (about 30 fF), 90 % in 80 ps at ss
+xpd wwl nb vwwl vwwl sg13_lv_pmos w=1.75u l=0.18u ng=1
+xpd2 wwl nb vwwl vwwl sg13_lv_pmos w=1.75u l=0.18u ng=1  $ 3.5 um in two at L 0.18: 87 % of the old 3/0.13 um drive at ss, 35 % of its leakage at ff, off in 15 rows
 xnd wwl nb vss vss sg13_lv_nmos w=2u l=0.13u             $ fall sets the end of the pulse, FO4 on the line
 .ends wwl_driver
