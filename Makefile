@@ -29,7 +29,7 @@ test: setup build
 function-typ: build
 	signoff sim signoff/fossa.toml function --corner tt_1p20V_25C
 
-# Split of leakage and write energy by block, outside CI, about 25 minutes of one core.
+# Split of leakage and write energy by block, outside CI, about 20 minutes of one core.
 # Each run fails when its shares miss the whole-macro figure by more than 0.1 %.
 budget: build
 	signoff sim signoff/fossa.toml budget --corner ff_1p32V_85C --samples 0 --out build/signoff/budget_ff

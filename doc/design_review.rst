@@ -125,13 +125,13 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 15
      - The periphery leaks 1.36 uA at ff, against 512 nA for the whole macro, because it was sized for 1.48 ns of access against 4 ns.
      - blocks
-     - A leakage budget per block, met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA (benches/timing_block.sp, schematic, outputs loaded by kit capacitors sized to their next stages).
-     - leakage (exists, missed); array_leakage on the extracted array (exists, missed at 2.34 nA a bit); benches/timing_block.sp (exists)
+     - A leakage budget per block (doc/budget.rst), met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA (benches/timing_block.sp, schematic, outputs loaded by kit capacitors sized to their next stages). The RWL and WWL drivers, the decoders and the write drivers now have long pull-ups where they are off at idle, and the row predecoders lost their unused outputs, so the macro idles at 963 nA against 1,414 nA (3.76 nA a bit, budget bench at ff_1p32V_85C, schematic). The row decoder, the pulse generator and the write drivers meet their budgets. The array (518 nA) and the read sense (133 nA) are the largest misses.
+     - leakage (exists, missed at 3.96 nA a bit in signoff sim at ff_1p32V_85C); make budget, the split by block with its shares checked against the whole macro to 0.1 % (exists, outside CI); array_leakage on the extracted array (exists, missed at 2.34 nA a bit); benches/timing_block.sp (exists)
    * - 16
      - Write energy is 1.73 pJ at code 3: clock nets and latches 0.69 pJ, precharge of 12 half-selected lines 0.50 pJ, pulse generator 0.31 pJ.
      - blocks
-     - An energy budget per block, and the bench writes at the code that the search sets.
-     - write_energy (exists, missed)
+     - An energy budget per block (doc/budget.rst), and the bench writes at the code that the search sets. benches/write_energy.py runs the search on the cut and then the whole-macro write at its code, and the precharge devices went from 0.6 to 0.3 um. The write costs 1.140 pJ at code 3 (signoff sim of write_energy at tt_1p20V_25C, schematic). Of what is left, the refill of the 12 half-selected columns (278 fJ) is set by the cell and the pulse width, and the clocks and latches take 298 fJ.
+     - write_energy (exists, missed at 1.140 pJ); make budget (exists, outside CI)
    * - 17
      - The kick lands 320 to 456 ps after the WWL rises, so at code 3 the WWL peaks at 1.21 V (tt) and at code 0 below the supply, while a nominal cell writes in 70 to 95 ps. No write in operation is boosted.
      - blocks the technique

@@ -390,3 +390,74 @@ word-line peak was there. The bench now measures the bottom plate's maximum firs
 times the kick only when the plate passes 10 % of VDD, so a missing kick prints a kick
 delay of -1 and the peak still decides the row.
 
+
+Write energy judged at a fixed code
+-----------------------------------
+
+benches/supply.sp wrote at code 16, while the search sets code 3 at every corner, and
+each code moves the write energy by about 12 fJ. The write_energy row is now judged by
+benches/write_energy.py, which runs the start-up search on the cut with the writability
+bench's own functions and then writes the critical word in the whole macro at the code
+that the search set. The design of attempt 2 gives 1.150 pJ at code 3 there (signoff
+sim of budget at tt_1p20V_25C on commit f2852c5, schematic), against 1.33 pJ at code 16
+in CI.
+
+Previous write's refill inside the energy window
+------------------------------------------------
+
+The new bench first wrote 0000 and 1111 in back-to-back cycles and opened its window
+0.4 ns after the clock fell at the end of the first write. With the narrower precharge
+devices of attempt 3 the refill of that write's lines ran on into the window. At
+ff_1p32V_85C the precharge share rose from 180 to 249 fJ, 33 fJ of it before the
+flipping write had begun (budget bench, schematic). An idle cycle now separates the two
+writes, so the window holds the flipping write and its own refill only.
+
+Leakage, third attempt
+----------------------
+
+The per-block split (doc/budget.rst) showed four periphery blocks leaking through
+pull-ups that are off at idle and sized for speed they do not need. The row address
+and the write data settle while CLK is low, a phase of at least 4 ns, and the read
+access had 2.5 ns in hand at ss. We changed:
+
+- RWL driver pull-up from 2.4/0.13 to 1.5/0.25 um.
+- WWL driver pull-up from 3/0.13 to 3.5/0.18 um, 86 % of the old drive at ss.
+- Row predecoders to NAND2 without their unused active-high outputs. The column
+  decode moved to its own cell, cells/column_decoder.spice, with 2.4/0.18 um output
+  pull-ups in place of 1.8/0.13 um.
+- Address and NAND pull-ups of both decoders, and the row decoder's series PMOS, to
+  L = 0.25 um.
+- The write driver's data complement pull-up from 0.6/0.13 to 0.3/0.25 um.
+
+The idle current at ff_1p32V_85C fell from 1,414 to 963 nA, 5.52 to 3.76 nA a bit
+(budget bench, schematic), and the leakage row's own bench gives 3.96 nA a bit
+(signoff sim of leakage at ff_1p32V_85C, 1.01 uA), higher because it takes the mean 20
+to 45 ns after the clock stops rather than 100 ns after. The row is still missed. The array alone
+leaks 518 nA, more than the 512 nA of the whole macro, so the cell has to change. The
+periphery leaks 445 nA against its 256 nA budget. The largest shares left are the read
+sense (133 nA, where the RBL keeper is still to come), the WWL drivers (79 nA, whose
+pull-up must still lift a boosted line within the pulse) and the timing block (65 nA).
+
+The changed blocks were run again on the schematic: function at tt_1p20V_25C with 0 bits
+missed at code 3, read access 1.61 ns at ss_1p08V_m40C (1.52 ns before), wwl_peak
+1.405 V at ff_1p32V_85C (1.431 V before), boost_code0 48.7 mV at sf_1p08V_m40C (70 mV
+before) and 58.8 mV at ss_1p08V_m40C (75 mV before), and writability 11.0 sigma at
+sf_1p08V_m40C (11.7 sigma in the CI run of dd9f449), each from signoff sim of its bench.
+
+Write energy, third attempt
+---------------------------
+
+The precharge devices went from 0.6 to 0.3 um, since the whole low phase is there to
+refill a line and pcb carries 48 of their gates. With the bench at the search's code
+(above), the write energy at tt_1p20V_25C is 1.140 pJ a word (signoff sim of
+write_energy, schematic). The budget bench gives 1.141 pJ, against 1.150 pJ for attempt
+2 on the same deck, so the narrower precharge saved only 9 fJ. The timing block's share
+fell by 37 fJ, but the precharge share rose by 25 fJ, most of it in the 0.6 ns after
+the rising clock edge. There the precharge pins returned 36 fJ to the supply before and
+return 14 fJ now, which we take to be pcb's rising edge coupled into the lines through
+the precharge devices' gate overlap. The row is still missed, by about 140 fJ. The 12 half-selected columns take 278 fJ, because each of
+their cells discharges its 0-side line during the pulse and the precharge refills it.
+That share is set by the cell and the pulse width, not by the periphery. The timing
+block's clocks and latches take 298 fJ, the pulse generator 161 fJ (about half of it
+the pulse line's own load, by the gate-area estimate of its open items) and the booster
+128 fJ.

@@ -50,7 +50,8 @@ come from the schematic.
 | Array | cells/array16x16.spice | 256 cells, written by cells/gen_netlists.py |
 | Wire loads | cells/wireload16.spice | estimated R and C of every array line and the VWWL rail, written by cells/gen_netlists.py |
 | Timing | cells/timing.spice | one input latch instanced 17 times, clock phases, write start |
-| Predecoder | cells/predecoder.spice | static 2:4 decode, row and column |
+| Predecoder | cells/predecoder.spice | static 2:4 NAND2 decode of the row address, active-low |
+| Column decoder | cells/column_decoder.spice | 2:4 NAND3 decode with enable and active-high outputs, for the read mux and the write drivers |
 | Row decoder | cells/row_decoder.spice | 16 NOR2 of the predecoded lines |
 | Pulse generator | cells/pulse_gen.spice | a ramp discharged at a set current from a binary-weighted cap_cmim bank that the code selects, refilled while CLK is low |
 | Booster | cells/booster.spice | VWWL precharge with its gate driven from VWWL, cap_cmim bootstrap, kick two gates after the pulse |
@@ -106,14 +107,14 @@ named. Nothing is extracted yet and the model is not built.
 | function_typ | 0 bits missed | 0 bits, code 3 | tt_1p20V_25C | met |
 | function | 0 bits missed | 0 bits, code 3 at each corner | all five | met |
 | function_row_share (own row) | 0 bits missed | 0 bits | all five | met |
-| wwl_peak | at most 1.5 V | 1.431 V | ff_1p32V_85C (worst) | met |
-| boost_code0 (own row) | at least 30 mV above VDD | 70 mV (75 mV at ss) | sf_1p08V_m40C (worst) | met |
+| wwl_peak | at most 1.5 V | 1.405 V (signoff sim of booster, attempt 3 periphery) | ff_1p32V_85C (worst) | met |
+| boost_code0 (own row) | at least 30 mV above VDD | 48.7 mV (58.8 mV at ss), signoff sim of booster, attempt 3 periphery | sf_1p08V_m40C (worst) | met |
 | writability | at least 3.5 sigma | 11.2 sigma (13.3 tt, 12.3 ss, 12.1 ff, 11.7 sf) | fs_1p08V_85C (worst) | met |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
 | half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.383 V or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
-| read_access | at most 4 ns | 1.52 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
-| leakage | at most 2 nA a bit | 5.72 nA a bit | ff_1p32V_85C | missed, pending |
-| write_energy | at most 1 pJ a word | 1.33 pJ | tt_1p20V_25C | missed, pending |
+| read_access | at most 4 ns | 1.61 ns (signoff sim of read, attempt 3 periphery) | ss_1p08V_m40C | met on the schematic, extraction pending |
+| leakage | at most 2 nA a bit | 3.96 nA a bit (signoff sim of leakage, attempt 3) | ff_1p32V_85C | missed, pending |
+| write_energy | at most 1 pJ a word | 1.140 pJ at code 3 (signoff sim of write_energy, attempt 3) | tt_1p20V_25C | missed, pending |
 | model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
@@ -144,7 +145,9 @@ and the tests are
     make test
 
 Both build what they need first (the generated netlists, the compiled controller and the
-array's GDS). `make layout-check` prints the own LU.b and wide-line measures of the array
+array's GDS). `make budget` splits the idle current at ff_1p32V_85C and the write energy
+at tt_1p20V_25C by block (doc/budget.rst), outside CI, in about 20 minutes of one core.
+`make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
 configurations. Its wall and CPU time are recorded in doc/timing.rst, and it is still
@@ -172,4 +175,4 @@ built.
 | signoff/ | configuration, the copy of the locked limits, pending list |
 | layout/ | the gdstk script of the array and the own measure of LU.b and wide-line space |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, failures, datasheet, tables and plots |
+| doc/ | design review, failures, budgets, datasheet, tables and plots |
