@@ -438,11 +438,14 @@ periphery leaks 445 nA against its 256 nA budget. The largest shares left are th
 sense (133 nA, where the RBL keeper is still to come), the WWL drivers (79 nA, whose
 pull-up must still lift a boosted line within the pulse) and the timing block (65 nA).
 
-The changed blocks were run again on the schematic: function at tt_1p20V_25C with 0 bits
-missed at code 3, read access 1.61 ns at ss_1p08V_m40C (1.52 ns before), wwl_peak
+The changed blocks were run again on the schematic: function at tt_1p20V_25C and at
+ss_1p08V_m40C with 0 bits missed at code 3, read access 1.61 ns at ss_1p08V_m40C (1.52 ns before), wwl_peak
 1.405 V at ff_1p32V_85C (1.431 V before), boost_code0 48.7 mV at sf_1p08V_m40C (70 mV
 before) and 58.8 mV at ss_1p08V_m40C (75 mV before), and writability 11.0 sigma at
 sf_1p08V_m40C (11.7 sigma in the CI run of dd9f449), each from signoff sim of its bench.
+T_WL(31) in the booster bench is 3.29 ns at fs_1p08V_85C, as before. The nominal
+half-select row (no mismatch samples) flips no cell at fs_1p08V_85C and ff_1p32V_85C,
+with half-selected cells staying 0.404 V and 0.475 V from mid-supply.
 
 Write energy, third attempt
 ---------------------------
