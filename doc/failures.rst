@@ -435,8 +435,11 @@ The idle current at ff_1p32V_85C fell from 1,414 to 963 nA, 5.52 to 3.76 nA a bi
 to 45 ns after the clock stops rather than 100 ns after. The row is still missed. The array alone
 leaks 518 nA, more than the 512 nA of the whole macro, so the cell has to change. The
 periphery leaks 445 nA against its 256 nA budget. The largest shares left are the read
-sense (133 nA, where the RBL keeper is still to come), the WWL drivers (79 nA, whose
-pull-up must still lift a boosted line within the pulse) and the timing block (65 nA).
+sense (133 nA, where the RBL keeper is still to come), the WWL drivers (79 nA) and the
+timing block (65 nA). The WWL driver's pull-up cannot be made longer alone: at 3.4/0.25
+um (2.3 nA) the word line stood at 0.74 V when the kick came and boost_code0 fell to
+7.9 mV at sf_1p08V_m40C (signoff sim of booster, schematic, not kept), so the kick delay
+would have to follow it.
 
 The changed blocks were run again on the schematic: function at tt_1p20V_25C and at
 ss_1p08V_m40C with 0 bits missed at code 3, read access 1.61 ns at ss_1p08V_m40C (1.52 ns before), wwl_peak
