@@ -442,8 +442,8 @@ not acceptable, so the deck stays at 1e-4.
 Write energy judged at a fixed code
 -----------------------------------
 
-benches/supply.sp wrote at code 16, while the search sets code 3 at every corner, and
-each code moves the write energy by about 12 fJ. The write_energy row is now judged by
+The old deck benches/supply.sp, since removed, wrote at code 16, while the search sets
+code 3 at every corner, and each code moves the write energy by about 12 fJ. The write_energy row is now judged by
 benches/write_energy.py, which runs the start-up search on the cut with the writability
 bench's own functions and then writes the critical word in the whole macro at the code
 that the search set. The design of attempt 2 gives 1.150 pJ at code 3 there (signoff
