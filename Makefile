@@ -105,15 +105,19 @@ layout-plot: layout
 # and ff runs in plain ngspice with the capacitor library switched.
 
 CROSS_DIR := build/crossings
-CROSS_BENCHES := booster read timing_block pulse_gen halfselect
-CROSS_SIM := signoff sim signoff/fossa.toml $(CROSS_BENCHES) --samples 1 -j 4
+CROSS_SIM := signoff sim signoff/fossa.toml booster read timing_block pulse_gen --samples 0 -j 4
+HALF_SIM := signoff sim signoff/fossa.toml halfselect --samples 2 -j 2
 
 .PHONY: crossings
 crossings: build
 	$(CROSS_SIM) --corner ss_1p08V_m40C --at temp=85 --out $(CROSS_DIR)/ss_hot
+	$(HALF_SIM) --corner ss_1p08V_m40C --at temp=85 --out $(CROSS_DIR)/ss_hot_half
 	$(CROSS_SIM) --corner ff_1p32V_85C --at temp=-40 --out $(CROSS_DIR)/ff_cold
+	$(HALF_SIM) --corner ff_1p32V_85C --at temp=-40 --out $(CROSS_DIR)/ff_cold_half
 	$(CROSS_SIM) --corner ff_1p32V_85C --at vdd=1.08 --out $(CROSS_DIR)/ff_low
+	$(HALF_SIM) --corner ff_1p32V_85C --at vdd=1.08 --out $(CROSS_DIR)/ff_low_half
 	$(CROSS_SIM) --corner fs_1p08V_85C --at vdd=1.32 --out $(CROSS_DIR)/fs_high
+	$(HALF_SIM) --corner fs_1p08V_85C --at vdd=1.32 --out $(CROSS_DIR)/fs_high_half
 	signoff sim signoff/fossa.toml booster pulse_gen -j 2 --corner ss_1p08V_m40C,ff_1p32V_85C --out $(CROSS_DIR)/mim
 	for run in $(CROSS_DIR)/mim/spec/*/ss_1p08V_m40C $(CROSS_DIR)/mim/spec/*/ff_1p32V_85C; do \
 	  opposite=$$run-opposite_mim; rm -rf $$opposite; cp -r $$run $$opposite; cp $(CROSS_DIR)/mim/spice/.spiceinit $$opposite/; \
