@@ -35,11 +35,11 @@ Y_WWL = 0.55      # Metal3 word lines, 0.2 wide and at least 0.21 apart (Mn.a, M
 Y_RWL = 1.00
 
 # Contact columns of the cell (x)
-X_NL = 0.42       # on the 0.30 part of NL's Activ
+X_NL = 0.42       # centre of the NL Activ column
 X_R = 1.26
 X_PL = 2.18
 X_PR = 2.69
-X_NR = 3.61       # on the 0.30 part of NR's Activ
+X_NR = 3.61       # centre of the NR Activ column
 X_RWL = 1.63      # RWL poly contact, 0.14 from R Activ (Cnt.e)
 X_RWL_VIA = 1.67  # its via stack, 0.21 clear of the RBL line (Mn.b)
 
@@ -86,17 +86,27 @@ def bitcell():
 
     # ACTIV
     # Edge contacts sit on y = 0 and y = H, with 0.07 of Activ around them (Cnt.c).
-    box(cell, ACTIV, 0.27, -0.15, 0.72, Y_M)        # NL pull-down, W 0.45; 0.27 from the edge for both end caps and Gat.b
-    box(cell, ACTIV, 0.27, Y_M, 0.57, H + 0.15)     # NL write access, W 0.30
-    box(cell, ACTIV, 1.11, -0.15, 1.41, H + 0.15)   # read stack, W 0.30; 0.54 from NL for the WWL and RWL end caps (Gat.c, Gat.b)
+    # The NMOS channels are narrower than the 0.30 that a contact needs (Cnt.c),
+    # so each column widens to 0.30 only around its contacts, 0.10 or more from a gate.
+    box(cell, ACTIV, 0.27, -0.15, 0.57, 0.15)       # NL; 0.27 from the edge for both end caps and Gat.b
+    box(cell, ACTIV, 0.295, 0.15, 0.545, Y_M - 0.15)  # NL pull-down channel, W 0.25
+    box(cell, ACTIV, 0.27, Y_M - 0.15, 0.57, Y_M + 0.15)
+    box(cell, ACTIV, 0.345, Y_M + 0.15, 0.495, H - 0.15)  # NL write access channel, W 0.15
+    box(cell, ACTIV, 0.27, H - 0.15, 0.57, H + 0.15)
+    box(cell, ACTIV, 1.11, -0.15, 1.41, 0.15)       # read stack; 0.54 from NL for the WWL and RWL end caps (Gat.c, Gat.b)
+    box(cell, ACTIV, 1.16, 0.15, 1.36, H - 0.15)    # read stack channels, W 0.20
+    box(cell, ACTIV, 1.11, H - 0.15, 1.41, H + 0.15)
     box(cell, ACTIV, 2.03, -0.15, 2.33, 0.15)       # PL: 0.62 from N+ Activ (NW.c 0.31 + NW.d 0.31)
     box(cell, ACTIV, 2.105, 0.15, 2.255, 0.54)      # PL channel, W 0.15
     box(cell, ACTIV, 2.03, 0.54, 2.33, 0.84)
     box(cell, ACTIV, 2.54, 0.54, 2.84, 0.84)        # PR: 0.21 from PL (Act.b)
     box(cell, ACTIV, 2.615, 0.84, 2.765, 1.30)      # PR channel, W 0.15
     box(cell, ACTIV, 2.54, 1.30, 2.84, H + 0.15)
-    box(cell, ACTIV, 3.46, -0.15, 3.76, Y_M)        # NR write access, W 0.30
-    box(cell, ACTIV, 3.46, Y_M, 3.91, H + 0.15)     # NR pull-down, W 0.45; 0.27 from the edge
+    box(cell, ACTIV, 3.46, -0.15, 3.76, 0.15)       # NR
+    box(cell, ACTIV, 3.535, 0.15, 3.685, Y_M - 0.15)  # NR write access channel, W 0.15
+    box(cell, ACTIV, 3.46, Y_M - 0.15, 3.76, Y_M + 0.15)
+    box(cell, ACTIV, 3.485, Y_M + 0.15, 3.735, H - 0.15)  # NR pull-down channel, W 0.25
+    box(cell, ACTIV, 3.46, H - 0.15, 3.76, H + 0.15)
 
     # GATPOLY
     # Row A, gate QB: 0.13 on the NMOS, 0.20 on PL, ending in a contact pad over the
