@@ -1,10 +1,10 @@
 .subckt bitcell8t wwl wbl wblb rwl rbl vdd vss
 
 * WRITE CORE
-* Pull-ups at L = 0.20 um: a weak PMOS eases the write, and at ff and 85 C its
-* off current is 0.43 nA against 0.71 nA at L = 0.13 um.
-xpul q qb vdd vdd sg13_lv_pmos w=0.15u l=0.20u
-xpur qb q vdd vdd sg13_lv_pmos w=0.15u l=0.20u
+* Pull-ups at L = 0.30 um: a weak PMOS eases the write, and sg13_lv PMOS off
+* current falls with L (0.24 nA at ff and 85 C, 0.43 nA at 0.20 um, 0.71 nA at 0.13).
+xpul q qb vdd vdd sg13_lv_pmos w=0.15u l=0.30u
+xpur qb q vdd vdd sg13_lv_pmos w=0.15u l=0.30u
 * Pull-downs at 0.25 um, 1.67x the access width, so a half-selected cell holds its
 * 0 against the boosted word line. 0.45 um leaked 0.77 nA at ff and 85 C, 0.25 um
 * leaks 0.46 nA.

@@ -23,14 +23,14 @@ COLUMNS = 16
 TIE_EVERY = 8     # LU.b: N+ Activ within 20 um of a substrate tie; 4 cells = 16.7 um
 
 W = 4.18          # cell width: the Activ columns below with their end caps and well spacings
-H = 1.45          # cell height: Y_B + 0.39, row B Metal1 pads 0.18 below the edge pads (M1.b)
+H = 1.50          # cell height: Y_B + 0.39, row B Metal1 pads 0.18 below the edge pads (M1.b)
 T = 0.90          # substrate-tie column width: its VSS line 0.24 clear of the cells' WWL stubs
 R = 1.00          # n-well tie row height
 
 # Rows of the cell (y)
-Y_A = 0.32        # PMOS gate (L 0.20) 0.07 from the Activ around the edge contact (Gat.d)
-Y_M = 0.69        # Y_A + 0.37: QB poly contact 0.14 from PR Activ (Cnt.e)
-Y_B = 1.06        # Y_M + 0.37: Q poly contact 0.14 from PL Activ (Cnt.e)
+Y_A = 0.37        # PMOS gate (L 0.30) 0.07 from the Activ around the edge contact (Gat.d)
+Y_M = Y_A + 0.37  # QB poly contact 0.14 from PR Activ (Cnt.e)
+Y_B = Y_M + 0.37  # Q poly contact 0.14 from PL Activ (Cnt.e)
 Y_WWL = 0.55      # Metal3 word lines, 0.2 wide and at least 0.21 apart (Mn.a, Mn.b)
 Y_RWL = 1.00
 
@@ -97,11 +97,11 @@ def bitcell():
     box(cell, ACTIV, 1.16, 0.15, 1.36, H - 0.15)    # read stack channels, W 0.20
     box(cell, ACTIV, 1.11, H - 0.15, 1.41, H + 0.15)
     box(cell, ACTIV, 2.03, -0.15, 2.33, 0.15)       # PL: 0.62 from N+ Activ (NW.c 0.31 + NW.d 0.31)
-    box(cell, ACTIV, 2.105, 0.15, 2.255, 0.54)      # PL channel, W 0.15
-    box(cell, ACTIV, 2.03, 0.54, 2.33, 0.84)
-    box(cell, ACTIV, 2.54, 0.54, 2.84, 0.84)        # PR: 0.21 from PL (Act.b)
-    box(cell, ACTIV, 2.615, 0.84, 2.765, 1.30)      # PR channel, W 0.15
-    box(cell, ACTIV, 2.54, 1.30, 2.84, H + 0.15)
+    box(cell, ACTIV, 2.105, 0.15, 2.255, Y_M - 0.15)  # PL channel, W 0.15
+    box(cell, ACTIV, 2.03, Y_M - 0.15, 2.33, Y_M + 0.15)
+    box(cell, ACTIV, 2.54, Y_M - 0.15, 2.84, Y_M + 0.15)  # PR: 0.21 from PL (Act.b)
+    box(cell, ACTIV, 2.615, Y_M + 0.15, 2.765, H - 0.15)  # PR channel, W 0.15
+    box(cell, ACTIV, 2.54, H - 0.15, 2.84, H + 0.15)
     box(cell, ACTIV, 3.46, -0.15, 3.76, 0.15)       # NR
     box(cell, ACTIV, 3.535, 0.15, 3.685, Y_M - 0.15)  # NR write access channel, W 0.15
     box(cell, ACTIV, 3.46, Y_M - 0.15, 3.76, Y_M + 0.15)
@@ -112,11 +112,11 @@ def bitcell():
     # Row A, gate QB: 0.13 on the NMOS, 0.20 on PL, ending in a contact pad over the
     # PR column, where PR's Activ starts only above row M.
     box(cell, GATPOLY, 0.09, Y_A - 0.065, 1.925, Y_A + 0.065)  # 0.18 end cap (Gat.c), 0.18 to the mirrored one (Gat.b)
-    box(cell, GATPOLY, 1.925, Y_A - 0.10, 2.54, Y_A + 0.10)    # PL, L 0.20, 0.18 beyond its Activ on the left
+    box(cell, GATPOLY, 1.925, Y_A - 0.15, 2.54, Y_A + 0.15)    # PL, L 0.30, 0.18 beyond its Activ on the left
     box(cell, GATPOLY, 2.54, Y_A - 0.15, 2.84, Y_A + 0.15)     # pad: 0.07 around the contact (Cnt.d)
     # Row B, gate Q: the same, turned half a turn.
     box(cell, GATPOLY, 2.03, Y_B - 0.15, 2.33, Y_B + 0.15)     # pad over the PL column
-    box(cell, GATPOLY, 2.33, Y_B - 0.10, 2.945, Y_B + 0.10)    # PR, L 0.20, 0.18 end cap
+    box(cell, GATPOLY, 2.33, Y_B - 0.15, 2.945, Y_B + 0.15)    # PR, L 0.30, 0.18 end cap
     box(cell, GATPOLY, 2.945, Y_B - 0.065, 4.09, Y_B + 0.065)  # NR pull-down, 0.18 end cap
     # Word lines in poly, each with its contact pad
     box(cell, GATPOLY, -0.15, Y_B - 0.15, 0.15, Y_B + 0.15)    # WWL pad, shared with the left neighbour
@@ -176,7 +176,7 @@ def bitcell():
     box(cell, METAL2, 0.74, -0.37, 0.94, 0.37)                    # VSS stub, 0.21 from WBL and RBL
     box(cell, METAL2, W - 0.26, H - 0.14, W + 0.26, H + 0.14)     # VSS stub, 0.21 from both WBLB lines
     box(cell, METAL2, -0.11, Y_WWL - 0.145, 0.11, Y_B + 0.145)    # WWL stub, 0.21 from both WBL lines
-    box(cell, METAL2, W - 0.14, Y_A - 0.145, W + 0.14, Y_WWL + 0.145)  # WWL stub
+    box(cell, METAL2, W - 0.14, Y_A - 0.145, W + 0.14, Y_WWL + 0.20)   # WWL stub, 0.05 past the via for M2.d
     box(cell, METAL2, X_RWL_VIA - 0.10, 0.465, X_RWL_VIA + 0.10, Y_B + 0.145)  # RWL stub
 
     # VIA2
