@@ -1,10 +1,9 @@
 * fossa critical write pulse of one cell, word line held at VDD
 .include $ROOT/benches/drive.inc
 
-* The rail is held at VDD, so the word line carries no boost. At code 0 the kick
-* lands near the end of the pulse, so this is the pulse that the search's
-* shortest code has to beat. Widths are swept on a 10 ps grid and every write
-* starts from the opposite stored value.
+* The rail is held at VDD, so the word line carries no boost and the critical
+* pulse found here is an upper bound on the macro's. Widths are swept on a 10 ps
+* grid at the source, and every write starts from the opposite stored value.
 .param width_ps=500
 .param data=1
 

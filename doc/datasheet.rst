@@ -36,7 +36,8 @@ Figures
 -------
 
 The figures below come from the clean-clone CI run of dd9f449 (schematic, estimated wire
-loads), one column a corner.
+loads), one column a corner. That run had the first bit cell, and the leaner cell's own
+figures are in the Bit cell section.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +151,72 @@ The half-select limit sets the hot figures (k_half 14.3 at ss and 13.8 at sf). T
 margin M stays at 3. The search lands on code 0 under every condition run so far, so the
 code in use is M itself, and at code 3 every one of these runs holds more than 11 sigma.
 
+Bit cell
+--------
+
+The cell is a 6T write core with a two-device read stack on QB and RWL. Every device is
+a single sg13_lv instance. The cell spends part of the writability margin of the first
+cut on leakage: the access devices are at minimum width, the pull-downs are narrower and
+the pull-ups longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Reason
+   * - Pull-up (xpul, xpur)
+     - 0.15 / 0.30
+     - PMOS off current falls with L
+   * - Pull-down (xpdl, xpdr)
+     - 0.25 / 0.13
+     - 1.67 times the access width, for the half-selected cell
+   * - Access (xpgl, xpgr)
+     - 0.15 / 0.13
+     - NMOS off current rises with L, so minimum L
+   * - Read stack (xrd, xra)
+     - 0.20 / 0.13
+     - the width at which a minimum-length NMOS leaks least
+
+The off currents behind these choices were taken at ff_1p32V_85C with the device alone
+(drain at 1.32 V, gate off). At W = 0.15 um a minimum-length NMOS leaks 0.53 nA, at
+0.20 um 0.43 nA and at 0.30 um 0.53 nA again, and at L = 0.5 um it leaks 5.5 nA. A
+0.15 um PMOS leaks 0.71 nA at L = 0.13 um, 0.43 nA at 0.20 um and 0.24 nA at 0.30 um.
+
+The figures below are from the cell in this section, on the schematic with the estimated
+wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the bench named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Critical write pulse, nominal cell, rail at VDD
+     - 133 ps at ss, 111 ps at sf, 74 ps at tt (doc/write_window.rst)
+     - cell_write
+   * - Code set by the search
+     - 3 (c_min 0) at ss and at sf
+     - writability
+   * - Writability, smaller limit (sigma)
+     - 8.5 at ss, 8.1 at sf (k_half sets both; k_write 11.3 and 11.2)
+     - writability
+   * - Half-select flips, margin from mid-supply
+     - 0 flips in samples 1 to 4 at fs and at ff; at least 0.334 V (fs) and 0.393 V (ff)
+     - halfselect with ``--samples 4``
+   * - Read access
+     - 1.55 ns at ss_1p08V_m40C (first cell 1.52 ns)
+     - read
+   * - Boost at code 0, WWL peak at code 31
+     - 82.7 mV above VDD, 1.172 V, at sf_1p08V_m40C (first cell 70 mV, 1.162 V)
+     - booster
+   * - Pattern bits missed, code set
+     - FN_TT at tt_1p20V_25C
+     - function
+
+The search still lands on code 0, so the code in use is the margin alone.
+doc/write_window.rst sets T_WL(code) against the cell's critical pulse at each corner.
+
 Array layout
 ------------
 
@@ -174,21 +241,21 @@ extracted array (capacitance only), and from ``make layout-check``.
    * - Figure
      - Value
    * - Cell pitch
-     - 4.18 by 1.45 um (6.06 um2)
+     - 4.18 by 1.50 um (6.27 um2)
    * - Array with ties
-     - 69.58 by 25.2 um (1,753 um2, 6.85 um2 a bit)
+     - 69.58 by 26.0 um (1,809 um2, 7.07 um2 a bit)
    * - DRC (kit deck), LVS (Magic and netgen)
      - no violation, 2,048 devices and 82 ports matched
    * - Extracted wiring capacitance, whole array
-     - 1,305 fF
+     - 1,288 fF
    * - WWL, RWL (one line, wiring only)
-     - 33 fF, 37 fF
+     - 34 fF, 35 fF
    * - WBL, WBLB, RBL (one line, wiring only)
-     - 8.4 fF, 5.8 fF, 8.4 fF
+     - 8.7 fF, 5.8 fF, 8.7 fF
    * - Farthest N+ from a substrate tie (LU.b, own measure)
      - 16.67 um (limit 20 um)
    * - Array leakage at ff_1p32V_85C, checkerboard
-     - 2.34 nA a bit (limit 2 nA), 57 % through the vdd pin
+     - 1.69 nA a bit, 432 nA in all (limit 2 nA a bit), 45 % through the vdd pin; the first cell gave 2.34 nA a bit
 
 The word lines carry about 3.6 times the 9 fF that cells/wireload16.spice estimates, so
 the macro's booster and word-line figures will move once its benches take the extracted

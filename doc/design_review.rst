@@ -140,8 +140,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 18
      - The search sets code 3 (c_min 0) at every corner, because T_WL(0) is 277 to 404 ps against 70 to 95 ps needed.
      - costs the technique
-     - Spend the writability margin on a leaner cell, so that the search lands above code 0 at the slow corners.
-     - T_WL(code) against T_crit(0) in doc/, function code at each corner (not yet)
+     - Spend the writability margin on a leaner cell, so that the search lands above code 0 at the slow corners. The cell now has 0.15 um access devices, 0.25 um pull-downs, 0.15 by 0.30 um pull-ups and a 0.20 um read stack, which cut the extracted array leakage from 2.34 to 1.69 nA a bit. The search still lands on code 0, because an unboosted nominal cell writes in 133 ps at ss and 111 ps at sf against a T_WL(0) of 483 and 384 ps (signoff sim of cell_write and pulse_gen, schematic). Weakening the access device further buys little (L from 0.13 to 0.5 um lengthens the write by about 35 %) and costs tenfold NMOS leakage, so the rest must come from a T_WL(0) below the critical pulse at ss, with the code 0 kick still inside it.
+     - doc/write_window.rst, from cell_write and pulse_gen at five corners (exists, schematic); the code that the writability search sets at ss and sf (exists, still 3 with c_min 0, so the case stays open)
    * - 19
      - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
      - blocks
@@ -155,7 +155,7 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 21
      - A model fault aimed at the writability bench reruns a 20 to 40 minute bench at five corners.
      - costs CI time
-     - Aim it at the booster's code-0 row and show the model's word-line level move.
+     - Aim it at the booster's code-0 row and show the model's word-line level move. With the leaner cell the selected word line is lighter, so the code 0 boost at sf rose from 70 to 82.7 mV (signoff sim of booster, schematic), and a fault on that row must take away more of it to fall below 30 mV.
      - the second circuit fault (not yet)
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.

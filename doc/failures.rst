@@ -390,3 +390,21 @@ word-line peak was there. The bench now measures the bottom plate's maximum firs
 times the kick only when the plate passes 10 % of VDD, so a missing kick prints a kick
 delay of -1 and the peak still decides the row.
 
+
+Search still on code 0 with the leaner cell
+-------------------------------------------
+
+The cell was made leaner so that the search would land above code 0 at the slow corners.
+It still sets code 3 with c_min 0 at ss_1p08V_m40C and sf_1p08V_m40C (signoff sim of
+writability, schematic). An unboosted nominal cell writes in 133 ps at ss against a
+shortest pulse of 483 ps (doc/write_window.rst). Once the word line is up, the cell
+flips in about 130 ps, and neither a weaker access device nor a stronger pull-up moves
+that by more than a few tens of picoseconds short of the static write limit. The fix left
+is on the pulse side, a T_WL(0) below the critical pulse at ss, and it is not made yet.
+
+Metal2 stub under its minimum area
+----------------------------------
+
+Moving row A up by 0.05 um for the 0.30 um pull-up gates shortened the Metal2 word-line
+stub on the right edge of the cell to 0.13 um2, and DRC reported 128 M2.d errors, one for
+each pair of cells. The stub now runs 0.05 um further past its Via2.
