@@ -211,8 +211,14 @@ wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the be
      - 82.7 mV above VDD, 1.172 V, at sf_1p08V_m40C (first cell 70 mV, 1.162 V)
      - booster
    * - Pattern bits missed, code set
-     - FN_TT at tt_1p20V_25C
+     - 0 bits, code 3, at tt_1p20V_25C
      - function
+   * - Write energy (bench writes at code 16)
+     - 1.22 pJ a word at tt_1p20V_25C (first cell 1.33 pJ, limit 1 pJ)
+     - write_energy
+   * - Macro idle leakage
+     - 5.10 nA a bit, 1.31 uA in all, at ff_1p32V_85C (first cell 5.72 nA, limit 2 nA)
+     - leakage
 
 The search still lands on code 0, so the code in use is the margin alone.
 doc/write_window.rst sets T_WL(code) against the cell's critical pulse at each corner.

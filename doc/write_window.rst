@@ -57,7 +57,7 @@ Results
      - 522
      - 58 to 64
      - 74 / 50
-     - FN_CODE
+     - 3
    * - ff_1p32V_85C
      - 274
      - 334
