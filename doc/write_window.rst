@@ -86,15 +86,16 @@ Why sizing does not close the gap
 ---------------------------------
 
 We swept the cell on its own outside the benches, with one cell on its row and column
-loads and the rail held at 1.03 V, the code 31 level before the kick at ss. With a
-0.15 um access device and the word line held up, the 1-side node crosses mid-supply about
+loads and the rail held at 1.03 V, the code 31 level before the kick at ss. The sweep
+used 0.20 um pull-downs and L = 0.20 um pull-ups, close to the final cell. With a
+0.15 um access device and the word line held up, the 1-side node falls through mid-supply about
 80 ps after the word line does and the other node about 50 ps after that (ss, 1.08 V,
 -40 C). The pull-ups hardly take part, because twice their strength added about 20 ps.
 The access device does not help much either:
 
 - Access L of 0.13, 0.25, 0.35 and 0.5 um at W = 0.15 um gave 144, 150, 163 and 196 ps.
 - sg13_lv NMOS off current rises with L (0.53 nA at 0.13 um, 5.5 nA at 0.5 um, W = 0.15
-  um, ff and 85 C), so a long access device would cost about 1.3 uA of array leakage.
+  um, ff and 85 C), so a long access device would cost about 1.4 uA of array leakage.
 
 A critical pulse three to four times longer would need the net write current to fall
 close to zero, which is the static write limit, and writability in sigma would collapse
