@@ -202,8 +202,8 @@ wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the be
      - 8.5 at ss, 8.1 at sf (k_half sets both; k_write 11.3 and 11.2)
      - writability
    * - Half-select flips, margin from mid-supply
-     - 0 flips in samples 1 to 4 at fs and at ff; at least 0.334 V (fs) and 0.393 V (ff)
-     - halfselect with ``--samples 4``
+     - 0 flips in 30 samples at fs and 30 at ff; at least 0.318 V (fs) and 0.380 V (ff) (first cell 0.383 V and 0.448 V)
+     - ``signoff run signoff/fossa.toml --only =spec --items=half_select_mc``
    * - Read access
      - 1.55 ns at ss_1p08V_m40C (first cell 1.52 ns)
      - read
