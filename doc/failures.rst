@@ -480,8 +480,8 @@ access had 2.5 ns in hand at ss. We changed:
 The idle current at ff_1p32V_85C fell from 1,414 to 963 nA, 5.52 to 3.76 nA a bit
 (budget bench, schematic), and the leakage row's own bench gives 3.96 nA a bit
 (signoff sim of leakage at ff_1p32V_85C, 1.01 uA), higher because it takes the mean 20
-to 45 ns after the clock stops rather than 100 ns after. The row is still missed. The array alone
-leaks 518 nA, more than the 512 nA of the whole macro, so the cell has to change. The
+to 45 ns after the clock stops rather than 100 ns after. The row is still missed. The
+array alone leaks 518 nA, more than the 512 nA of the whole macro, so the cell has to change. The
 periphery leaks 445 nA against its 256 nA budget. The largest shares left are the read
 sense (133 nA, where the RBL keeper is still to come), the WWL drivers (79 nA) and the
 timing block (65 nA). The WWL driver's pull-up cannot be made longer alone: at 3.4/0.25
@@ -516,6 +516,22 @@ block's clocks and latches take 298 fJ, the pulse generator 161 fJ (about half o
 the pulse line's own load, by the gate-area estimate of its open items) and the booster
 128 fJ.
 
+
+Third attempt with the leaner cell and the RBL keeper
+-----------------------------------------------------
+
+The periphery of the two entries above, the leaner cell and the RBL keeper were merged
+at f9c8832 and run again on the schematic. The idle current at ff_1p32V_85C is 815 nA
+with the clock stopped low, the worst of the three settled stopped states (718 nA after
+an idle cycle, 722 nA after a read), so the leakage row reads 3.19 nA a bit against
+2 nA. The write energy at tt_1p20V_25C at code 3 is 1.067 pJ a word against 1 pJ,
+because the 0.15 um access devices drain the half-selected lines about half as fast
+(signoff sim of leakage and of write_energy on f9c8832). This is the third recorded
+attempt on both rows, so they stay in signoff/pending with these figures. The leakage
+is far from the limit, since the leaner cell still leaks about 430 nA (1.69 nA a bit on
+the extracted array) and sg13_lv gives no device that leaks less at 85 C. The write
+energy is 67 fJ over, which a shorter T_WL(0) would reduce, because the half-selected
+refill grows with the pulse (doc/write_window.rst).
 
 Search still on code 0 with the leaner cell
 -------------------------------------------
