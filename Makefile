@@ -134,11 +134,12 @@ crossings: build
 crossings-logic: build
 	for corner in ss_1p08V_m40C:1.08 ff_1p32V_85C:1.32; do \
 	  name=$${corner%%:*}; vdd=$${corner##*:}; base=$(CROSS_DIR)/logic_$$name; \
-	  signoff sim signoff/fossa.toml writability --corner $$name --out $$base || exit 1; \
-	  folder=$$(dirname $$(find $$base -name header.spice | head -1)); \
+	  signoff sim signoff/fossa.toml writability --corner $$name --out $$base; \
+	  header=$$(find $$base -name header.spice | head -1); [ -n "$$header" ] || exit 1; \
+	  folder=$$(dirname $$header); \
 	  for delay in 20e-12 1e-9; do \
-	    run=$(CROSS_DIR)/logic_$${name}_$$delay; rm -rf $$run; mkdir -p $$run; \
-	    cp $$folder/header.spice $$folder/cells.spice $$run/; \
+	    run=$(CURDIR)/$(CROSS_DIR)/logic_$${name}_$$delay; rm -rf $$run; mkdir -p $$run; \
+	    cp $$folder/header.spice $$folder/cells.spice $$base/spice/.spiceinit $$run/; \
 	    SIGNOFF_DIR=$$run SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice SIGNOFF_VDD=$$vdd \
 	      python3 benches/writability.py --search-only --logic-delay $$delay >$$run/search_only.log 2>&1; \
 	    echo "$$name delay $$delay: $$(tr '\n' ' ' <$$run/search_only.log)"; \

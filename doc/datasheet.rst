@@ -35,9 +35,9 @@ code 31.
 Figures
 -------
 
-The figures below come from the clean-clone CI run of dd9f449 (schematic, estimated wire
-loads), one column a corner. That run had the first bit cell, and the leaner cell's own
-figures are in the Bit cell section.
+The figures below come from the clean-clone CI run of 013af65 (schematic, estimated wire
+loads), one column a corner, with the leaner bit cell of the Bit cell section, the RBL
+keepers and the third-attempt periphery.
 
 .. list-table::
    :header-rows: 1
@@ -61,52 +61,54 @@ figures are in the Bit cell section.
      - 0
      - 0
    * - Read access (ns)
-     - 0.92
-     - 1.52
-     - 0.66
-     - 1.19
-     - 1.17
+     - 1.07
+     - 1.76
+     - 0.78
+     - 1.42
+     - 1.37
    * - WWL peak at code 31 (V)
-     - 1.298
-     - 1.166
-     - 1.431
-     - 1.162
-     - 1.178
+     - 1.299
+     - 1.168
+     - 1.428
+     - 1.161
+     - 1.180
    * - WWL before the kick at code 31 (V)
-     - 1.111
-     - 1.035
-     - 1.184
-     - 1.032
-     - 0.996
+     - 1.080
+     - 1.039
+     - 1.082
+     - 1.014
+     - 0.974
    * - WWL peak above VDD at code 0 (mV)
      - 96
-     - 75
-     - 112
-     - 70
-     - 100
+     - 77
+     - 109
+     - 68
+     - 101
    * - VWWL droop over the pulse (mV)
      - 2.6
-     - 1.0
-     - 7.1
+     - 1.1
+     - 5.9
      - 1.5
-     - 3.4
+     - 3.5
    * - T_WL(31) (ns)
      - 2.19
      - 2.87
-     - 2.12
+     - 2.11
      - 2.26
      - 3.28
    * - Writability, smaller limit (sigma)
-     - 13.3
-     - 12.3
-     - 12.1
-     - 11.7
-     - 11.2
+     - 8.3
+     - 8.6
+     - 7.2
+     - 8.2
+     - 6.8
 
-Write energy is 1.33 pJ a word at tt (limit 1 pJ) and idle leakage 5.72 nA a bit at
-ff_1p32V_85C (limit 2 nA), both from supply current in a transient of the whole macro.
-In the half-select run (30 samples each at fs and ff, longest code) no cell flipped, and
-the half-selected cells stayed 0.383 V (fs) and 0.448 V (ff) or more from mid-supply.
+Write energy is 1.067 pJ a word at tt at code 3, the code that the search sets (limit
+1 pJ), and the idle leakage is 3.19 nA a bit at ff_1p32V_85C with the clock stopped low,
+the worst of three stopped states (limit 2 nA), both from supply current in transients
+of the whole macro. In the half-select run (30 samples each at fs and ff, longest code)
+no cell flipped, and the half-selected cells stayed 0.322 V (fs) and 0.391 V (ff) or
+more from mid-supply.
 
 Code across extremes
 --------------------
@@ -115,7 +117,7 @@ The code is found once, at start-up, and must still write when the die has since
 the other end of supply and temperature. We ran the writability bench on ss and sf dies at
 1.32 V and 85 C (``signoff sim signoff/fossa.toml writability --corner CORNER --at
 vdd=1.32 --at temp=85``, schematic). Its search set code 3 on both, the same code that the
-CI run of dd9f449 found at 1.08 V and -40 C. Both directions therefore reduce to runs that
+CI run of dd9f449 found at 1.08 V and -40 C with the first bit cell. Both directions therefore reduce to runs that
 exist:
 
 .. list-table::
@@ -150,6 +152,7 @@ exist:
 The half-select limit sets the hot figures (k_half 14.3 at ss and 13.8 at sf). The
 margin M stays at 3. The search lands on code 0 under every condition run so far, so the
 code in use is M itself, and at code 3 every one of these runs holds more than 11 sigma.
+These runs had the first bit cell and have not been repeated on the leaner one.
 
 Bit cell
 --------
@@ -184,7 +187,9 @@ The off currents behind these choices were taken at ff_1p32V_85C with the device
 0.15 um PMOS leaks 0.71 nA at L = 0.13 um, 0.43 nA at 0.20 um and 0.24 nA at 0.30 um.
 
 The figures below are from the cell in this section, on the schematic with the estimated
-wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the bench named.
+wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the bench named,
+run before the third-attempt periphery and the RBL keepers were merged. The Figures
+section above gives the CI run of the merged design.
 
 .. list-table::
    :header-rows: 1

@@ -135,7 +135,7 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 17
      - The kick lands 320 to 456 ps after the WWL rises, so at code 3 the WWL peaks at 1.21 V (tt) and at code 0 below the supply, while a nominal cell writes in 70 to 95 ps. No write in operation is boosted.
      - blocks the technique
-     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. With the ramp pulse generator the code 0 word line peaks 70 mV (sf) to 112 mV (ff) above VDD, and code 31 still peaks at 1.43 V at ff (booster bench in the CI run of dd9f449, schematic).
+     - The kick follows pulse by two minimum gates and a one-stage driver, and the capacitor grew from about 16 to 26 fF to make up the charge that the line then takes from the rail. With the ramp pulse generator the code 0 word line peaks 68 mV (sf) to 109 mV (ff) above VDD, and code 31 peaks at 1.43 V at ff (booster bench in the CI run of 013af65, schematic, leaner cell and periphery).
      - booster bench at codes 0 and 31 with the own row boost_code0, at least 30 mV (exists; the old booster gave -16 mV at tt in signoff sim of booster, schematic); planted fault long_kick_delay (exists)
    * - 18
      - The search sets code 3 (c_min 0) at every corner, because T_WL(0) is 277 to 404 ps against 70 to 95 ps needed.
@@ -146,7 +146,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
      - blocks
      - The skew session starts from a supply ramp on KLU and writes a nominal 0 in its first cycle. Every case is tried at one top, which doubles while all four pass; the case that fails lowest is bisected to 0.1 sigma and each other case is tried once just below its failure, so the smallest limit is exact to 0.1 sigma in about 15 trials, and the session is bounded by trial count, not seconds.
-     - writability at five corners (exists, 11.2 sigma at fs and 12.3 at ss in the CI run of dd9f449, schematic); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
+     - writability at five corners (exists, 6.8 sigma at fs and 8.6 at ss with the leaner cell in the CI run of 013af65, schematic; 11.2 and 12.3 with the first cell); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
    * - 20
      - Code across extremes was planned across two processes, so a die searched hot at 1.32 V and writing cold at 1.08 V was never run.
      - costs margin
@@ -161,7 +161,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
      - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none was kept (doc/failures.rst).
-     - doc/timing.rst, CI wall and CPU time (exists, 257 CPU-minutes at dd9f449 against 348 before); the budget is still missed (signoff/pending, ci_time)
+     - doc/timing.rst, CI wall and CPU time (exists, 258 CPU-minutes at 013af65, 257 at dd9f449, 348 before); the budget is still missed (signoff/pending, ci_time)
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin

@@ -54,22 +54,28 @@ Function bench
 
 The function run is 705 ns: the supply ramp and reset (3 cycles), the search (26
 cycles, a probe of four and one to count the last probe) and the pattern of 16 writes,
-16 reads and the four row-share writes and reads (42 cycles). With the ramp pulse
-generator and the leaner timing block the macro has 3,065 sg13_lv devices against 3,467,
-and the run takes 11,500 to 12,200 timepoints against 13,789 before. In the clean-clone
-CI run of dd9f449 the five corners ran side by side with three other runs on 8 cores and
-took 24 to 26 minutes of wall time each, so the bench keeps ``minutes = 55``. A write
-cycle costs about 200 timepoints and an idle one about 120, almost all of them within
-1.5 ns of a clock edge, and ngspice spends 90 % of its time evaluating devices (the cost
-deck at tt: 67 of 74 s in matrix load), so the cost of a cycle follows the device count.
+16 reads and the four row-share writes and reads (42 cycles). The macro now has 3,049
+sg13_lv devices (3,065 before the RBL keepers, the column decoder and the leaner
+periphery), and a run takes 11,500 to 12,200 timepoints. A write cycle costs about 200
+timepoints and an idle one about 120, almost all of them within 1.5 ns of a clock edge,
+and ngspice spends 90 % of its time evaluating devices (the cost deck at tt: 67 of 74 s
+in matrix load), so the cost of a cycle follows the device count.
+
+A whole function run at tt took 1,371 s on one core while seven other runs shared the
+machine. Looser solver
+settings halved that but stopped some corners with "timestep too small", so the deck
+keeps its tolerances (doc/failures.rst). In the clean-clone CI run of 013af65 the five
+corners ran side by side with up to eleven other runs on 8 cores and took 33 to 36
+minutes of wall time each, so the bench keeps ``minutes = 55``.
 
 Bench costs
 -----------
 
-The times below are the wall times of each run in the clean-clone CI run of dd9f449 (8
-cores, each run on one core, eight runs at a time), so they are upper bounds of the
-single-core CPU time. A bench's ``minutes`` in its configuration is at least twice its
-figure here, and a sample of halfselect is one run.
+The times below are the wall times of each run in the clean-clone CI run of 013af65 (8
+cores, each run on one core). Up to eleven runs shared the cores, because the crossing
+runs of doc/crossings.rst ran beside it, so they are upper bounds of the single-core CPU
+time. A bench's ``minutes`` in its configuration is at least twice its single-core time,
+and a sample of halfselect is one run.
 
 .. list-table::
    :header-rows: 1
@@ -79,60 +85,61 @@ figure here, and a sample of halfselect is one run.
      - Runs in CI
      - ``minutes``
    * - function
-     - 24 to 26
+     - 33 to 36 (23 at tt beside seven other runs)
      - 5 corners
      - 55
-   * - writability (search, then 17 to 28 skew cycles of about 20 s)
-     - 12 to 15
+   * - writability (search, then 15 to 28 skew cycles of about 20 s)
+     - 15 to 22
      - 5 corners
      - 50
-   * - halfselect, one sample (about 710 timepoints)
-     - 0.62 (mean of 60)
+   * - halfselect, one sample
+     - 0.60 (mean of 60)
      - 30 samples at 2 corners
      - 5
    * - read
-     - 1.4 to 1.6
+     - 1.2 to 1.3
      - 5 corners
      - 10
    * - booster (codes 31, 0 and 31)
-     - 1.2 to 1.5
+     - 1.6 to 2.1
      - 5 corners, and the planted fault at 2
      - 5
-   * - leakage (benches/supply.sp)
-     - 3.6
+   * - leakage (benches/leakage.sp, three stopped states of 10 us)
+     - 1.6
      - ff_1p32V_85C
      - 10
-   * - write_energy (benches/supply.sp)
-     - 3.4
+   * - write_energy (search on the cut, then the whole-macro write)
+     - 8.1 on one core (signoff sim at tt)
      - tt_1p20V_25C
-     - 10
+     - 20
    * - array_leakage (fossa_array, extracted)
-     - 2.3
+     - 1.8
      - ff_1p32V_85C
      - 10
 
-The block benches benches/timing_block.sp, benches/pulse_gen.sp and
-benches/pulse_gen_mc.sp feed no row, so ``signoff run`` does not run them.
-benches/timing_block.sp loads the timing block's outputs with kit capacitors sized to
-their next stages rather than with the stages themselves, and benches/pulse_gen_mc.sp
-lumps each word line into 30 fF. The function and read benches carry the real loads.
+The block benches benches/timing_block.sp, benches/pulse_gen.sp,
+benches/pulse_gen_mc.sp and benches/cell_write.sp (2.4 minutes on one core) and the
+split bench benches/budget.py (``make budget``, about 18 minutes) feed no row, so
+``signoff run`` does not run them. benches/timing_block.sp loads the timing block's
+outputs with kit capacitors sized to their next stages rather than with the stages
+themselves, and benches/pulse_gen_mc.sp lumps each word line into 30 fF. The function
+and read benches carry the real loads.
 
 CI
 --
 
-The clean-clone run of ``.ci/run`` at dd9f449, with an empty HOME on 8 cores, passed
-(both configurations SIGNOFF OPEN) in 2,242 s of wall time and 257 CPU-minutes of its
-children (the shell's ``times``). The five function runs are about 125 of those, the
-five writability runs about 64 and the 60 half-select samples about 37. A 2-core machine
-would need about 130 minutes, still past the 2-hour limit, and the budget of 200
-CPU-minutes is still missed (signoff/pending, ci_time).
-
-The clean-clone run at 3d73590, which changed only comments, documents and
-signoff/pending, passed the same way in 2,195 s and 253 CPU-minutes, with the same
-figures.
+The clean-clone run of ``.ci/run`` at 013af65, with an empty HOME on 8 cores, passed in
+2,943 s of wall time and 258 CPU-minutes of its children (the shell's ``times``, 257.1
+user and 0.8 system). fossa ended SIGNOFF OPEN, with only pending rows failing, and
+fossa_array SIGNOFF PASS. The wall time is longer than before because the crossing runs
+shared the machine. The CPU time is the same as at dd9f449 (257) and 3d73590 (253): the
+new write_energy bench, which runs the search, costs about 5 minutes more than the old
+deck, and the new leakage bench about 2 minutes less. A 2-core machine would need about
+130 minutes, past the 2-hour limit, and the budget of 200 CPU-minutes is still missed
+(signoff/pending, ci_time).
 
 The run before, at 7443a78, took 3,072 s and 348 CPU-minutes and failed on a half-select
 sample that stopped at ff and on the routed controller's slow slack (doc/failures.rst).
-The lower cost comes from the writability search, which now resolves only the smallest
-case (17 to 28 cycles a corner against about 34 to 49), and from 402 fewer devices in the
-macro, which take 16 % off a cycle of the cut and 22 % off the half-select row.
+The lower cost since comes from the writability search, which resolves only the smallest
+case, and from 402 fewer devices in the macro from the ramp pulse generator and the
+leaner timing block.

@@ -99,37 +99,37 @@ k + 1.
 ## Results
 
 Every figure is from the schematic with estimated wire loads, taken from the clean-clone
-CI run of dd9f449 (`.ci/run`, `signoff run signoff/fossa.toml`) unless another run is
-named. Nothing is extracted yet and the model is not built.
+CI run of 013af65 (`.ci/run`, `signoff run` of both configurations) unless another run
+is named. Only the array alone is extracted, and the model is not built.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_typ | 0 bits missed | 0 bits, code 3 | tt_1p20V_25C | met |
 | function | 0 bits missed | 0 bits, code 3 at each corner | all five | met |
 | function_row_share (own row) | 0 bits missed | 0 bits | all five | met |
-| wwl_peak | at most 1.5 V | 1.405 V (signoff sim of booster, attempt 3 periphery) | ff_1p32V_85C (worst) | met |
-| boost_code0 (own row) | at least 30 mV above VDD | 48.7 mV (58.8 mV at ss), signoff sim of booster, attempt 3 periphery | sf_1p08V_m40C (worst) | met |
-| writability | at least 3.5 sigma | 11.2 sigma (13.3 tt, 12.3 ss, 12.1 ff, 11.7 sf) | fs_1p08V_85C (worst) | met |
+| wwl_peak | at most 1.5 V | 1.428 V | ff_1p32V_85C (worst) | met |
+| boost_code0 (own row) | at least 30 mV above VDD | 68.4 mV (77.0 mV at ss) | sf_1p08V_m40C (worst) | met |
+| writability | at least 3.5 sigma | 6.8 sigma (8.3 tt, 8.6 ss, 7.2 ff, 8.2 sf) | fs_1p08V_85C (worst) | met on the schematic, extraction pending |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
-| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.383 V or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
-| read_access | at most 4 ns | 1.61 ns (signoff sim of read, attempt 3 periphery) | ss_1p08V_m40C | met on the schematic, extraction pending |
-| leakage | at most 2 nA a bit | 3.96 nA a bit (signoff sim of leakage, attempt 3) | ff_1p32V_85C | missed, pending |
-| write_energy | at most 1 pJ a word | 1.140 pJ at code 3 (signoff sim of write_energy, attempt 3) | tt_1p20V_25C | missed, pending |
+| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.322 V or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
+| read_access | at most 4 ns | 1.758 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
+| leakage | at most 2 nA a bit | 3.19 nA a bit, the clock stopped low (815 nA), worst of three stopped states | ff_1p32V_85C | missed after three attempts, pending |
+| write_energy | at most 1 pJ a word | 1.067 pJ at code 3, the code the search sets | tt_1p20V_25C | missed after three attempts, pending |
 | model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | flow_route | 0 violations | 0 | routed controller | met |
 | flow_slack_slow | at least 0 ns | 0.0725 ns | kit slow Liberty, 5 % derate | met |
 | flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
-| array_leakage (fossa_array) | at most 2 nA a bit | 1.69 nA a bit, extracted array (`signoff run signoff/fossa_array.toml` on the leaner cell; 2.34 in the CI run) | ff_1p32V_85C | met outside CI |
+| array_leakage (fossa_array) | at most 2 nA a bit | 1.69 nA a bit, extracted array | ff_1p32V_85C | met, SIGNOFF PASS |
 
-The booster bench also prints the WWL just before the kick at code 31 (1.03 V at ss,
-1.18 V at ff) and the rail droop over T_WL(31) (7.1 mV at ff), and T_WL(31) is 2.87 ns at
+The booster bench also prints the WWL just before the kick at code 31 (1.04 V at ss,
+1.08 V at ff) and the rail droop over T_WL(31) (5.9 mV at ff), and T_WL(31) is 2.87 ns at
 ss and 3.28 ns at fs. The writability limits k_write and k_half are the smaller over both
 data values. The writability figure, the smallest of the four, is resolved to 0.1 sigma;
 each of the other three prints the largest skew at which it passed, a floor of its own
 limit no lower than the figure. Every case is first tried at 12.8 sigma, doubled while
-all four pass.
+all four pass. The crossing runs of doc/crossings.rst pass every row.
 
 The leakage bench holds the macro in three stopped-clock states, 10 us each: the clock
 stopped low, stopped high after an idle cycle and stopped high after a read. Each state
@@ -152,6 +152,9 @@ and the tests are
 Both build what they need first (the generated netlists, the compiled controller and the
 array's GDS). `make budget` splits the idle current at ff_1p32V_85C and the write energy
 at tt_1p20V_25C by block (doc/budget.rst), outside CI, in about 20 minutes of one core.
+`make crossings` and `make crossings-logic` run each block's shortest bench at the
+crossings of the supply, temperature, process and MIM ranges and step the controller's
+output delay (doc/crossings.rst), outside CI.
 `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
