@@ -196,10 +196,10 @@ wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the be
      - 133 ps at ss, 111 ps at sf, 74 ps at tt (doc/write_window.rst)
      - cell_write
    * - Code set by the search
-     - 3 (c_min 0) at ss and at sf
+     - 3 (c_min 0) at ss, sf and fs
      - writability
    * - Writability, smaller limit (sigma)
-     - 8.5 at ss, 8.1 at sf (k_half sets both; k_write 11.3 and 11.2)
+     - 8.5 at ss, 8.1 at sf, 6.7 at fs (k_half sets all three; k_write 11.3, 11.2 and 12.8; first cell 11.2 at fs)
      - writability
    * - Half-select flips, margin from mid-supply
      - 0 flips in 30 samples at fs and 30 at ff; at least 0.318 V (fs) and 0.380 V (ff) (first cell 0.383 V and 0.448 V)

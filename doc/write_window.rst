@@ -71,10 +71,10 @@ Results
      - 748
      - 89 to 97
      - 87 / 64
-     - not run
+     - 3
 
 At ff the shortest width in the sweep that gave a word-line pulse already wrote, so the
-critical pulse there is 55 ps or less. The code at ss and sf comes from the writability
+critical pulse there is 55 ps or less. The code at ss, sf and fs comes from the writability
 runs, and at tt from the function run. The write of 0 is the shorter one at sf (95 ps
 against 111 ps), and both data values agree at the other corners.
 
