@@ -64,7 +64,7 @@ Results
      - 453
      - 58 to 62
      - 55 / none
-     - not run
+     - 3
    * - fs_1p08V_85C
      - 467
      - 561
@@ -75,7 +75,7 @@ Results
 
 At ff the shortest width in the sweep that gave a word-line pulse already wrote, so the
 critical pulse there is 55 ps or less. The code at ss, sf and fs comes from the writability
-runs, and at tt from the function run. The write of 0 is the shorter one at sf (95 ps
+runs, at tt from the function run, and at ff from the CI run of 013af65. The write of 0 is the shorter one at sf (95 ps
 against 111 ps), and both data values agree at the other corners.
 
 The leaner cell did not move the search off code 0. Even unboosted, a nominal cell writes
