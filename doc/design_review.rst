@@ -161,7 +161,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
      - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none was kept (doc/failures.rst).
-     - doc/timing.rst, CI wall and CPU time (exists, 258 CPU-minutes at 013af65, 257 at dd9f449, 348 before); the budget is still missed (signoff/pending, ci_time)
+     - doc/timing.rst, CI wall and CPU time (exists, 239 CPU-minutes at f00a828, 257 at dd9f449, 348 before); the budget is still missed (signoff/pending, ci_time)
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin

@@ -62,20 +62,18 @@ and ngspice spends 90 % of its time evaluating devices (the cost deck at tt: 67 
 in matrix load), so the cost of a cycle follows the device count.
 
 A whole function run at tt took 1,371 s on one core while seven other runs shared the
-machine. Looser solver
-settings halved that but stopped some corners with "timestep too small", so the deck
-keeps its tolerances (doc/failures.rst). In the clean-clone CI run of 013af65 the five
-corners ran side by side with up to eleven other runs on 8 cores and took 33 to 36
-minutes of wall time each, so the bench keeps ``minutes = 55``.
+machine. Looser solver settings halved that but stopped some corners with "timestep too
+small", so the deck keeps its tolerances (doc/failures.rst). In the clean-clone CI run of f00a828 the five
+corners ran side by side with three other runs on 8 cores and took 22 to 24 minutes of
+wall time each, so the bench keeps ``minutes = 55``.
 
 Bench costs
 -----------
 
-The times below are the wall times of each run in the clean-clone CI run of 013af65 (8
-cores, each run on one core). Up to eleven runs shared the cores, because the crossing
-runs of doc/crossings.rst ran beside it, so they are upper bounds of the single-core CPU
-time. A bench's ``minutes`` in its configuration is at least twice its single-core time,
-and a sample of halfselect is one run.
+The times below are the wall times of each run in the clean-clone CI run of f00a828 (8
+cores, each run on one core, eight runs at a time on an otherwise quiet machine), so
+they are upper bounds of the single-core CPU time. A bench's ``minutes`` in its
+configuration is at least twice its figure here, and a sample of halfselect is one run.
 
 .. list-table::
    :header-rows: 1
@@ -85,31 +83,31 @@ and a sample of halfselect is one run.
      - Runs in CI
      - ``minutes``
    * - function
-     - 33 to 36 (23 at tt beside seven other runs)
+     - 22.0 to 24.3
      - 5 corners
      - 55
    * - writability (search, then 15 to 28 skew cycles of about 20 s)
-     - 15 to 22
+     - 10.1 to 15.0
      - 5 corners
      - 50
    * - halfselect, one sample
-     - 0.60 (mean of 60)
+     - 0.59 (mean of 60)
      - 30 samples at 2 corners
      - 5
    * - read
-     - 1.2 to 1.3
+     - 1.1 to 1.3
      - 5 corners
      - 10
    * - booster (codes 31, 0 and 31)
-     - 1.6 to 2.1
+     - 0.9 to 1.1
      - 5 corners, and the planted fault at 2
      - 5
    * - leakage (benches/leakage.sp, three stopped states of 10 us)
-     - 1.6
+     - 1.4
      - ff_1p32V_85C
      - 10
    * - write_energy (search on the cut, then the whole-macro write)
-     - 8.1 on one core (signoff sim at tt)
+     - 8.2
      - tt_1p20V_25C
      - 20
    * - array_leakage (fossa_array, extracted)
@@ -128,15 +126,18 @@ and read benches carry the real loads.
 CI
 --
 
-The clean-clone run of ``.ci/run`` at 013af65, with an empty HOME on 8 cores, passed in
-2,943 s of wall time and 258 CPU-minutes of its children (the shell's ``times``, 257.1
-user and 0.8 system). fossa ended SIGNOFF OPEN, with only pending rows failing, and
-fossa_array SIGNOFF PASS. The wall time is longer than before because the crossing runs
-shared the machine. The CPU time is the same as at dd9f449 (257) and 3d73590 (253): the
-new write_energy bench, which runs the search, costs about 5 minutes more than the old
-deck, and the new leakage bench about 2 minutes less. A 2-core machine would need about
-130 minutes, past the 2-hour limit, and the budget of 200 CPU-minutes is still missed
-(signoff/pending, ci_time).
+The clean-clone run of ``.ci/run`` at f00a828, with an empty HOME on 8 cores and nothing
+else running, passed in 2,322 s of wall time and 239 CPU-minutes of its children (the
+shell's ``times``, 238.3 user and 0.8 system). fossa ended SIGNOFF OPEN, with only
+pending rows failing, and fossa_array SIGNOFF PASS. The five function runs take about
+115 of those minutes, the five writability runs about 63, the 60 half-select samples
+about 36 and the write_energy run, which now runs the search, about 8. A 2-core machine
+would need about 120 minutes, at the 2-hour limit, and the budget of 200 CPU-minutes is
+still missed (signoff/pending, ci_time).
+
+The run at 013af65 passed the same way in 2,943 s and 258 CPU-minutes while the crossing
+runs of doc/crossings.rst shared the machine, and the runs at dd9f449 and 3d73590 took
+257 and 253 CPU-minutes.
 
 The run before, at 7443a78, took 3,072 s and 348 CPU-minutes and failed on a half-select
 sample that stopped at ff and on the routed controller's slow slack (doc/failures.rst).

@@ -99,8 +99,8 @@ k + 1.
 ## Results
 
 Every figure is from the schematic with estimated wire loads, taken from the clean-clone
-CI run of 013af65 (`.ci/run`, `signoff run` of both configurations) unless another run
-is named. Only the array alone is extracted, and the model is not built.
+CI runs of 013af65 and f00a828 (`.ci/run`, `signoff run` of both configurations, with
+the same figures) unless another run is named. Only the array alone is extracted, and the model is not built.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
