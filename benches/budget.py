@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import os
 import pathlib
 import re
 import sys
@@ -90,15 +89,9 @@ def shares(columns, time_name, meters, vdd_node="v(vdd)"):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = write_energy.run_settings()
     try:
-        code, fail = writability.search_code(folder, header, netlist, vdd)
-        if fail:
-            raise writability.BenchError(f"the search raised FAIL at code {code}")
-        print(f"code = {code}", flush=True)
+        code = write_energy.searched_code(folder, header, netlist, vdd)
         text, meters = meter_macro.metered(meter_macro.macro_text())
         top = folder / "fossa_macro_metered.spice"
         top.write_text(text)

@@ -77,16 +77,24 @@ def measure(table, vdd):
     return energy.write_energy(time, power, WINDOW, IDLE)
 
 
+def run_settings():
+    """Run folder, header, netlist and supply that signoff passes to a command bench."""
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), float(os.environ["SIGNOFF_VDD"]))
+
+
+def searched_code(folder, header, netlist, vdd):
+    code, fail = writability.search_code(folder, header, netlist, vdd)
+    if fail:
+        raise writability.BenchError(f"the search raised FAIL at code {code}")
+    print(f"code = {code}", flush=True)
+    return code
+
+
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = run_settings()
     try:
-        code, fail = writability.search_code(folder, header, netlist, vdd)
-        if fail:
-            raise writability.BenchError(f"the search raised FAIL at code {code}")
-        print(f"code = {code}", flush=True)
+        code = searched_code(folder, header, netlist, vdd)
         deck = write_deck(header, netlist, code, ROOT / "cells" / "fossa_macro.spice")
         writability.run_deck(folder, "write", deck)
         print(f"pj_per_word = {measure(folder / 'write.txt', vdd) * 1e12:.4f}")

@@ -5,10 +5,12 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import budget  # noqa: E402
 import energy  # noqa: E402
 import fossa_measure  # noqa: E402
+import tables  # noqa: E402
 import meter_macro  # noqa: E402
 import write_energy  # noqa: E402
 
@@ -18,11 +20,7 @@ STEP = 0.1e-9
 
 
 def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    tables.write_table(path, columns, digits=9)
 
 
 def times(stop):

@@ -5,8 +5,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import fossa_measure  # noqa: E402
+import tables  # noqa: E402
 import writability as bench  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -15,12 +17,7 @@ Q = bench.SKEW_NODES[0]
 WORD_LINE = bench.SKEW_NODES[1]
 
 
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+write_table = tables.write_table
 
 
 def cell_sizes():
