@@ -45,7 +45,10 @@ Leakage
 
 Idle current at ff_1p32V_85C with the clock stopped low, in nA. The design of
 attempt 2 is commit f2852c5 (``signoff sim`` of budget on that tree), attempt 3 is the
-present one (``make budget``).
+periphery of the third attempt with the first bit cell and no RBL keeper (``make
+budget`` before the leaner cell was merged). The split has not been rerun on the merged
+design, whose whole-macro figures are 815 nA (3.19 nA a bit, clock stopped low) and
+1.067 pJ at code 3 in the clean-clone CI runs of 013af65 and f00a828.
 
 .. list-table::
    :header-rows: 1
