@@ -135,6 +135,10 @@ about 36 and the write_energy run, which now runs the search, about 8. A 2-core 
 would need about 120 minutes, at the 2-hour limit, and the budget of 200 CPU-minutes is
 still missed (signoff/pending, ci_time).
 
+The clean-clone run at 5425d06, which shares the search step of the write_energy and
+budget benches and the tests' table writer, passed the same way in 2,115 s and 219
+CPU-minutes (218.7 user and 0.8 system), with the same figures.
+
 The run at 013af65 passed the same way in 2,943 s and 258 CPU-minutes while the crossing
 runs of doc/crossings.rst shared the machine, and the runs at dd9f449 and 3d73590 took
 257 and 253 CPU-minutes.
