@@ -40,6 +40,10 @@ cwire3 q3 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice drops trtol to 1 in a deck with an XSPICE device. At 3 all five corners
+* pass in about 60 % of the CPU time, and at 7 some stopped with "timestep too
+* small" (doc/failures.rst). Return to 1 if a run stops that way.
+set xtrtol=3
 run
 wrdata function.txt v(clk) v(ready) v(q0) v(q1) v(q2) v(q3)
 meas tran code_bit0 find v(code0) at=700n

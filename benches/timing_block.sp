@@ -1,6 +1,7 @@
 * timing block: clock phases, latch capture, leakage and write energy
 .include $ROOT/benches/drive.inc
 .include $ROOT/cells/timing.spice
+.include $ROOT/cells/timing_loads.spice
 
 * SUPPLIES
 * The block alone draws from vblock, and the drivers sit on vdrv.
@@ -47,36 +48,24 @@ xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4
 + la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4 ck pcb wph rph wstart vdd 0 timing
 
 * NEXT STAGES
-* Kit MIM capacitors of the loads the block's sizing assumes: ck 100 fF,
-* pcb 60 fF, rph 40 fF, wph and every latched output 15 fF, wstart 5 fF.
-xcck ck 0 cap_cmim w=8.1u l=8.1u
-xcpcb pcb 0 cap_cmim w=6.3u l=6.3u
-xcrph rph 0 cap_cmim w=5.1u l=5.1u
-xcwph wph 0 cap_cmim w=3.1u l=3.1u
-xcwstart wstart 0 cap_cmim w=1.75u l=1.75u
-xcla0 la0 0 cap_cmim w=3.1u l=3.1u
-xcla1 la1 0 cap_cmim w=3.1u l=3.1u
-xcla2 la2 0 cap_cmim w=3.1u l=3.1u
-xcla3 la3 0 cap_cmim w=3.1u l=3.1u
-xcla4 la4 0 cap_cmim w=3.1u l=3.1u
-xcla5 la5 0 cap_cmim w=3.1u l=3.1u
-xcld0 ld0 0 cap_cmim w=3.1u l=3.1u
-xcld1 ld1 0 cap_cmim w=3.1u l=3.1u
-xcld2 ld2 0 cap_cmim w=3.1u l=3.1u
-xcld3 ld3 0 cap_cmim w=3.1u l=3.1u
-xclpw0 lpw0 0 cap_cmim w=3.1u l=3.1u
-xclpw1 lpw1 0 cap_cmim w=3.1u l=3.1u
-xclpw2 lpw2 0 cap_cmim w=3.1u l=3.1u
-xclpw3 lpw3 0 cap_cmim w=3.1u l=3.1u
-xclpw4 lpw4 0 cap_cmim w=3.1u l=3.1u
+* The macro's periphery without its array, on its own supply, so that every output
+* drives the blocks it drives in the macro and vblock carries the timing block alone.
+* The array's lines keep their wire estimates.
+vloads vdl 0 {vdd}
+xloads la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4 ck pcb wph rph wstart
++ q0 q1 q2 q3 vdl 0 timing_loads
+xqload0 ql0 q0 vdrv 0 sg13g2_buf_1
+xqload1 ql1 q1 vdrv 0 sg13g2_buf_1
+xqload2 ql2 q2 vdrv 0 sg13g2_buf_1
+xqload3 ql3 q3 vdrv 0 sg13g2_buf_1
 
 .csparam half={vdd/2}
 .csparam tenth={vdd/10}
 .csparam ninetenths={0.9*vdd}
 .csparam supply={vdd}
 .save v(clk) v(ck) v(pcb) v(wph) v(rph) v(wstart) v(a0) v(la0) v(a1) v(la1) v(a2) v(la2) v(d0) v(ld0) i(vblock)
-* The block alone is small, so the step stays at 20 ps, finer than the macro
-* decks, and the setup and hold runs take 10 ps.
+* The step stays at 20 ps, finer than the macro decks, and the setup and hold
+* runs take 10 ps.
 .tran 20p 72n
 
 .control

@@ -53,6 +53,13 @@ def partial_array(name, whole, read_stack):
     # Whole cells where whole(row, column) holds. Elsewhere only the devices on
     # live lines stay, with the cell holding Q = 0 and QB = 1: both access devices,
     # and the read stack where read_stack is set.
+    #
+    # A column whose loads fill every idle row is lumped into one kit device of m
+    # equal copies, which the kit hands to PSP as its exact multiplier (junction,
+    # overlap and channel), at one evaluation in place of m. The copies share one
+    # mismatch draw, scaled by sqrt(m), so the loads carry their column's mean.
+    # Lumped column c hangs on the lines of idle row c and any other column keeps
+    # one device a cell, so every idle row carries the gate load it has in the array.
     access, read_drive, read_access = device_size("pgl"), device_size("rd"), device_size("ra")
     lines = [HEADER, f".subckt {name} {array_ports()}"]
     for row in range(ROWS):
@@ -60,16 +67,22 @@ def partial_array(name, whole, read_stack):
             if whole(row, column):
                 lines.append(f"xc{row}_{column} wwl{row} wbl{column} wblb{column} rwl{row} "
                              f"rbl{column} vdd vss bitcell8t")
-                continue
-            cell = f"{row}_{column}"
+    idle_rows = [row for row in range(ROWS) if row != CRITICAL_ROW]
+    for column in range(COLUMNS):
+        load_rows = [row for row in range(ROWS) if not whole(row, column)]
+        if column < len(idle_rows) and load_rows == idle_rows:
+            groups = [(f"{column}", idle_rows[column], f" m={len(load_rows)}")]
+        else:
+            groups = [(f"{row}_{column}", row, "") for row in load_rows]
+        for cell, row, copies in groups:
             lines += [
-                f"xpgl{cell} wbl{column} wwl{row} vss vss sg13_lv_nmos {access}",
-                f"xpgr{cell} wblb{column} wwl{row} vdd vss sg13_lv_nmos {access}",
+                f"xpgl{cell} wbl{column} wwl{row} vss vss sg13_lv_nmos {access}{copies}",
+                f"xpgr{cell} wblb{column} wwl{row} vdd vss sg13_lv_nmos {access}{copies}",
             ]
             if read_stack:
                 lines += [
-                    f"xrd{cell} rmid{cell} vdd vss vss sg13_lv_nmos {read_drive}",
-                    f"xra{cell} rbl{column} rwl{row} rmid{cell} vss sg13_lv_nmos {read_access}",
+                    f"xrd{cell} rmid{cell} vdd vss vss sg13_lv_nmos {read_drive}{copies}",
+                    f"xra{cell} rbl{column} rwl{row} rmid{cell} vss sg13_lv_nmos {read_access}{copies}",
                 ]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -114,17 +127,26 @@ def wire_loads():
     return "\n".join(lines) + "\n"
 
 
+TIMING_OUTPUTS = "la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4 ck pcb wph rph wstart"
+
+
 def macro_top(name, array, read_out=True):
     # Column c = 4 b + g holds bit b of column group g. Without read_out the
     # column decoder of the read, the sense and the Q pins go, for benches
-    # that only write.
-    ports = ("clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 "
-             + ("q0 q1 q2 q3 " if read_out else "") + "vdd vss")
-    lines = [HEADER, f".subckt {name} {ports}", "", "* INPUT LATCHES AND PHASES",
-             "xtiming clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4",
-             "+ la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4",
-             "+ ck pcb wph rph wstart vdd vss timing", "",
-             "* DECODE",
+    # that only write. Without an array the timing block goes too and its
+    # outputs become the ports, the loads of the timing block's own bench.
+    if array:
+        inputs = "clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 "
+    else:
+        inputs = TIMING_OUTPUTS + " "
+    ports = inputs + ("q0 q1 q2 q3 " if read_out else "") + "vdd vss"
+    lines = [HEADER, f".subckt {name} {ports}", ""]
+    if array:
+        lines += ["* INPUT LATCHES AND PHASES",
+                  "xtiming clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4",
+                  "+ la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4",
+                  "+ ck pcb wph rph wstart vdd vss timing", ""]
+    lines += ["* DECODE",
              "xpre_row_low la2 la3 pa0 pa1 pa2 pa3 vdd vss predecoder",
              "xpre_row_high la4 la5 pb0 pb1 pb2 pb3 vdd vss predecoder",
              *(["xpre_read la0 la1 vdd cs0 cs1 cs2 cs3 vdd vss column_decoder"]
@@ -152,7 +174,7 @@ def macro_top(name, array, read_out=True):
               "xwires " + " ".join(bus(f"{line}d") for line in ("wwl", "rwl", "wbl", "wblb", "rbl"))
               + " " + " ".join(bus(line) for line in ("wwl", "rwl", "wbl", "wblb", "rbl"))
               + " vwwl vss wireload16",
-              f"xarray {array_ports()} {array}",
+              *([f"xarray {array_ports()} {array}"] if array else []),
               f".ends {name}"]
     return "\n".join(lines) + "\n"
 
@@ -167,6 +189,7 @@ def main():
     (here / "fossa_cut.spice").write_text(macro_top("fossa_cut", "array_cut"))
     (here / "array_row.spice").write_text(row_array())
     (here / "fossa_row.spice").write_text(macro_top("fossa_row", "array_row", read_out=False))
+    (here / "timing_loads.spice").write_text(macro_top("timing_loads", None))
 
 
 if __name__ == "__main__":

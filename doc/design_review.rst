@@ -125,7 +125,7 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 15
      - The periphery leaks 1.36 uA at ff, against 512 nA for the whole macro, because it was sized for 1.48 ns of access against 4 ns.
      - blocks
-     - A leakage budget per block (doc/budget.rst), met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA (benches/timing_block.sp, schematic, outputs loaded by kit capacitors sized to their next stages). The RWL and WWL drivers, the decoders and the write drivers now have long pull-ups where they are off at idle, and the row predecoders lost their unused outputs, so the macro idles at 963 nA against 1,414 nA (3.76 nA a bit, budget bench at ff_1p32V_85C, schematic). The row decoder, the pulse generator and the write drivers meet their budgets. The array (518 nA) and the read sense (133 nA) are the largest misses.
+     - A leakage budget per block (doc/budget.rst), met by fewer, smaller, stacked and longer devices, and a leaner cell. The timing block now has one 9-device latch instanced 17 times and longer pull-ups, 192 devices against 226, and leaks 92 nA at ff against 333 nA (benches/timing_block.sp, schematic, outputs then loaded by kit capacitors; 93 nA with the macro's periphery as its load, signoff sim of timing_block at ff_1p32V_85C). The RWL and WWL drivers, the decoders and the write drivers now have long pull-ups where they are off at idle, and the row predecoders lost their unused outputs, so the macro idles at 963 nA against 1,414 nA (3.76 nA a bit, budget bench at ff_1p32V_85C, schematic). The row decoder, the pulse generator and the write drivers meet their budgets. The array (518 nA) and the read sense (133 nA) are the largest misses.
      - leakage (exists, missed at 3.19 nA a bit with the leaner cell and the RBL keeper, 815 nA with the clock stopped low, signoff sim at ff_1p32V_85C on f9c8832; 3.96 nA a bit with the old cell); make budget, the split by block with its shares checked against the whole macro to 0.1 % (exists, outside CI); array_leakage on the extracted array (exists, met at 1.69 nA a bit with the leaner cell, 2.34 before); benches/timing_block.sp (exists)
    * - 16
      - Write energy is 1.73 pJ at code 3: clock nets and latches 0.69 pJ, precharge of 12 half-selected lines 0.50 pJ, pulse generator 0.31 pJ.
@@ -160,8 +160,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
-     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none was kept (doc/failures.rst).
-     - doc/timing.rst, CI wall and CPU time (exists, 239 CPU-minutes at f00a828, 257 at dd9f449, 348 before); the budget is still missed (signoff/pending, ci_time)
+     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none of those was kept (doc/failures.rst). The load cells of the cut and the row are now one kit device with m copies a column, the kit's exact multiplier, which takes the cut from 2,149 to 1,309 devices and the row from 1,373 to 953 with the same writability limits at all five corners, and the function deck runs at xtrtol 3, which passed at all five corners in about 60 % of the time.
+     - doc/timing.rst, CI wall and CPU time (exists, CI_RESULT; 219 CPU-minutes at 5425d06, 239 at f00a828, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin

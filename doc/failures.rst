@@ -438,6 +438,14 @@ is decided near its balance point (signoff sim of writability, schematic). A tol
 that flatters the main figure by 0.3 sigma, the whole of the model's allowed error, is
 not acceptable, so the deck stays at 1e-4.
 
+A middle value later held on the function deck. With ``set xtrtol=3`` all five corners
+passed with 0 bits missed and code 3, as at the default, in 700 to 770 s a run side by
+side with three other jobs on 8 cores, against 1,011 s at tt on a quiet machine at the
+default (signoff sim of function, schematic, lumped cut loads). The function deck keeps
+3. The searches of the writability and write_energy benches carry the same controller
+and keep the default, because the stop at sf came from one of them and their cost is
+now small.
+
 
 Write energy judged at a fixed code
 -----------------------------------
@@ -550,3 +558,38 @@ Metal2 stub under its minimum area
 Moving row A up by 0.05 um for the 0.30 um pull-up gates shortened the Metal2 word-line
 stub on the right edge of the cell to 0.13 um2, and DRC reported 128 M2.d errors, one for
 each pair of cells. The stub now runs 0.05 um further past its Via2.
+
+CI over its CPU budget
+----------------------
+
+The clean-clone CI run of 5425d06 took 219 CPU-minutes against 200 (doc/timing.rst). A
+half-select sample spent 92 % of its time in device evaluation at about 3.7 Newton
+iterations a timepoint, and neither the step limit (0.1 to 0.5 ns), vntol, abstol, trap,
+bypass nor the operating-point options moved its iteration count by more than the noise
+(one sample at fs_1p08V_85C, plain ngspice on the signoff deck). The cost follows the
+device count, and the cut and the row carried 900 and 480 load devices, one or two a
+load cell. Each column's load cells are now one kit device with m equal copies, which the
+kit passes to PSP as its exact multiplier. On a ramped drain at ff_1p32V_85C, 15 separate
+access devices and one with m = 15 drew the same charging current (2.897 uA) and off
+current (7.896 nA), while one device of 15 fingers (ng = 15) drew 18 % less charging
+current even with its junction areas given, so fingers were not used. The cut fell from
+2,149 to 1,309 devices and the row from 1,373 to 953. Writability gave the same limits at
+all five corners in 56 to 60 % of the CPU time, and read access at ss stayed at 1.758 ns
+(signoff sim, schematic). The loads now share one mismatch draw a column, so the
+half-select samples draw other numbers for the row's own cells than before. The rest of
+the saving is xtrtol 3 on the function deck (above).
+
+Timing block loaded by capacitors
+---------------------------------
+
+benches/timing_block.sp loaded each output of the timing block with a kit MIM capacitor
+of the load that its sizing assumed (ck 100 fF, pcb 60 fF, rph 40 fF). With the macro's
+periphery in their place (cells/timing_loads.spice, on a supply of its own) the clock
+phases come out faster at tt, ck rising 115 against 227 ps after CLK and pcb 144 against
+209 ps, and the block's write cycle costs 265 against 479 fJ, so the assumed loads were
+heavier than the real ones. Setup and hold stay within 2 ps (112 and
+-124 ps at tt), and the block leaks 17.0 against 14.2 nA at tt and 93.0 against 92.1 nA
+at ff with the clock low, the gate leakage of the real loads (signoff sim of
+timing_block at tt_1p20V_25C and ff_1p32V_85C, schematic, both load forms). The first run
+with the real loads stopped at its 5 minute limit, and the bench now has 15.
+

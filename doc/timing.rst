@@ -62,18 +62,29 @@ and ngspice spends 90 % of its time evaluating devices (the cost deck at tt: 67 
 in matrix load), so the cost of a cycle follows the device count.
 
 A whole function run at tt took 1,371 s on one core while seven other runs shared the
-machine. Looser solver settings halved that but stopped some corners with "timestep too
-small", so the deck keeps its tolerances (doc/failures.rst). In the clean-clone CI run of f00a828 the five
-corners ran side by side with three other runs on 8 cores and took 22 to 24 minutes of
-wall time each, so the bench keeps ``minutes = 55``.
+machine, and 1,011 s on a quiet machine at 5306892. ngspice drops trtol to 1 in a deck
+that holds an XSPICE device, so the function deck sets ``xtrtol=3``. At 3 the five
+corners passed with the same code and bits in 700 to 770 s each, side by side with three
+other jobs on 8 cores, and at 7 some corners stopped with "timestep too small"
+(doc/failures.rst). The bench has ``minutes = 30``.
+
+Cut and row loads
+-----------------
+
+The cut and the row carry the cells off the critical lines as loads. Each column's load
+cells are one kit device of m copies, which the kit hands to PSP as its exact multiplier
+(doc/failures.rst, CI over its CPU budget). The cut has 1,309 devices against 2,149
+before and the row 953 against 1,373, so the writability, read, write_energy and
+halfselect benches cost about 60 % of what they did.
 
 Bench costs
 -----------
 
-The times below are the wall times of each run in the clean-clone CI run of f00a828 (8
-cores, each run on one core, eight runs at a time on an otherwise quiet machine), so
-they are upper bounds of the single-core CPU time. A bench's ``minutes`` in its
-configuration is at least twice its figure here, and a sample of halfselect is one run.
+The times below come from ``signoff sim`` runs of each bench on the tree that lumps the
+cut and row loads and sets xtrtol 3 on the function deck (schematic), with five to eight
+runs side by side on 8 cores, so they are upper bounds of the single-core CPU time. A
+bench's ``minutes`` in its configuration is at least twice its figure here, and a sample
+of halfselect is one run.
 
 .. list-table::
    :header-rows: 1
@@ -83,45 +94,44 @@ configuration is at least twice its figure here, and a sample of halfselect is o
      - Runs in CI
      - ``minutes``
    * - function
-     - 22.0 to 24.3
+     - 11.7 to 12.8
      - 5 corners
-     - 55
-   * - writability (search, then 15 to 28 skew cycles of about 20 s)
-     - 10.1 to 15.0
+     - 30
+   * - writability (search of 2.6 to 2.8 min, then 16 to 29 skew cycles)
+     - 4.5 to 6.5
      - 5 corners
-     - 50
+     - 20
    * - halfselect, one sample
-     - 0.59 (mean of 60)
+     - 0.29 (mean of 60)
      - 30 samples at 2 corners
-     - 5
+     - 3
    * - read
-     - 1.1 to 1.3
+     - 0.5 to 0.6
      - 5 corners
-     - 10
+     - 5
    * - booster (codes 31, 0 and 31)
-     - 0.9 to 1.1
+     - 0.9 to 1.1 (CI run of f00a828)
      - 5 corners, and the planted fault at 2
      - 5
    * - leakage (benches/leakage.sp, three stopped states of 10 us)
-     - 1.4
+     - 1.4 (CI run of f00a828)
      - ff_1p32V_85C
      - 10
    * - write_energy (search on the cut, then the whole-macro write)
-     - 8.2
+     - 4.3
      - tt_1p20V_25C
      - 20
    * - array_leakage (fossa_array, extracted)
-     - 1.8
+     - 1.8 (CI run of f00a828)
      - ff_1p32V_85C
      - 10
 
 The block benches benches/timing_block.sp, benches/pulse_gen.sp,
-benches/pulse_gen_mc.sp and benches/cell_write.sp (2.4 minutes on one core) and the
-split bench benches/budget.py (``make budget``, about 18 minutes) feed no row, so
-``signoff run`` does not run them. benches/timing_block.sp loads the timing block's
-outputs with kit capacitors sized to their next stages rather than with the stages
-themselves, and benches/pulse_gen_mc.sp lumps each word line into 30 fF. The function
-and read benches carry the real loads.
+benches/pulse_gen_mc.sp and benches/cell_write.sp and the split bench benches/budget.py
+(``make budget``, about 18 minutes) feed no row, so ``signoff run`` does not run them.
+benches/timing_block.sp loads the timing block with the macro's periphery
+(cells/timing_loads.spice), so a run takes about 6.3 minutes (``minutes = 15``, two runs side by side), and
+benches/pulse_gen_mc.sp lumps each word line into 30 fF.
 
 CI
 --

@@ -64,7 +64,11 @@ come from the schematic.
 cells/fossa_macro.spice wires the blocks. cells/fossa_cut.spice and cells/fossa_row.spice
 are the same top with the array replaced by the critical row and column (array_cut) or
 by the critical row alone (array_row), the rest kept as the devices that load the live
-lines. All three tops are written by cells/gen_netlists.py.
+lines. The load cells of a column are one kit device with m copies, which the kit passes
+to its transistor model as an exact multiplier, so the cut and the row simulate in about
+60 % of the time. cells/timing_loads.spice is the periphery without the array or the
+timing block, the load of the timing block's own bench. All four tops are written by
+cells/gen_netlists.py.
 
 ## Array layout
 
