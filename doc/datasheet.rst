@@ -35,9 +35,10 @@ code 31.
 Figures
 -------
 
-The figures below come from the clean-clone CI run of 013af65 (schematic, estimated wire
+The figures below come from the clean-clone CI run of 155bb4d (schematic, estimated wire
 loads), one column a corner, with the leaner bit cell of the Bit cell section, the RBL
-keepers and the third-attempt periphery.
+keepers and the third-attempt periphery. The run of 013af65 gave the same figures on the
+unlumped cut and row, except the half-select margins.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +108,9 @@ Write energy is 1.067 pJ a word at tt at code 3, the code that the search sets (
 1 pJ), and the idle leakage is 3.19 nA a bit at ff_1p32V_85C with the clock stopped low,
 the worst of three stopped states (limit 2 nA), both from supply current in transients
 of the whole macro. In the half-select run (30 samples each at fs and ff, longest code)
-no cell flipped, and the half-selected cells stayed 0.322 V (fs) and 0.391 V (ff) or
-more from mid-supply.
+no cell flipped, and the half-selected cells stayed 0.316 V (fs) and 0.382 V (ff) or
+more from mid-supply (0.322 V and 0.391 V in the run of 013af65, whose samples drew other
+numbers for the row's cells).
 
 Code across extremes
 --------------------

@@ -161,7 +161,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
      - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none of those was kept (doc/failures.rst). The load cells of the cut and the row are now one kit device with m copies a column, the kit's exact multiplier, which takes the cut from 2,149 to 1,309 devices and the row from 1,373 to 953 with the same writability limits at all five corners, and the function deck runs at xtrtol 3, which passed at all five corners in about 60 % of the time.
-     - doc/timing.rst, CI wall and CPU time (exists, CI_RESULT; 219 CPU-minutes at 5425d06, 239 at f00a828, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
+     - doc/timing.rst, CI wall and CPU time (exists, 120.6 CPU-minutes and 1,197 s in the clean-clone CI run of 155bb4d, within the budget; 219 CPU-minutes at 5425d06, 239 at f00a828, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin

@@ -80,11 +80,11 @@ halfselect benches cost about 60 % of what they did.
 Bench costs
 -----------
 
-The times below come from ``signoff sim`` runs of each bench on the tree that lumps the
-cut and row loads and sets xtrtol 3 on the function deck (schematic), with five to eight
-runs side by side on 8 cores, so they are upper bounds of the single-core CPU time. A
-bench's ``minutes`` in its configuration is at least twice its figure here, and a sample
-of halfselect is one run.
+The times below are the wall times of each run in the clean-clone CI run of 155bb4d (8
+cores, each run on one core, eight runs at a time on an otherwise quiet machine), so they
+are upper bounds of the single-core CPU time. That tree lumps the cut and row loads and
+sets xtrtol 3 on the function deck. A bench's ``minutes`` in its configuration is at least
+twice its figure here, and a sample of halfselect is one run.
 
 .. list-table::
    :header-rows: 1
@@ -94,67 +94,61 @@ of halfselect is one run.
      - Runs in CI
      - ``minutes``
    * - function
-     - 11.7 to 12.8
+     - 11.6 to 12.5
      - 5 corners
      - 30
-   * - writability (search of 2.6 to 2.8 min, then 16 to 29 skew cycles)
-     - 4.5 to 6.5
+   * - writability (search of about 2.6 min, then 16 to 29 skew cycles)
+     - 4.7 to 6.6
      - 5 corners
      - 20
    * - halfselect, one sample
-     - 0.29 (mean of 60)
+     - 0.23 to 0.35 (17.1 for all 60)
      - 30 samples at 2 corners
      - 3
    * - read
-     - 0.5 to 0.6
+     - 0.50 to 0.57
      - 5 corners
      - 5
    * - booster (codes 31, 0 and 31)
-     - 0.9 to 1.1 (CI run of f00a828)
+     - 0.71 to 0.81
      - 5 corners, and the planted fault at 2
      - 5
    * - leakage (benches/leakage.sp, three stopped states of 10 us)
-     - 1.4 (CI run of f00a828)
+     - 1.1
      - ff_1p32V_85C
      - 10
    * - write_energy (search on the cut, then the whole-macro write)
-     - 4.3
+     - 3.8
      - tt_1p20V_25C
      - 20
-   * - array_leakage (fossa_array, extracted)
-     - 1.8 (CI run of f00a828)
-     - ff_1p32V_85C
-     - 10
+   * - flow (stock ORFS flow of the controller)
+     - 1.0
+     - once
+     - 20
+   * - fossa_array (DRC, LVS, extraction, array_leakage, the layout fault)
+     - 2.0 CPU-minutes in all (signoff run of fossa_array at 5306892, outside CI)
+     - once
+     - 5 for array_leakage
 
 The block benches benches/timing_block.sp, benches/pulse_gen.sp,
 benches/pulse_gen_mc.sp and benches/cell_write.sp and the split bench benches/budget.py
 (``make budget``, about 18 minutes) feed no row, so ``signoff run`` does not run them.
 benches/timing_block.sp loads the timing block with the macro's periphery
-(cells/timing_loads.spice), so a run takes about 6.3 minutes (``minutes = 15``, two runs side by side), and
-benches/pulse_gen_mc.sp lumps each word line into 30 fF.
+(cells/timing_loads.spice), so a run takes about 6.3 minutes with two side by side
+(``minutes = 15``), and benches/pulse_gen_mc.sp lumps each word line into 30 fF.
 
 CI
 --
 
-The clean-clone run of ``.ci/run`` at f00a828, with an empty HOME on 8 cores and nothing
-else running, passed in 2,322 s of wall time and 239 CPU-minutes of its children (the
-shell's ``times``, 238.3 user and 0.8 system). fossa ended SIGNOFF OPEN, with only
-pending rows failing, and fossa_array SIGNOFF PASS. The five function runs take about
-115 of those minutes, the five writability runs about 63, the 60 half-select samples
-about 36 and the write_energy run, which now runs the search, about 8. A 2-core machine
-would need about 120 minutes, at the 2-hour limit, and the budget of 200 CPU-minutes is
-still missed (signoff/pending, ci_time).
+The clean-clone run of ``.ci/run`` at 155bb4d, with an empty HOME on 8 cores and nothing
+else running, passed in 1,197 s of wall time and 120.6 CPU-minutes of its children (the
+shell's ``times``, 120.0 user and 0.6 system). fossa ended SIGNOFF OPEN, with only
+pending rows failing, and fossa_array SIGNOFF PASS, with the same figures as the runs
+before it except the half-select margins, whose samples now draw other numbers
+(doc/failures.rst, CI over its CPU budget). The five function runs take 61 of those
+minutes, the five writability runs 27 and the 60 half-select samples 17. A 2-core
+machine would need about 60 minutes.
 
-The clean-clone run at 5425d06, which shares the search step of the write_energy and
-budget benches and the tests' table writer, passed the same way in 2,115 s and 219
-CPU-minutes (218.7 user and 0.8 system), with the same figures.
-
-The run at 013af65 passed the same way in 2,943 s and 258 CPU-minutes while the crossing
-runs of doc/crossings.rst shared the machine, and the runs at dd9f449 and 3d73590 took
-257 and 253 CPU-minutes.
-
-The run before, at 7443a78, took 3,072 s and 348 CPU-minutes and failed on a half-select
-sample that stopped at ff and on the routed controller's slow slack (doc/failures.rst).
-The lower cost since comes from the writability search, which resolves only the smallest
-case, and from 402 fewer devices in the macro from the ramp pulse generator and the
-leaner timing block.
+Before the cut and row loads were lumped and the function deck moved to xtrtol 3, the
+clean-clone run at 5425d06 took 2,115 s and 219 CPU-minutes, at f00a828 2,322 s and 239,
+at 013af65 2,943 s and 258 beside the crossing runs, and at 7443a78 3,072 s and 348.

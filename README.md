@@ -103,8 +103,9 @@ k + 1.
 ## Results
 
 Every figure is from the schematic with estimated wire loads, taken from the clean-clone
-CI runs of 013af65 and f00a828 (`.ci/run`, `signoff run` of both configurations, with
-the same figures) unless another run is named. Only the array alone is extracted, and the model is not built.
+CI run of 155bb4d (`.ci/run`, `signoff run` of both configurations) unless another run is
+named. The runs of 013af65 and f00a828 gave the same figures except the half-select
+margins. Only the array alone is extracted, and the model is not built.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -115,7 +116,7 @@ the same figures) unless another run is named. Only the array alone is extracted
 | boost_code0 (own row) | at least 30 mV above VDD | 68.4 mV (77.0 mV at ss) | sf_1p08V_m40C (worst) | met |
 | writability | at least 3.5 sigma | 6.8 sigma (8.3 tt, 8.6 ss, 7.2 ff, 8.2 sf) | fs_1p08V_85C (worst) | met on the schematic, extraction pending |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
-| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.322 V or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
+| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.316 V (fs) and 0.382 V (ff) or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
 | read_access | at most 4 ns | 1.758 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
 | leakage | at most 2 nA a bit | 3.19 nA a bit, the clock stopped low (815 nA), worst of three stopped states | ff_1p32V_85C | missed after three attempts, pending |
 | write_energy | at most 1 pJ a word | 1.067 pJ at code 3, the code the search sets | tt_1p20V_25C | missed after three attempts, pending |
@@ -162,8 +163,8 @@ output delay (doc/crossings.rst), outside CI.
 `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
-configurations. Its wall and CPU time are recorded in doc/timing.rst, and it is still
-over the 200 CPU-minute budget (signoff/pending, ci_time).
+configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,197 s and 121
+CPU-minutes on 8 cores in the clean-clone run of 155bb4d, within the budget of 200.
 
 ## Sign-off
 
