@@ -574,8 +574,9 @@ access devices and one with m = 15 drew the same charging current (2.897 uA) and
 current (7.896 nA), while one device of 15 fingers (ng = 15) drew 18 % less charging
 current even with its junction areas given, so fingers were not used. The cut fell from
 2,149 to 1,309 devices and the row from 1,373 to 953. Writability gave the same limits at
-all five corners in 56 to 60 % of the CPU time, and read access at ss stayed at 1.758 ns
-(signoff sim, schematic). The loads now share one mismatch draw a column, so the
+all five corners, at tt in 4.6 against 7.9 minutes, two half-select samples at fs took 32
+against 55 s, and read access at ss stayed at 1.758 ns (signoff sim, schematic, quiet
+machine for the two timings). The loads now share one mismatch draw a column, so the
 half-select samples draw other numbers for the row's own cells than before. The rest of
 the saving is xtrtol 3 on the function deck (above).
 
