@@ -147,7 +147,9 @@ pending rows failing, and fossa_array SIGNOFF PASS, with the same figures as the
 before it except the half-select margins, whose samples now draw other numbers
 (doc/failures.rst, CI over its CPU budget). The five function runs take 61 of those
 minutes, the five writability runs 27 and the 60 half-select samples 17. A 2-core
-machine would need about 60 minutes.
+machine would need about 60 minutes. The run at 10eb84e, which changes only documents
+and the pending list, passed the same way in 1,231 s and 123.0 CPU-minutes (122.4 user
+and 0.6 system).
 
 Before the cut and row loads were lumped and the function deck moved to xtrtol 3, the
 clean-clone run at 5425d06 took 2,115 s and 219 CPU-minutes, at f00a828 2,322 s and 239,
