@@ -85,18 +85,22 @@ RULES_DIR := build/layout_rules
 .PHONY: layout-check
 layout-check: setup
 	@mkdir -p $(RULES_DIR)
-	@$(VENV)/bin/python layout/rules.py $(LAYOUT_DIR)/array16x16.gds array16x16 --check >$(RULES_DIR)/rules.txt \
-		|| { cat $(RULES_DIR)/rules.txt; exit 1; }
-	@cat $(RULES_DIR)/rules.txt
+	@for cell in array16x16 array_cut; do \
+	  $(VENV)/bin/python layout/rules.py $(LAYOUT_DIR)/$$cell.gds $$cell --check >$(RULES_DIR)/$$cell.txt \
+	    || { cat $(RULES_DIR)/$$cell.txt; exit 1; }; \
+	  echo "cell = $$cell"; cat $(RULES_DIR)/$$cell.txt; \
+	done
 
 # LAYOUT PLOT
-# doc/bitcell8t_layout.png is written here and committed
+# doc/bitcell8t_layout.png and doc/array16x16_layout.png are written here and committed
 
 .PHONY: layout-plot
 layout-plot: layout
-	klayout -zz -rd gds=$(LAYOUT_DIR)/array16x16.gds -rd cell=bitcell8t \
+	for cell in bitcell8t array16x16; do \
+	  klayout -zz -rd gds=$(LAYOUT_DIR)/array16x16.gds -rd cell=$$cell \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
-		-rd out=doc/bitcell8t_layout.png -r doc/plot_layout.py
+		-rd out=doc/$${cell}_layout.png -r doc/plot_layout.py || exit 1; \
+	done
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside

@@ -24,18 +24,21 @@ xenable hs cwe vdrv bench_drive
 xdriver rs pulse vwwl wwld vdd 0 wwl_driver
 
 * LINES
-* the estimated wires of cells/wireload16.spice, the critical cell at their far end
-rwwl wwld wwl 26.9
-cwwld wwld 0 4.48f
-cwwlf wwl 0 4.48f
+* The drawn lines as pi models, the critical cell at their far end: the wiring
+* capacitance of wwl15, wbl15 and wblb15 in the extracted cut (the sum of its C
+* elements on each, from signoff extract of array_cut: 33.3, 8.7 and 5.9 fF) and
+* the line resistance of cells/wireload16.spice (35.8 and 13.4 ohm).
+rwwl wwld wwl 35.8
+cwwld wwld 0 16.6f
+cwwlf wwl 0 16.6f
 xprecharge hs wbld wblbd rbl vdd precharge
 xwrite cwe d wbld wblbd vdd 0 write_driver
-rwbl wbld wbl 23.0
-cwbld wbld 0 3.84f
-cwblf wbl 0 3.84f
-rwblb wblbd wblb 23.0
-cwblbd wblbd 0 3.84f
-cwblbf wblb 0 3.84f
+rwbl wbld wbl 13.4
+cwbld wbld 0 4.35f
+cwblf wbl 0 4.35f
+rwblb wblbd wblb 13.4
+cwblbd wblbd 0 2.95f
+cwblbf wblb 0 2.95f
 
 * CELLS
 * the critical cell, and fifteen cells of its row on lines at VDD

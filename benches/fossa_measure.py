@@ -107,7 +107,7 @@ def half_select(columns, time_name, vdd, row=15):
     writes = half_select_writes()
     if len(edges) < HALF_SELECT_FIRST_CYCLE + len(writes) + 1:
         raise MeasureError(f"{len(edges)} clock edges, too few for {len(writes)} writes")
-    cells = [column(columns, f"v(xdut.xarray.xc{row}_{index}.q)") for index in range(16)]
+    cells = [column(columns, f"v(xdut.xarray.xc{row}_{index}_q)") for index in range(16)]
     expected = half_select_initial()
     at = edges[HALF_SELECT_FIRST_CYCLE] - SAMPLE_BEFORE_EDGE
     start = [logic_level(sample(time, cells[index], at), vdd) for index in range(16)]

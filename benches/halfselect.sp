@@ -1,6 +1,6 @@
 * fossa half-select flips of the critical row, longest code
 .include $ROOT/benches/drive.inc
-.include $ROOT/cells/fossa_row.spice
+.include $ROOT/cells/fossa_cut.spice
 
 * SUPPLIES
 * The run starts from the row's stored state, so the supplies are up from the start.
@@ -43,15 +43,30 @@ xpw2 hs pw2 vdrv bench_drive
 xpw3 hs pw3 vdrv bench_drive
 xpw4 hs pw4 vdrv bench_drive
 
-* the row carries no read-out, so it has no Q pins to load
-xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 vdd 0 fossa_row
+* The extracted cut: row 15 and column 15 whole, load cells elsewhere. Each Q
+* drives a kit buffer and 10 fF of wire, as in the read bench.
+xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut
+xload0 ql0 q0 vdrv 0 sg13g2_buf_1
+xload1 ql1 q1 vdrv 0 sg13g2_buf_1
+xload2 ql2 q2 vdrv 0 sg13g2_buf_1
+xload3 ql3 q3 vdrv 0 sg13g2_buf_1
+cwire0 q0 0 10f
+cwire1 q1 0 10f
+cwire2 q2 0 10f
+cwire3 q3 0 10f
 
 * STORED STATE
 * every cell of row 15 starts at the complement of the word its group gets
-.ic v(xdut.xarray.xc15_0.q)=0 v(xdut.xarray.xc15_0.qb)={vdd} v(xdut.xarray.xc15_1.q)={vdd} v(xdut.xarray.xc15_1.qb)=0 v(xdut.xarray.xc15_2.q)=0 v(xdut.xarray.xc15_2.qb)={vdd} v(xdut.xarray.xc15_3.q)={vdd} v(xdut.xarray.xc15_3.qb)=0
-.ic v(xdut.xarray.xc15_4.q)={vdd} v(xdut.xarray.xc15_4.qb)=0 v(xdut.xarray.xc15_5.q)=0 v(xdut.xarray.xc15_5.qb)={vdd} v(xdut.xarray.xc15_6.q)=0 v(xdut.xarray.xc15_6.qb)={vdd} v(xdut.xarray.xc15_7.q)={vdd} v(xdut.xarray.xc15_7.qb)=0
-.ic v(xdut.xarray.xc15_8.q)=0 v(xdut.xarray.xc15_8.qb)={vdd} v(xdut.xarray.xc15_9.q)={vdd} v(xdut.xarray.xc15_9.qb)=0 v(xdut.xarray.xc15_10.q)={vdd} v(xdut.xarray.xc15_10.qb)=0 v(xdut.xarray.xc15_11.q)=0 v(xdut.xarray.xc15_11.qb)={vdd}
-.ic v(xdut.xarray.xc15_12.q)={vdd} v(xdut.xarray.xc15_12.qb)=0 v(xdut.xarray.xc15_13.q)=0 v(xdut.xarray.xc15_13.qb)={vdd} v(xdut.xarray.xc15_14.q)={vdd} v(xdut.xarray.xc15_14.qb)=0 v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
+.ic v(xdut.xarray.xc15_0_q)=0 v(xdut.xarray.xc15_0_qb)={vdd} v(xdut.xarray.xc15_1_q)={vdd} v(xdut.xarray.xc15_1_qb)=0 v(xdut.xarray.xc15_2_q)=0 v(xdut.xarray.xc15_2_qb)={vdd} v(xdut.xarray.xc15_3_q)={vdd} v(xdut.xarray.xc15_3_qb)=0
+.ic v(xdut.xarray.xc15_4_q)={vdd} v(xdut.xarray.xc15_4_qb)=0 v(xdut.xarray.xc15_5_q)=0 v(xdut.xarray.xc15_5_qb)={vdd} v(xdut.xarray.xc15_6_q)=0 v(xdut.xarray.xc15_6_qb)={vdd} v(xdut.xarray.xc15_7_q)={vdd} v(xdut.xarray.xc15_7_qb)=0
+.ic v(xdut.xarray.xc15_8_q)=0 v(xdut.xarray.xc15_8_qb)={vdd} v(xdut.xarray.xc15_9_q)={vdd} v(xdut.xarray.xc15_9_qb)=0 v(xdut.xarray.xc15_10_q)={vdd} v(xdut.xarray.xc15_10_qb)=0 v(xdut.xarray.xc15_11_q)=0 v(xdut.xarray.xc15_11_qb)={vdd}
+.ic v(xdut.xarray.xc15_12_q)={vdd} v(xdut.xarray.xc15_12_qb)=0 v(xdut.xarray.xc15_13_q)=0 v(xdut.xarray.xc15_13_qb)={vdd} v(xdut.xarray.xc15_14_q)={vdd} v(xdut.xarray.xc15_14_qb)=0 v(xdut.xarray.xc15_15_q)=0 v(xdut.xarray.xc15_15_qb)={vdd}
+* the other cells of column 15 hold 0, as the load cells do, so that none starts
+* between its states
+.ic v(xdut.xarray.xc0_15_q)=0 v(xdut.xarray.xc0_15_qb)={vdd} v(xdut.xarray.xc1_15_q)=0 v(xdut.xarray.xc1_15_qb)={vdd} v(xdut.xarray.xc2_15_q)=0 v(xdut.xarray.xc2_15_qb)={vdd} v(xdut.xarray.xc3_15_q)=0 v(xdut.xarray.xc3_15_qb)={vdd}
+.ic v(xdut.xarray.xc4_15_q)=0 v(xdut.xarray.xc4_15_qb)={vdd} v(xdut.xarray.xc5_15_q)=0 v(xdut.xarray.xc5_15_qb)={vdd} v(xdut.xarray.xc6_15_q)=0 v(xdut.xarray.xc6_15_qb)={vdd} v(xdut.xarray.xc7_15_q)=0 v(xdut.xarray.xc7_15_qb)={vdd}
+.ic v(xdut.xarray.xc8_15_q)=0 v(xdut.xarray.xc8_15_qb)={vdd} v(xdut.xarray.xc9_15_q)=0 v(xdut.xarray.xc9_15_qb)={vdd} v(xdut.xarray.xc10_15_q)=0 v(xdut.xarray.xc10_15_qb)={vdd} v(xdut.xarray.xc11_15_q)=0 v(xdut.xarray.xc11_15_qb)={vdd}
+.ic v(xdut.xarray.xc12_15_q)=0 v(xdut.xarray.xc12_15_qb)={vdd} v(xdut.xarray.xc13_15_q)=0 v(xdut.xarray.xc13_15_qb)={vdd} v(xdut.xarray.xc14_15_q)=0 v(xdut.xarray.xc14_15_qb)={vdd}
 
 * RUN
 * reltol 1e-3 takes a sample from about 2,500 to 1,040 timepoints. Keep the
@@ -59,16 +74,16 @@ xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 vdd 0 fossa_row
 * with timestep too small. abstol 1e-11 carries the sample that stopped where
 * the longest pulse ends, a picoamp tolerance against microamp cell currents.
 .option reltol=1e-3 abstol=1e-11
-.save v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q)
-+ v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q)
-+ v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q)
-+ v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
+.save v(clk) v(xdut.xarray.xc15_0_q) v(xdut.xarray.xc15_1_q) v(xdut.xarray.xc15_2_q) v(xdut.xarray.xc15_3_q)
++ v(xdut.xarray.xc15_4_q) v(xdut.xarray.xc15_5_q) v(xdut.xarray.xc15_6_q) v(xdut.xarray.xc15_7_q)
++ v(xdut.xarray.xc15_8_q) v(xdut.xarray.xc15_9_q) v(xdut.xarray.xc15_10_q) v(xdut.xarray.xc15_11_q)
++ v(xdut.xarray.xc15_12_q) v(xdut.xarray.xc15_13_q) v(xdut.xarray.xc15_14_q) v(xdut.xarray.xc15_15_q)
 .tran 0.1n 46n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata halfselect.txt v(clk) v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q) v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q) v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q) v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
+wrdata halfselect.txt v(clk) v(xdut.xarray.xc15_0_q) v(xdut.xarray.xc15_1_q) v(xdut.xarray.xc15_2_q) v(xdut.xarray.xc15_3_q) v(xdut.xarray.xc15_4_q) v(xdut.xarray.xc15_5_q) v(xdut.xarray.xc15_6_q) v(xdut.xarray.xc15_7_q) v(xdut.xarray.xc15_8_q) v(xdut.xarray.xc15_9_q) v(xdut.xarray.xc15_10_q) v(xdut.xarray.xc15_11_q) v(xdut.xarray.xc15_12_q) v(xdut.xarray.xc15_13_q) v(xdut.xarray.xc15_14_q) v(xdut.xarray.xc15_15_q)
 .endc
 .end

@@ -59,7 +59,12 @@ xwwl14 rsoff pulse vwwl wwld14 vdd 0 wwl_driver
 xwwl15 rs15 pulse vwwl wwld15 vdd 0 wwl_driver
 cnwell vwwl 0 48f
 
-* WIRES AND SELECTED ROW
+* WIRES AND ARRAY
+* Every word line runs through the resistance of its drawn line into the
+* extracted cut (array_cut): row 15 whole and a load cell at every other place,
+* so each line carries its extracted wiring and the access gates of its 16
+* cells. Read word lines are idle low and the bit lines sit at VDD, as in a
+* write's half-selected columns. The VWWL rail keeps its estimate.
 xwires wwld0 wwld1 wwld2 wwld3 wwld4 wwld5 wwld6 wwld7 wwld8 wwld9 wwld10 wwld11 wwld12 wwld13 wwld14 wwld15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -71,22 +76,12 @@ xwires wwld0 wwld1 wwld2 wwld3 wwld4 wwld5 wwld6 wwld7 wwld8 wwld9 wwld10 wwld11
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + vwwl 0 wireload16
-xcell0 wwl15 wbl0 wblb0 rwl15 rbl0 vdd 0 bitcell8t
-xcell1 wwl15 wbl1 wblb1 rwl15 rbl1 vdd 0 bitcell8t
-xcell2 wwl15 wbl2 wblb2 rwl15 rbl2 vdd 0 bitcell8t
-xcell3 wwl15 wbl3 wblb3 rwl15 rbl3 vdd 0 bitcell8t
-xcell4 wwl15 wbl4 wblb4 rwl15 rbl4 vdd 0 bitcell8t
-xcell5 wwl15 wbl5 wblb5 rwl15 rbl5 vdd 0 bitcell8t
-xcell6 wwl15 wbl6 wblb6 rwl15 rbl6 vdd 0 bitcell8t
-xcell7 wwl15 wbl7 wblb7 rwl15 rbl7 vdd 0 bitcell8t
-xcell8 wwl15 wbl8 wblb8 rwl15 rbl8 vdd 0 bitcell8t
-xcell9 wwl15 wbl9 wblb9 rwl15 rbl9 vdd 0 bitcell8t
-xcell10 wwl15 wbl10 wblb10 rwl15 rbl10 vdd 0 bitcell8t
-xcell11 wwl15 wbl11 wblb11 rwl15 rbl11 vdd 0 bitcell8t
-xcell12 wwl15 wbl12 wblb12 rwl15 rbl12 vdd 0 bitcell8t
-xcell13 wwl15 wbl13 wblb13 rwl15 rbl13 vdd 0 bitcell8t
-xcell14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd 0 bitcell8t
-xcell15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd 0 bitcell8t
+xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ vdd 0 array_cut
 
 .control
 save v(vdd) v(wwl15)

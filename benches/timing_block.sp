@@ -50,7 +50,8 @@ xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4
 * NEXT STAGES
 * The macro's periphery without its array, on its own supply, so that every output
 * drives the blocks it drives in the macro and vblock carries the timing block alone.
-* The array's lines keep their wire estimates.
+* The array is left out, and its lines keep only their resistance
+* (cells/wireload16.spice), which no output of the timing block drives.
 vloads vdl 0 {vdd}
 xloads la0 la1 la2 la3 la4 la5 ld0 ld1 ld2 ld3 lpw0 lpw1 lpw2 lpw3 lpw4 ck pcb wph rph wstart
 + q0 q1 q2 q3 vdl 0 timing_loads

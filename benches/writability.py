@@ -15,7 +15,6 @@ import fossa_measure  # noqa: E402
 # Local Vth sigma of sg13_lv, sg13g2_moslv_mismatch.lib: A_VT / sqrt(W L)
 A_VT_MV_UM = {"n": 3.9, "p": 2.2}
 CELL_DEVICES = ("pul", "pur", "pdl", "pdr", "pgl", "pgr")
-CRITICAL_CELL = "xdut.xarray.xc15_15"
 
 # SKEW DIRECTIONS
 # +1 makes a device stronger, -1 weaker (Kim et al., Variation-Aware Static and
@@ -33,11 +32,14 @@ DIRECTIONS["half0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["half1"].
 # cycle, the group and word written, and the value it must hold afterwards.
 # A half case writes group 0 of the same row, so the critical cell is
 # half-selected with its bit lines floating.
+# The half cases come first: they bind at every corner so far, and a half
+# trial leaves the cell as it was, so its bisection needs no write between
+# trials. The order sets only which trials run, not the figure.
 CASES = {
-    "write1": {"stored": 0, "group": 3, "word": 0xF, "after": 1},
-    "write0": {"stored": 1, "group": 3, "word": 0x0, "after": 0},
     "half1": {"stored": 0, "group": 0, "word": 0x5, "after": 0},
     "half0": {"stored": 1, "group": 0, "word": 0xA, "after": 1},
+    "write1": {"stored": 0, "group": 3, "word": 0xF, "after": 1},
+    "write0": {"stored": 1, "group": 3, "word": 0x0, "after": 0},
 }
 
 # SEARCH WINDOW
@@ -64,7 +66,7 @@ JUDGE_BEFORE_FALL = 0.05e-9
 SET_AFTER_FALL = 1e-9
 WORD_LINE_DOWN = 0.4e-9
 MAX_CYCLES = 60
-SKEW_NODES = (f"v({CRITICAL_CELL}.q)", "v(xdut.wwl15)")
+SKEW_NODES = ("v(xdut.xarray.xc15_15_q)", "v(xdut.wwl15)")
 SKEW_TABLE = "skew.txt"
 
 # SEARCH RUN
@@ -88,39 +90,111 @@ def fatal_line(text):
     return match and text[match.start():].splitlines()[0].strip()
 
 
-# CELL SIZES
+# THE CRITICAL CELL
+# The cut's netlist may be the extracted one, flat, with its devices renumbered
+# and its nets named as in the schematic (xc15_15/q becomes xc15_15_q), or the
+# schematic, where the critical cell is an instance of bitcell8t. The schematic's
+# instance is first written out flat under the same names, and the six write-core
+# devices are then found by their nets alone: those with Q or QB on a channel
+# terminal, each in the one place that the cell's plan gives it.
 
-def cell_text(netlist_text):
-    match = re.search(r"^\.subckt bitcell8t\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+CRITICAL_NAME = "xc15_15"
+CRITICAL_LINES = {"wwl": "wwl15", "wbl": "wbl15", "wblb": "wblb15", "rwl": "rwl15", "rbl": "rbl15",
+                  "vdd": "vdd", "vss": "vss"}
+Q_NET, QB_NET = f"{CRITICAL_NAME}_q", f"{CRITICAL_NAME}_qb"
+# role: (polarity, channel nets, gate net)
+CORE_PLAN = {
+    "pul": ("p", {Q_NET, "vdd"}, QB_NET),
+    "pur": ("p", {QB_NET, "vdd"}, Q_NET),
+    "pdl": ("n", {Q_NET, "vss"}, QB_NET),
+    "pdr": ("n", {QB_NET, "vss"}, Q_NET),
+    "pgl": ("n", {Q_NET, "wbl15"}, "wwl15"),
+    "pgr": ("n", {QB_NET, "wblb15"}, "wwl15"),
+}
+POLARITY = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+def subcircuit(netlist_text, name):
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
     if not match:
-        raise BenchError("no bitcell8t in the netlist")
-    return match.group(0)
+        raise BenchError(f"no {name} in the netlist")
+    return match
+
+
+def joined_lines(text):
+    """Lines of a SPICE text with every + continuation joined to its line."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def flat_cut(netlist_text):
+    """The array_cut subcircuit with the critical cell written out flat."""
+    cut = "\n".join(joined_lines(subcircuit(netlist_text, "array_cut").group(0)))
+    instance = re.search(rf"^{CRITICAL_NAME}\s+(.*?)\s+bitcell8t\s*$", cut, re.M | re.I)
+    if not instance:
+        return cut
+    cell = joined_lines(subcircuit(netlist_text, "bitcell8t").group(0))
+    ports = cell[0].split()[2:]
+    nets = instance.group(1).split()
+    if len(nets) != len(ports):
+        raise BenchError(f"{CRITICAL_NAME} has {len(nets)} nets for the {len(ports)} ports of bitcell8t")
+    outside = dict(zip((port.lower() for port in ports), nets))
+    body = []
+    for line in cell[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if not fields[0].lower().startswith("x") or len(fields) < 6:
+            raise BenchError(f"bitcell8t line not understood: {line.strip()}")
+        terminals = [outside.get(net.lower(), f"{CRITICAL_NAME}_{net.lower()}") for net in fields[1:5]]
+        body.append(" ".join([f"{CRITICAL_NAME}_{fields[0][1:]}", *terminals, *fields[5:]]))
+    return cut[:instance.start()] + "\n".join(body) + cut[instance.end():]
+
+
+def core_devices(cut_text):
+    """Role of each write-core device of the critical cell: (line index, fields, polarity, W, L).
+
+    Fails unless exactly six devices have Q or QB on a channel terminal, one in
+    each place of CORE_PLAN.
+    """
+    found = {}
+    lines = cut_text.splitlines()
+    touching = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        drain, gate, source = (net.lower() for net in fields[1:4])
+        if not {drain, source} & {Q_NET, QB_NET}:
+            continue
+        touching += 1
+        polarity = POLARITY.get(fields[5].lower())
+        role = next((role for role, (kind, channel, gate_net) in CORE_PLAN.items()
+                     if kind == polarity and channel == {drain, source} and gate_net == gate), None)
+        if role is None:
+            raise BenchError(f"device {fields[0]} on the critical cell's nodes fits no write-core place: "
+                             f"{' '.join(fields[1:6])}")
+        if role in found:
+            raise BenchError(f"two devices in the place of {role}: {found[role][1][0]} and {fields[0]}")
+        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"device {fields[0]} lacks w or l")
+        found[role] = (index, fields, polarity, micron(values["w"]), micron(values["l"]))
+    if touching != len(CORE_PLAN) or set(found) != set(CORE_PLAN):
+        raise BenchError(f"{touching} devices on the critical cell's Q and QB, not the six of its "
+                         f"write core (found {sorted(found)})")
+    return found
 
 
 def device_sizes(netlist_text):
-    """W and L in um and the polarity of each write-core device of bitcell8t."""
-    sizes = {}
-    for line in cell_text(netlist_text).splitlines():
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        name = fields[0][1:].lower()
-        if name not in CELL_DEVICES:
-            continue
-        if len(fields) < 6:
-            raise BenchError(f"device {name} has too few fields")
-        model = fields[5].lower()
-        polarity = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}.get(model)
-        if polarity is None:
-            raise BenchError(f"device {name} is {model}")
-        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-        if "w" not in values or "l" not in values:
-            raise BenchError(f"device {name} lacks w or l")
-        sizes[name] = (polarity, micron(values["w"]), micron(values["l"]))
-    missing = set(CELL_DEVICES) - set(sizes)
-    if missing:
-        raise BenchError(f"bitcell8t lacks {sorted(missing)}")
-    return sizes
+    """Polarity, W and L in um of each write-core device of the critical cell."""
+    return {role: (polarity, width, length)
+            for role, (_, _, polarity, width, length) in core_devices(flat_cut(netlist_text)).items()}
 
 
 def micron(text):
@@ -248,40 +322,6 @@ def next_trial(search, state):
 
 # DECKS
 
-SKEWED_CELL = """.subckt bitcell8t_skew wwl wbl wblb rwl rbl vdd vss
-voffpul gpul qb 0
-voffpur gpur q 0
-voffpdl gpdl qb 0
-voffpdr gpdr q 0
-voffpgl gpgl wwl 0
-voffpgr gpgr wwl 0
-xpul q gpul vdd vdd sg13_lv_pmos w={wpul}u l={lpul}u
-xpur qb gpur vdd vdd sg13_lv_pmos w={wpur}u l={lpur}u
-xpdl q gpdl vss vss sg13_lv_nmos w={wpdl}u l={lpdl}u
-xpdr qb gpdr vss vss sg13_lv_nmos w={wpdr}u l={lpdr}u
-xpgl wbl gpgl q vss sg13_lv_nmos w={wpgl}u l={lpgl}u
-xpgr wblb gpgr qb vss sg13_lv_nmos w={wpgr}u l={lpgr}u
-{read_stack}
-.ends bitcell8t_skew
-"""
-
-
-def read_stack(netlist_text):
-    lines = [line for line in cell_text(netlist_text).splitlines()
-             if line.lower().startswith(("xrd", "xra"))]
-    if len(lines) != 2:
-        raise BenchError("bitcell8t read stack not found")
-    return "\n".join(lines)
-
-
-def skewed_cell(sizes, stack):
-    values = {"read_stack": stack}
-    for name, (_, width, length) in sizes.items():
-        values[f"w{name}"] = f"{width:g}"
-        values[f"l{name}"] = f"{length:g}"
-    return SKEWED_CELL.format(**values)
-
-
 def input_sources(code, vdd):
     """DC sources behind every pin, changed between cycles by alter.
 
@@ -301,15 +341,23 @@ def input_sources(code, vdd):
     return lines
 
 
+def skewed_cut(netlist_text):
+    """The netlist with each write-core device of the critical cell gated through its own
+    offset source, vskew<role> inside array_cut, which alter sets for each trial."""
+    match = subcircuit(netlist_text, "array_cut")
+    lines = flat_cut(netlist_text).splitlines()
+    for role, (index, fields, _, _, _) in core_devices("\n".join(lines)).items():
+        gate = f"skew_{role}"
+        lines[index] = " ".join([fields[0], fields[1], gate, *fields[3:]])
+        lines[index] += f"\nvskew{role} {gate} {fields[2]} 0"
+    return netlist_text[:match.start()] + "\n".join(lines) + netlist_text[match.end():]
+
+
 def skew_deck(header, netlist, code, sizes, vdd):
-    cut = re.sub(r"^(xc15_15 .*) bitcell8t\s*$", r"\1 bitcell8t_skew", netlist, flags=re.M)
-    if cut == netlist:
-        raise BenchError("critical cell xc15_15 not found in array_cut")
     return "\n".join([
         f"* writability skew trials at code {code}",
         f".include {header}",
-        cut,
-        skewed_cell(sizes, read_stack(netlist)),
+        skewed_cut(netlist),
         f".include {ROOT}/benches/drive.inc",
         f".include {ROOT}/cells/fossa_cut.spice",
         # a supply ramp, because at ss_1p08V_m40C no operating point was found
@@ -338,7 +386,7 @@ def trial_settings(case, k, sizes, vdd):
     for bit in range(2):
         lines.append(f"alter va{bit} dc = {vdd * ((setup['group'] >> bit) & 1):g}")
     for name, offset in gate_offsets(sizes, case, k).items():
-        lines.append(f"alter v.{CRITICAL_CELL}.voff{name} dc = {offset:.6f}")
+        lines.append(f"alter v.xdut.xarray.vskew{name} dc = {offset:.6f}")
     return lines
 
 

@@ -23,7 +23,7 @@ CLOCK = ("pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 
          "45n 0 45.1n {vdd} 50n {vdd} 50.1n 0)")
 WRITE_ENABLE = "pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0)"
 DATA = "pwl(0 0 31n 0 31.1n {vdd})"
-WORD_NODES = tuple(f"v(xdut.xarray.xc15_{4 * bit + 3}.q)" for bit in range(4))
+WORD_NODES = tuple(f"v(xdut.xarray.xc15_{4 * bit + 3}_q)" for bit in range(4))
 BEFORE_FLIP = 34.9e-9
 AFTER_FLIP = 44.9e-9
 

@@ -594,3 +594,33 @@ at ff with the clock low, the gate leakage of the real loads (signoff sim of
 timing_block at tt_1p20V_25C and ff_1p32V_85C, schematic, both load forms). The first run
 with the real loads stopped at its 5 minute limit, and the bench now has 15.
 
+
+Booster lost its boost on the extracted word line
+-------------------------------------------------
+
+With the benches on the extracted cut, each word line carries 33 fF of wiring (13 fF of
+it to its own RWL) against the 9 fF that cells/wireload16.spice had estimated. The
+booster of the schematic design, kick two gates after pulse and a 26 fF capacitor, then
+kicked while the far end of the line stood at 0.6 to 0.7 of VDD, the line drew the rest
+of its charge from the released rail, and the boost was gone: boost_code0 read -27 mV at
+sf and -16 mV at ss against at least 30 mV, code 31 peaked only 17 to 23 mV above VDD,
+and at ff the kick came before the line's half-supply point, which the bench refuses as
+out of order (signoff sim of booster at four corners on the extracted cut). We tried, in
+plain ngspice on copies of those decks with the booster changed, at sf, ss and ff:
+
+- two more delay gates: the kick came at 0.9 of VDD, but code 0 still peaked 16 mV (sf)
+  and 10 mV (ss) below VDD;
+- two more gates and a 5.2 um capacitor (about 40 fF): 26 and 29 mV, code 31 at ff 1.437 V;
+- word-line drivers and row gates of twice the width: the line charged sooner, but the
+  kick with the old delay took the boost back at sf and ss (-34 and -43 mV), and with two
+  more gates it no longer came inside the code 0 pulse;
+- two more gates and a 5.6 um capacitor: 41 and 42 mV, code 31 at ff 1.464 V;
+- as the last, with the rail's precharge device doubled to 16 um, which had let the rail
+  sag by 0.1 V while the line charged: 51 and 55 mV, code 31 at ff 1.450 V.
+
+The booster now has the last form. On the extracted cut boost_code0 reads 51 mV at sf and
+55 mV at ss, and wwl_peak 1.450 V at ff (signoff sim of booster at all five corners). The
+design of the boost for the extracted line, with the kick fired with the pulse and the
+driver sized for the line, is left to the window work. The booster bench now takes a
+10 ps step limit: on the extracted cut at tt its figures moved by less than 0.6 mV and
+0.4 ps against a 2 ps limit, in 55 against 194 s.

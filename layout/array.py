@@ -80,8 +80,16 @@ def via2(cell, x, y):
 # neighbour. Metal2 runs WBL, RBL, WBLB and VDD up the column, Metal3 runs WWL,
 # RWL and VSS along the row.
 
-def bitcell():
-    cell = gdstk.Cell("bitcell8t")
+def bitcell(load=False):
+    # With load set, the cell of the cut that sits off the critical row and column:
+    # the same shapes, less the pull-ups, the pull-downs and the read drive. Where a
+    # gate is taken away its diffusion joins the nodes it separated, so Q lies on
+    # VSS, QB on VDD and the read stack's middle on VSS, and only the devices on
+    # the live lines stay: both write access devices and the read access device.
+    # The data it holds, Q = 0, loads the lines worst: WBL leaks into Q, and the
+    # read stack that QB = 1 turns on leaks from RBL.
+    cell = gdstk.Cell("bitcell8t_load" if load else "bitcell8t")
+    whole = not load
     # Shapes on an edge are drawn whole; the mirrored neighbour draws the same ones.
 
     # ACTIV
@@ -96,28 +104,32 @@ def bitcell():
     box(cell, ACTIV, 1.11, -0.15, 1.41, 0.15)       # read stack; 0.54 from NL for the WWL and RWL end caps (Gat.c, Gat.b)
     box(cell, ACTIV, 1.16, 0.15, 1.36, H - 0.15)    # read stack channels, W 0.20
     box(cell, ACTIV, 1.11, H - 0.15, 1.41, H + 0.15)
-    box(cell, ACTIV, 2.03, -0.15, 2.33, 0.15)       # PL: 0.62 from N+ Activ (NW.c 0.31 + NW.d 0.31)
-    box(cell, ACTIV, 2.105, 0.15, 2.255, Y_M - 0.15)  # PL channel, W 0.15
-    box(cell, ACTIV, 2.03, Y_M - 0.15, 2.33, Y_M + 0.15)
+    if whole:  # PL goes from a load, whose Q would otherwise reach VDD
+        box(cell, ACTIV, 2.03, -0.15, 2.33, 0.15)       # PL: 0.62 from N+ Activ (NW.c 0.31 + NW.d 0.31)
+        box(cell, ACTIV, 2.105, 0.15, 2.255, Y_M - 0.15)  # PL channel, W 0.15
+        box(cell, ACTIV, 2.03, Y_M - 0.15, 2.33, Y_M + 0.15)
     box(cell, ACTIV, 2.54, Y_M - 0.15, 2.84, Y_M + 0.15)  # PR: 0.21 from PL (Act.b)
     box(cell, ACTIV, 2.615, Y_M + 0.15, 2.765, H - 0.15)  # PR channel, W 0.15
     box(cell, ACTIV, 2.54, H - 0.15, 2.84, H + 0.15)
     box(cell, ACTIV, 3.46, -0.15, 3.76, 0.15)       # NR
     box(cell, ACTIV, 3.535, 0.15, 3.685, Y_M - 0.15)  # NR write access channel, W 0.15
     box(cell, ACTIV, 3.46, Y_M - 0.15, 3.76, Y_M + 0.15)
-    box(cell, ACTIV, 3.485, Y_M + 0.15, 3.735, H - 0.15)  # NR pull-down channel, W 0.25
-    box(cell, ACTIV, 3.46, H - 0.15, 3.76, H + 0.15)
+    if whole:  # the NR pull-down goes from a load, whose QB would otherwise reach VSS
+        box(cell, ACTIV, 3.485, Y_M + 0.15, 3.735, H - 0.15)  # NR pull-down channel, W 0.25
+        box(cell, ACTIV, 3.46, H - 0.15, 3.76, H + 0.15)
 
     # GATPOLY
     # Row A, gate QB: 0.13 on the NMOS, 0.20 on PL, ending in a contact pad over the
     # PR column, where PR's Activ starts only above row M.
-    box(cell, GATPOLY, 0.09, Y_A - 0.065, 1.925, Y_A + 0.065)  # 0.18 end cap (Gat.c), 0.18 to the mirrored one (Gat.b)
-    box(cell, GATPOLY, 1.925, Y_A - 0.15, 2.54, Y_A + 0.15)    # PL, L 0.30, 0.18 beyond its Activ on the left
-    box(cell, GATPOLY, 2.54, Y_A - 0.15, 2.84, Y_A + 0.15)     # pad: 0.07 around the contact (Cnt.d)
-    # Row B, gate Q: the same, turned half a turn.
-    box(cell, GATPOLY, 2.03, Y_B - 0.15, 2.33, Y_B + 0.15)     # pad over the PL column
-    box(cell, GATPOLY, 2.33, Y_B - 0.15, 2.945, Y_B + 0.15)    # PR, L 0.30, 0.18 end cap
-    box(cell, GATPOLY, 2.945, Y_B - 0.065, 4.09, Y_B + 0.065)  # NR pull-down, 0.18 end cap
+    # A load has neither gate, so NL, R and PR conduct as wires.
+    if whole:
+        box(cell, GATPOLY, 0.09, Y_A - 0.065, 1.925, Y_A + 0.065)  # 0.18 end cap (Gat.c), 0.18 to the mirrored one (Gat.b)
+        box(cell, GATPOLY, 1.925, Y_A - 0.15, 2.54, Y_A + 0.15)    # PL, L 0.30, 0.18 beyond its Activ on the left
+        box(cell, GATPOLY, 2.54, Y_A - 0.15, 2.84, Y_A + 0.15)     # pad: 0.07 around the contact (Cnt.d)
+        # Row B, gate Q: the same, turned half a turn.
+        box(cell, GATPOLY, 2.03, Y_B - 0.15, 2.33, Y_B + 0.15)     # pad over the PL column
+        box(cell, GATPOLY, 2.33, Y_B - 0.15, 2.945, Y_B + 0.15)    # PR, L 0.30, 0.18 end cap
+        box(cell, GATPOLY, 2.945, Y_B - 0.065, 4.09, Y_B + 0.065)  # NR pull-down, 0.18 end cap
     # Word lines in poly, each with its contact pad
     box(cell, GATPOLY, -0.15, Y_B - 0.15, 0.15, Y_B + 0.15)    # WWL pad, shared with the left neighbour
     box(cell, GATPOLY, 0.15, Y_B - 0.065, 0.75, Y_B + 0.065)   # NL write access, 0.18 end cap
@@ -127,10 +139,12 @@ def bitcell():
     box(cell, GATPOLY, W - 0.15, Y_A - 0.15, W + 0.15, Y_A + 0.15)  # WWL pad, shared with the right neighbour
 
     # CONT
-    for x, y in [(X_NL, 0), (X_NL, Y_M), (X_NL, H), (X_R, 0), (X_R, H),
-                 (X_PL, 0), (X_PL, Y_M), (X_PR, Y_M), (X_PR, H),
-                 (X_NR, 0), (X_NR, Y_M), (X_NR, H),
-                 (0, Y_B), (X_RWL, Y_B), (X_PL, Y_B), (X_PR, Y_A), (W, Y_A)]:
+    contacts = [(X_NL, 0), (X_NL, Y_M), (X_NL, H), (X_R, 0), (X_R, H),
+                (X_PR, Y_M), (X_PR, H), (X_NR, 0), (X_NR, Y_M),
+                (0, Y_B), (X_RWL, Y_B), (W, Y_A)]
+    if whole:  # on the Activ and poly that a load has not
+        contacts += [(X_PL, 0), (X_PL, Y_M), (X_NR, H), (X_PL, Y_B), (X_PR, Y_A)]
+    for x, y in contacts:
         cont(cell, x, y)
 
     # WELL AND IMPLANT
@@ -274,15 +288,20 @@ def cell_x(column, x):
     return left + W - x if column % 2 else left + x
 
 
-def array(library):
-    cell = bitcell()
+def array(library, name="array16x16", whole=lambda row, column: True):
+    # whole(row, column) says which places take the whole cell; the others take
+    # the load cell of the cut. Both tops draw every line and tie the same way.
+    cells = {True: bitcell(), False: bitcell(load=True)}
     tie = tie_column()
     ring = tie_row()
     corner = tie_corner()
-    top = gdstk.Cell("array16x16")
+    top = gdstk.Cell(name)
+    used = set()
     for row in range(ROWS):
         for column in range(COLUMNS):
-            place(top, cell, column_left(column), W, R + row * H, H, column % 2, row % 2)
+            kind = bool(whole(row, column))
+            used.add(kind)
+            place(top, cells[kind], column_left(column), W, R + row * H, H, column % 2, row % 2)
         for left in tie_lefts():
             place(top, tie, left, T, R + row * H, H, False, row % 2)
     # Tie rows share the frames of the bottom row (row 0) and the top row (mirrored).
@@ -304,9 +323,24 @@ def array(library):
         label(top, METAL2, f"rbl{column}", cell_x(column, X_R), edge)
     label(top, METAL3, "vdd", middle, cell_y(0, -0.75))
     label(top, METAL3, "vss", middle, cell_y(0, 0))
-    for each in (cell, tie, ring, corner, top):
+    for each in [cells[kind] for kind in sorted(used)] + [tie, ring, corner, top]:
         library.add(each)
     return top
+
+
+# THE CUT
+# The critical row and column (row 15, column 15, the far ends of the bit and
+# word lines) keep whole cells, as in cells/array_cut.spice; every other place
+# holds the load cell, so each live line runs its full length past the same
+# shapes as in the array.
+
+CRITICAL_ROW = 15
+CRITICAL_COLUMN = 15
+
+
+def cut(library):
+    return array(library, "array_cut",
+                 lambda row, column: row == CRITICAL_ROW or column == CRITICAL_COLUMN)
 
 
 def main(argv):
@@ -314,10 +348,11 @@ def main(argv):
         sys.exit("usage: array.py OUTPUT_FOLDER")
     folder = pathlib.Path(argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("fossa_array", unit=1e-6, precision=1e-9)
-    array(library)
-    # A fixed time stamp keeps the file the same from run to run.
-    library.write_gds(str(folder / "array16x16.gds"), timestamp=datetime.datetime(2000, 1, 1))
+    for name, draw in (("array16x16", array), ("array_cut", cut)):
+        library = gdstk.Library("fossa_array", unit=1e-6, precision=1e-9)
+        draw(library)
+        # A fixed time stamp keeps the file the same from run to run.
+        library.write_gds(str(folder / f"{name}.gds"), timestamp=datetime.datetime(2000, 1, 1))
 
 
 if __name__ == "__main__":

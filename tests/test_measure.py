@@ -63,7 +63,7 @@ def half_select_table(path, flips=(), misses=(), flip_at_edge=None):
             cells[column][index] = VDD * state[column]
     columns = {"time": times, "v(clk)": [clock(time) for time in times]}
     for column in range(16):
-        columns[f"v(xdut.xarray.xc15_{column}.q)"] = cells[column]
+        columns[f"v(xdut.xarray.xc15_{column}_q)"] = cells[column]
     write_table(path, columns)
 
 
@@ -99,8 +99,8 @@ def test_half_select_margin_takes_the_deepest_dip(tmp_path):
     # column 7 holds 1 and is half-selected in write 0: dip to 0.9 V;
     # column 10 holds 1 and is half-selected in write 1: dip to 0.8 V
     first = 5e-9 + measure.HALF_SELECT_FIRST_CYCLE * PERIOD
-    for name, low, start in (("v(xdut.xarray.xc15_7.q)", 0.9, first + 3e-9),
-                             ("v(xdut.xarray.xc15_10.q)", 0.8, first + PERIOD + 3e-9)):
+    for name, low, start in (("v(xdut.xarray.xc15_7_q)", 0.9, first + 3e-9),
+                             ("v(xdut.xarray.xc15_10_q)", 0.8, first + PERIOD + 3e-9)):
         end = start + 1e-9
         columns[name] = [low if start <= moment <= end else value
                          for moment, value in zip(time, columns[name])]
@@ -126,7 +126,7 @@ def test_half_select_initial_state_known_answer():
 def test_half_select_rejects_a_row_that_did_not_start(tmp_path):
     half_select_table(tmp_path / "t.txt")
     columns, time_name = measure.read_table(str(tmp_path / "t.txt"))
-    columns["v(xdut.xarray.xc15_7.q)"] = [VDD - value for value in columns["v(xdut.xarray.xc15_7.q)"]]
+    columns["v(xdut.xarray.xc15_7_q)"] = [VDD - value for value in columns["v(xdut.xarray.xc15_7_q)"]]
     with pytest.raises(measure.MeasureError):
         measure.half_select(columns, time_name, VDD)
 

@@ -20,39 +20,83 @@ WORD_LINE = bench.SKEW_NODES[1]
 write_table = tables.write_table
 
 
+def extracted_cut():
+    return (CASES / "writability_cut_extracted.spice").read_text()
+
+
+def schematic_cut():
+    return "\n".join((CASES / name).read_text()
+                     for name in ("writability_cell.spice", "writability_cut_schematic.spice"))
+
+
 def cell_sizes():
-    return bench.device_sizes((CASES / "writability_cell.spice").read_text())
+    return bench.device_sizes(extracted_cut())
 
 
-# CELL SIZES
+# THE CRITICAL CELL
 
-def test_device_sizes():
+def test_device_sizes_of_the_extracted_cut():
     sizes = cell_sizes()
     assert sizes["pul"] == ("p", pytest.approx(0.15), pytest.approx(0.20))
     assert sizes["pur"] == ("p", pytest.approx(0.16), pytest.approx(0.22))
+    assert sizes["pdl"] == ("n", pytest.approx(0.45), pytest.approx(0.13))
     assert sizes["pdr"] == ("n", pytest.approx(0.44), pytest.approx(0.14))
+    assert sizes["pgl"] == ("n", pytest.approx(0.30), pytest.approx(0.13))
     assert sizes["pgr"] == ("n", pytest.approx(0.32), pytest.approx(0.15))
     assert set(sizes) == set(bench.CELL_DEVICES)
 
 
-def test_device_sizes_of_the_project_cell():
-    sizes = bench.device_sizes((ROOT / "cells" / "bitcell8t.spice").read_text())
+def test_the_schematic_cut_gives_the_same_sizes():
+    # the case cell has the sizes of the extracted case, device by device
+    assert bench.device_sizes(schematic_cut()) == cell_sizes()
+
+
+def test_device_sizes_of_the_project_cut():
+    text = "\n".join((ROOT / "cells" / name).read_text() for name in ("bitcell8t.spice", "array_cut.spice"))
+    sizes = bench.device_sizes(text)
     assert {name: polarity for name, (polarity, _, _) in sizes.items()} == {
         "pul": "p", "pur": "p", "pdl": "n", "pdr": "n", "pgl": "n", "pgr": "n"}
+    assert sizes["pgl"][1:] == (pytest.approx(0.15), pytest.approx(0.13))
+
+
+def test_the_schematic_cell_is_written_out_under_extracted_names():
+    flat = bench.flat_cut(schematic_cut())
+    assert "xc15_15_pgl wbl15 wwl15 xc15_15_q vss sg13_lv_nmos w=0.30u l=0.13u" in flat
+    assert "xc15_15_rd xc15_15_rmid xc15_15_qb vss vss" in flat
+    assert "\nxc15_14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd vss bitcell8t" in flat
 
 
 @pytest.mark.parametrize("old, new", [
-    ("xpgr wblb wwl qb vss sg13_lv_nmos w=0.32u l=0.15u\n", ""),
-    ("sg13_lv_pmos w=0.16u", "nokit_pmos w=0.16u"),
+    # a core device missing
+    ("X6 wblb15 wwl15 xc15_15_qb", "X6 wblb15 wwl15 xc15_15_qx"),
+    # a seventh device on Q
+    ("X9 xc15_14_q wwl15 wbl14", "X9 xc15_15_q wwl15 wbl14"),
+    # a device of the wrong kind in a core place
+    ("X3 vss xc15_15_qb xc15_15_q vss sg13_lv_nmos", "X3 vss xc15_15_qb xc15_15_q vss sg13_lv_pmos"),
+    ("X1 vdd xc15_15_qb xc15_15_q vdd sg13_lv_pmos", "X1 vdd xc15_15_qb xc15_15_q vdd nokit_pmos"),
+    # the access device's gate on the wrong line
+    ("X5 xc15_15_q wwl15 wbl15", "X5 xc15_15_q wwl14 wbl15"),
+    # two pull-downs in one place
+    ("X4 xc15_15_qb xc15_15_q vss", "X4 xc15_15_q xc15_15_qb vss"),
+    # sizes garbled or missing
     ("w=0.45u", "w=0.45x"),
-    ("l=0.13u", "length=0.13u"),
-    (".subckt bitcell8t", ".subckt bitcell6t"),
+    ("l=0.22u", "length=0.22u"),
+    # no cut at all
+    (".subckt array_cut", ".subckt array_half"),
 ])
-def test_device_sizes_refuses_a_broken_cell(old, new):
-    text = (CASES / "writability_cell.spice").read_text()
+def test_device_sizes_refuses_a_broken_cut(old, new):
+    text = extracted_cut()
     assert old in text
     with pytest.raises(bench.BenchError):
         bench.device_sizes(text.replace(old, new, 1))
+
+
+def test_a_schematic_cut_with_a_broken_instance_is_refused():
+    text = schematic_cut()
+    with pytest.raises(bench.BenchError):
+        bench.device_sizes(text.replace("+ rwl15 rbl15 vdd vss bitcell8t", "+ rwl15 rbl15 vss bitcell8t"))
+    with pytest.raises(bench.BenchError):
+        bench.device_sizes(text.replace(".subckt bitcell8t", ".subckt bitcell6t"))
 
 
 # SIGMA AND OFFSETS
@@ -232,12 +276,25 @@ def test_smallest_case_is_resolved_in_either_order(thresholds, figure, case):
         assert cycles <= 30
 
 
+def test_the_bench_order_spares_a_write_limit_above_the_half_limit():
+    # tt on the extracted cut: write1 fails just below the top, the half cases bind
+    limits = {"half1": 8.34, "half0": 9.1, "write1": 12.75, "write0": 13.5}
+    ordered = {case: limits[case] for case in bench.CASES}
+    found, _, cycles = run_search(ordered)
+    assert min(found.values()) == pytest.approx(8.3) and cycles <= 17
+    # write cases first, as before, the same figure takes 30 cycles
+    found, _, cycles = run_search({case: limits[case] for case in ("write1", "write0", "half1", "half0")})
+    assert min(found.values()) == pytest.approx(8.3) and cycles == 30
+
+
 def test_next_trial_follows_the_stored_value():
     search = bench.SmallestLimit(bench.CASES)
-    assert bench.next_trial(search, 0) == ("write1", bench.K_HIGH, True)
-    assert bench.next_trial(search, 1) == ("write0", bench.K_HIGH, True)
-    search.record("write1", bench.K_HIGH, True)
+    # the half cases go first
+    assert bench.next_trial(search, 0) == ("half1", bench.K_HIGH, True)
+    assert bench.next_trial(search, 1) == ("half0", bench.K_HIGH, True)
     search.record("half1", bench.K_HIGH, True)
+    assert bench.next_trial(search, 0) == ("write1", bench.K_HIGH, True)
+    search.record("write1", bench.K_HIGH, True)
     # both cases that start from 0 wait at the top until the others are tried
     assert bench.next_trial(search, 0) == ("write1", 0.0, False)
     search.record("half0", bench.K_HIGH, True)
@@ -390,20 +447,30 @@ def test_missing_search_table_fails(tmp_path):
 
 # DECKS
 
-def project_netlist():
-    return "\n".join((ROOT / "cells" / name).read_text() for name in ("bitcell8t.spice", "array_cut.spice"))
-
-
-def test_skew_deck_skews_only_the_critical_cell():
-    netlist = project_netlist()
-    sizes = bench.device_sizes(netlist)
-    deck = bench.skew_deck("header.spice", netlist, 3, sizes, VDD)
-    skewed = [line for line in deck.splitlines() if line.startswith("x") and line.endswith(" bitcell8t_skew")]
-    assert len(skewed) == 1
-    assert "\nxc15_15 wwl15 wbl15 wblb15 rwl15 rbl15 vdd vss bitcell8t_skew\n" in deck
+def test_skew_deck_gates_each_core_device_through_its_own_source():
+    deck = bench.skew_deck("header.spice", extracted_cut(), 3, cell_sizes(), VDD)
+    lines = deck.splitlines()
+    for role, device, gate in (("pul", "X1", "xc15_15_qb"), ("pur", "X2", "xc15_15_q"),
+                               ("pdl", "X3", "xc15_15_qb"), ("pdr", "X4", "xc15_15_q"),
+                               ("pgl", "X5", "wwl15"), ("pgr", "X6", "wwl15")):
+        assert f"vskew{role} skew_{role} {gate} 0" in lines
+        assert [line for line in lines if line.startswith(f"{device} ")][0].split()[2] == f"skew_{role}"
+    assert len([line for line in lines if line.startswith("vskew")]) == 6
+    # the read stack, the other cell and the wiring are left as they were
+    for line in extracted_cut().splitlines():
+        if line.startswith(("X0 ", "X7 ", "X8 ", "X9 ", "C")):
+            assert line in lines
     # the supply ramps, and cycle 0 sets the cell, so nothing starts from .ic
-    assert not [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert not [line for line in lines if line.startswith(".ic ")]
     assert "vsupply vsup 0 pwl(0 0 5n {vdd})" in deck
+
+
+def test_skew_deck_of_the_project_cut():
+    text = "\n".join((ROOT / "cells" / name).read_text() for name in ("bitcell8t.spice", "array_cut.spice"))
+    deck = bench.skew_deck("header.spice", text, 3, bench.device_sizes(text), VDD)
+    assert "xc15_15_pgr wblb15 skew_pgr xc15_15_qb vss sg13_lv_nmos w=0.15u l=0.13u" in deck
+    assert "\nxc15_15 " not in deck
+    assert "\nxc15_14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd vss bitcell8t" in deck
 
 
 def test_pins_follow_the_code():
@@ -422,7 +489,7 @@ def test_trial_settings_set_word_group_and_offsets():
     assert "alter vd3 dc = 1.2" in lines and "alter vd2 dc = 0" in lines
     offset = bench.gate_offsets(sizes, "half0", 2.0)["pgr"]
     assert offset > 0
-    assert f"alter v.{bench.CRITICAL_CELL}.voffpgr dc = {offset:.6f}" in lines
+    assert f"alter v.xdut.xarray.vskewpgr dc = {offset:.6f}" in lines
 
 
 def test_search_deck_names_the_vvp_from_the_run_folder():

@@ -12,10 +12,10 @@ skew, in units of each device's own mismatch sigma, at which a write still lands
 half-selected cell flips, at the code that the search sets.
 
 Every block is a hand-written SPICE subcircuit in cells/, and the controller is
-rtl/fossa_ctrl.sv with rtl/fossa_search.sv. The bit-cell array is drawn by
-layout/array.py (gdstk) and passes the kit's DRC and LVS, but the macro's benches still
-simulate the schematic array with estimated wire loads, so the macro's figures below
-come from the schematic.
+rtl/fossa_ctrl.sv with rtl/fossa_search.sv. The bit-cell array and its cut (the
+critical row and column with load cells elsewhere) are drawn by layout/array.py (gdstk)
+and pass the kit's DRC and LVS, and the macro's benches simulate their extracted
+netlists (capacitance only) with the periphery's schematics.
 
 ## Block diagram
 
@@ -48,38 +48,41 @@ come from the schematic.
 |---|---|---|
 | Bit cell | cells/bitcell8t.spice | 6T write core, read stack on QB and RWL |
 | Array | cells/array16x16.spice | 256 cells, written by cells/gen_netlists.py |
-| Wire loads | cells/wireload16.spice | estimated R and C of every array line and the VWWL rail, written by cells/gen_netlists.py |
+| Wire loads | cells/wireload16.spice | estimated resistance of every drawn array line (the extraction is capacitance only) and capacitance of the VWWL rail, written by cells/gen_netlists.py |
 | Timing | cells/timing.spice | one input latch instanced 17 times, clock phases, write start |
 | Predecoder | cells/predecoder.spice | static 2:4 NAND2 decode of the row address, active-low |
 | Column decoder | cells/column_decoder.spice | 2:4 NAND3 decode with enable and active-high outputs, for the read mux and the write drivers |
 | Row decoder | cells/row_decoder.spice | 16 NOR2 of the predecoded lines |
 | Pulse generator | cells/pulse_gen.spice | a ramp discharged at a set current from a binary-weighted cap_cmim bank that the code selects, refilled while CLK is low |
-| Booster | cells/booster.spice | VWWL precharge with its gate driven from VWWL, cap_cmim bootstrap, kick two gates after the pulse |
+| Booster | cells/booster.spice | VWWL precharge with its gate driven from VWWL, cap_cmim bootstrap, kick four gates after the pulse |
 | WWL driver | cells/wwl_driver.spice | NAND of row select and pulse, inverter on VWWL |
 | RWL driver | cells/rwl_driver.spice | NAND of row select and read phase, inverter on VDD |
 | Precharge | cells/precharge.spice | cross-coupled PMOS on WBL and WBLB, precharge of all three lines |
 | Write driver | cells/write_driver.spice | tri-state pull-down pair gated by column select and WE |
 | Read sense | cells/read_sense.spice | skewed inverter and keeper per RBL, 4:1 mux, latch |
 
-cells/fossa_macro.spice wires the blocks. cells/fossa_cut.spice and cells/fossa_row.spice
-are the same top with the array replaced by the critical row and column (array_cut) or
-by the critical row alone (array_row), the rest kept as the devices that load the live
-lines. The load cells of a column are one kit device with m copies, which the kit passes
-to its transistor model as an exact multiplier, so the cut and the row simulate in about
-60 % of the time. cells/timing_loads.spice is the periphery without the array or the
-timing block, the load of the timing block's own bench. All four tops are written by
-cells/gen_netlists.py.
+cells/fossa_macro.spice wires the blocks. cells/fossa_cut.spice is the same top with the
+array replaced by its cut, array_cut: row 15 and column 15 (the far ends of the bit and
+word lines) keep whole cells, and every other place holds a load cell, the three devices
+on its live lines (both write access devices and the read access device) with Q on VSS
+and QB on VDD. cells/timing_loads.spice is the periphery without the array or the timing
+block, the load of the timing block's own bench. All three tops and the array netlists
+are written by cells/gen_netlists.py.
 
 ## Array layout
 
 layout/array.py draws the 8T cell once (4.18 by 1.50 um) and steps it 16 by 16, mirrored
 in x and y, with substrate-tie columns at both edges and in the middle and n-well tie
 rows at the top and bottom. Metal2 carries the bit lines and VDD, Metal3 the word lines
-and VSS. signoff/fossa_array.toml (kind analog) runs the kit's DRC, LVS and capacitance
-extraction on it and the array_leakage bench on the extracted netlist. layout/rules.py
-measures two of the kit's rules on the same GDS as well: the farthest N+ area from a
-substrate tie (LU.b) and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
-doc/datasheet.rst has the array's figures.
+and VSS. The same script draws the cut, array_cut, from the same geometry: the load cell
+is the cell less its pull-ups, pull-downs and read drive, so every line of the cut runs
+past the same shapes as in the array. signoff/fossa_array.toml (kind analog) runs the
+kit's DRC, LVS and capacitance extraction on both and the array_leakage bench on the
+extracted array, and signoff/fossa.toml gives both their layouts, so the macro's benches
+simulate the extracted netlists. layout/rules.py measures two of the kit's rules on both
+GDS files as well: the farthest N+ area from a substrate tie (LU.b) and the space beside
+wide lines on Metal1 to Metal5 and TopMetal2. doc/datasheet.rst has the array's figures
+and doc/array16x16_layout.png its plot (``make layout-plot``).
 
 ## Ports
 
