@@ -85,7 +85,7 @@ RULES_DIR := build/layout_rules
 .PHONY: layout-check
 layout-check: setup
 	@mkdir -p $(RULES_DIR)
-	@for cell in array16x16 array_cut; do \
+	@for cell in array16x16 array_cut array_row; do \
 	  $(VENV)/bin/python layout/rules.py $(LAYOUT_DIR)/$$cell.gds $$cell --check >$(RULES_DIR)/$$cell.txt \
 	    || { cat $(RULES_DIR)/$$cell.txt; exit 1; }; \
 	  echo "cell = $$cell"; cat $(RULES_DIR)/$$cell.txt; \

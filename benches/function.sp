@@ -35,7 +35,9 @@ cwire3 q3 0 10f
 .csparam logic_half={vdd/2}
 * search ends near 280 ns and the last row-share read is sampled before 700 ns
 .save v(clk) v(ready) v(fail) v(q0) v(q1) v(q2) v(q3) v(code0) v(code1) v(code2) v(code3) v(code4)
-.tran 0.5n 705n
+* A 0.2 ns step limit: at 0.5 ns the run on the extracted array stopped with
+* "timestep too small" in the supply ramp at sf_1p08V_m40C (CI run of 507c4f0).
+.tran 0.5n 705n 0 0.2n
 
 .control
 set wr_singlescale

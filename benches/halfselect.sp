@@ -1,6 +1,6 @@
 * fossa half-select flips of the critical row, longest code
 .include $ROOT/benches/drive.inc
-.include $ROOT/cells/fossa_cut.spice
+.include $ROOT/cells/fossa_row.spice
 
 * SUPPLIES
 * The run starts from the row's stored state, so the supplies are up from the start.
@@ -43,17 +43,9 @@ xpw2 hs pw2 vdrv bench_drive
 xpw3 hs pw3 vdrv bench_drive
 xpw4 hs pw4 vdrv bench_drive
 
-* The extracted cut: row 15 and column 15 whole, load cells elsewhere. Each Q
-* drives a kit buffer and 10 fF of wire, as in the read bench.
-xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 q0 q1 q2 q3 vdd 0 fossa_cut
-xload0 ql0 q0 vdrv 0 sg13g2_buf_1
-xload1 ql1 q1 vdrv 0 sg13g2_buf_1
-xload2 ql2 q2 vdrv 0 sg13g2_buf_1
-xload3 ql3 q3 vdrv 0 sg13g2_buf_1
-cwire0 q0 0 10f
-cwire1 q1 0 10f
-cwire2 q2 0 10f
-cwire3 q3 0 10f
+* The extracted row cut: row 15 whole, load cells elsewhere, and no read-out, so
+* the macro has no Q pins to load.
+xdut clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we re pw0 pw1 pw2 pw3 pw4 vdd 0 fossa_row
 
 * STORED STATE
 * every cell of row 15 starts at the complement of the word its group gets
@@ -61,12 +53,6 @@ cwire3 q3 0 10f
 .ic v(xdut.xarray.xc15_4_q)={vdd} v(xdut.xarray.xc15_4_qb)=0 v(xdut.xarray.xc15_5_q)=0 v(xdut.xarray.xc15_5_qb)={vdd} v(xdut.xarray.xc15_6_q)=0 v(xdut.xarray.xc15_6_qb)={vdd} v(xdut.xarray.xc15_7_q)={vdd} v(xdut.xarray.xc15_7_qb)=0
 .ic v(xdut.xarray.xc15_8_q)=0 v(xdut.xarray.xc15_8_qb)={vdd} v(xdut.xarray.xc15_9_q)={vdd} v(xdut.xarray.xc15_9_qb)=0 v(xdut.xarray.xc15_10_q)={vdd} v(xdut.xarray.xc15_10_qb)=0 v(xdut.xarray.xc15_11_q)=0 v(xdut.xarray.xc15_11_qb)={vdd}
 .ic v(xdut.xarray.xc15_12_q)={vdd} v(xdut.xarray.xc15_12_qb)=0 v(xdut.xarray.xc15_13_q)=0 v(xdut.xarray.xc15_13_qb)={vdd} v(xdut.xarray.xc15_14_q)={vdd} v(xdut.xarray.xc15_14_qb)=0 v(xdut.xarray.xc15_15_q)=0 v(xdut.xarray.xc15_15_qb)={vdd}
-* the other cells of column 15 hold 0, as the load cells do, so that none starts
-* between its states
-.ic v(xdut.xarray.xc0_15_q)=0 v(xdut.xarray.xc0_15_qb)={vdd} v(xdut.xarray.xc1_15_q)=0 v(xdut.xarray.xc1_15_qb)={vdd} v(xdut.xarray.xc2_15_q)=0 v(xdut.xarray.xc2_15_qb)={vdd} v(xdut.xarray.xc3_15_q)=0 v(xdut.xarray.xc3_15_qb)={vdd}
-.ic v(xdut.xarray.xc4_15_q)=0 v(xdut.xarray.xc4_15_qb)={vdd} v(xdut.xarray.xc5_15_q)=0 v(xdut.xarray.xc5_15_qb)={vdd} v(xdut.xarray.xc6_15_q)=0 v(xdut.xarray.xc6_15_qb)={vdd} v(xdut.xarray.xc7_15_q)=0 v(xdut.xarray.xc7_15_qb)={vdd}
-.ic v(xdut.xarray.xc8_15_q)=0 v(xdut.xarray.xc8_15_qb)={vdd} v(xdut.xarray.xc9_15_q)=0 v(xdut.xarray.xc9_15_qb)={vdd} v(xdut.xarray.xc10_15_q)=0 v(xdut.xarray.xc10_15_qb)={vdd} v(xdut.xarray.xc11_15_q)=0 v(xdut.xarray.xc11_15_qb)={vdd}
-.ic v(xdut.xarray.xc12_15_q)=0 v(xdut.xarray.xc12_15_qb)={vdd} v(xdut.xarray.xc13_15_q)=0 v(xdut.xarray.xc13_15_qb)={vdd} v(xdut.xarray.xc14_15_q)=0 v(xdut.xarray.xc14_15_qb)={vdd}
 
 * RUN
 * reltol 1e-3 takes a sample from about 2,500 to 1,040 timepoints. Keep the

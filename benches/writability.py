@@ -570,7 +570,9 @@ def search_deck(header, netlist, vvp, logic_delay=LOGIC_DELAY):
         # pass or fail of the search pattern needs no tighter tolerance
         ".option reltol=1e-3",
         ".save " + " ".join(f"v({node})" for node in SEARCH_NODES),
-        f".tran 0.5n {SEARCH_STOP * 1e9:g}n",
+        # a 0.2 ns step limit: at 0.5 ns the search on the extracted cut stopped with
+        # "timestep too small" in the supply ramp at sf_1p08V_m40C (CI run of 507c4f0)
+        f".tran 0.5n {SEARCH_STOP * 1e9:g}n 0 0.2n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata search.txt " + " ".join(f"v({node})" for node in SEARCH_NODES),
         ".endc", ".end", ""])

@@ -52,20 +52,20 @@ def device_size(device):
     return match.group(1)
 
 
-def cut_array():
-    # Critical row and column whole. Every other place holds the load cell of the
-    # drawn cut (layout/array.py): the devices on its live lines, with Q on VSS
-    # and QB on VDD through the diffusion of the gates it lacks. That is the data
-    # that loads the lines worst: WBL leaks into Q, and the read stack that
-    # QB = 1 turns on leaks from RBL, so the read access device's source lies on
-    # VSS. One load a place, each on its own row's lines, so every word line
+def partial_array(name, whole):
+    # Whole cells where whole(row, column) holds. Every other place holds the load
+    # cell of the drawn cuts (layout/array.py): the devices on its live lines, with
+    # Q on VSS and QB on VDD through the diffusion of the gates it lacks. That is
+    # the data that loads the lines worst: WBL leaks into Q, and the read stack
+    # that QB = 1 turns on leaks from RBL, so the read access device's source lies
+    # on VSS. One load a place, each on its own row's lines, so every word line
     # carries the gates it has in the array.
     access, read_access = device_size("pgl"), device_size("ra")
-    lines = [HEADER, f".subckt array_cut {array_ports()}"]
+    lines = [HEADER, f".subckt {name} {array_ports()}"]
     loads = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            if row == CRITICAL_ROW or column == CRITICAL_COLUMN:
+            if whole(row, column):
                 lines.append(f"xc{row}_{column} wwl{row} wbl{column} wblb{column} rwl{row} "
                              f"rbl{column} vdd vss bitcell8t")
             else:
@@ -76,8 +76,19 @@ def cut_array():
                     f"xra{place} rbl{column} rwl{row} vss vss sg13_lv_nmos {read_access}",
                 ]
     lines += loads
-    lines.append(".ends array_cut")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def cut_array():
+    # The critical row and column whole: the cut of the write, read and skew benches.
+    return partial_array("array_cut", lambda row, column: row == CRITICAL_ROW or column == CRITICAL_COLUMN)
+
+
+def row_array():
+    # The critical row whole: the cut of the half-select bench, which writes the
+    # four words of that row and reads nothing.
+    return partial_array("array_row", lambda row, column: row == CRITICAL_ROW)
 
 
 def wire_loads():
@@ -156,6 +167,8 @@ def main():
     (here / "wireload16.spice").write_text(wire_loads())
     (here / "fossa_macro.spice").write_text(macro_top("fossa_macro", "array16x16"))
     (here / "fossa_cut.spice").write_text(macro_top("fossa_cut", "array_cut"))
+    (here / "array_row.spice").write_text(row_array())
+    (here / "fossa_row.spice").write_text(macro_top("fossa_row", "array_row", read_out=False))
     (here / "timing_loads.spice").write_text(macro_top("timing_loads", None))
 
 

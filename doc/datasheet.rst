@@ -3,11 +3,13 @@ Fossa datasheet
 
 Fossa is a 64-word by 4-bit 8T SRAM macro on IHP SG13G2 sg13_lv devices, with a
 16 by 16 array in 4-way column interleave and one shared bootstrapped write word line.
-Its pulse code is set at start-up by the controller's search. The bit-cell array is
-drawn (layout/array.py), but the macro's benches still simulate the schematic array with
-the estimated wire loads of cells/wireload16.spice. Every figure here is from the
-schematic, run by ``signoff sim signoff/fossa.toml BENCH --corner CORNER``, unless it is
-marked as extracted or another run is named.
+Its pulse code is set at start-up by the controller's search. The bit-cell array and
+its cut are drawn (layout/array.py), and the macro's benches simulate their extracted
+netlists (capacitance only) with the schematics of the periphery, while
+cells/wireload16.spice adds the resistance of the drawn lines and the capacitance of the
+VWWL rail, which is not drawn. A figure marked "extracted array" comes from such a run;
+one marked "schematic" comes from an earlier run with the schematic array and estimated
+wire loads, named with it.
 
 Operation
 ---------
@@ -20,8 +22,9 @@ falling, so a request registered at falling edge k has its Q before falling edge
 In a write the pulse generator discharges one node at a set current from VDD. PW selects
 a binary-weighted bank of cap_cmim capacitors on that node, and the pulse ends when the
 node crosses half the supply, so each code adds about 60 ps at tt. The booster releases
-the VWWL precharge and kicks its capacitor two gates after the pulse starts, so every
-write is boosted, code 0 included.
+the VWWL precharge and kicks its capacitor four gates after the pulse starts, when the
+extracted word line has charged to 0.8 to 0.95 of VDD, so every write is boosted, code 0
+included.
 
 After RST_N rises the controller probes code 31 with a write and read of 0101 and
 1010 at word 63 (row 15, group 3, which holds the far column), then bisects in five
@@ -240,9 +243,22 @@ RBL, WBLB and VDD up each column, and Metal3 carries WWL, RWL and VSS along each
 Substrate-tie columns sit at both edges and between columns 7 and 8. N-well tie rows,
 each with a VDD strap, sit below row 0 and above row 15.
 
+The two cuts are drawn by the same script from the same geometry. In array_cut row 15
+and column 15 hold whole cells, in array_row (the half-select bench's) row 15 alone, and
+every other place holds the load cell, which is the cell less its pull-ups, pull-downs
+and read drive. Where a gate is taken away its diffusion
+joins the nodes it separated, so the load cell holds Q on VSS and QB on VDD, and only
+its two write access devices and its read access device stay. Every line of a cut
+runs its full length past the same shapes as in the array, so its wiring capacitance is
+the array's.
+
 .. figure:: bitcell8t_layout.png
 
    The bit cell as drawn (written by ``make layout-plot`` with doc/plot_layout.py).
+
+.. figure:: array16x16_layout.png
+
+   The 16 by 16 array with its tie columns and tie rows (``make layout-plot``).
 
 The figures below come from ``signoff run signoff/fossa_array.toml`` and
 ``signoff sim signoff/fossa_array.toml array_leakage --corner ff_1p32V_85C`` on the
@@ -258,9 +274,9 @@ extracted array (capacitance only), and from ``make layout-check``.
    * - Array with ties
      - 69.58 by 26.0 um (1,809 um2, 7.07 um2 a bit)
    * - DRC (kit deck), LVS (Magic and netgen)
-     - no violation, 2,048 devices and 82 ports matched
-   * - Extracted wiring capacitance, whole array
-     - 1,288 fF
+     - no violation; array 2,048 devices, array_cut 923 and array_row 848, 82 ports each, matched
+   * - Extracted wiring capacitance, whole array, array_cut, array_row
+     - 1,288 fF, 1,144 fF, 1,134 fF
    * - WWL, RWL (one line, wiring only)
      - 34 fF, 35 fF
    * - WBL, WBLB, RBL (one line, wiring only)
@@ -270,8 +286,8 @@ extracted array (capacitance only), and from ``make layout-check``.
    * - Array leakage at ff_1p32V_85C, checkerboard
      - 1.69 nA a bit, 432 nA in all (limit 2 nA a bit), 45 % through the vdd pin; the first cell gave 2.34 nA a bit
 
-The word lines carry about 3.6 times the 9 fF that cells/wireload16.spice estimates, so
-the macro's booster and word-line figures will move once its benches take the extracted
-array.
+The word lines carry about 3.7 times the 9 fF that cells/wireload16.spice had
+estimated (33.3 fF for wwl15 in the extracted cut, the sum of its C elements). With the macro's benches on the extracted array the booster lost its boost
+and was resized (doc/failures.rst, Booster lost its boost on the extracted word line).
 
 Limits that are not met are listed, with their best figure, in signoff/pending.

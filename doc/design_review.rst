@@ -6,7 +6,8 @@ working concrete cases through it. A second reading added cases 10 to 13, and th
 review of the first cut added cases 14 to 22. Their figures come from per-block supply
 meters, a one-cell write-window sweep and the CI run of the first cut, all on the
 schematic with estimated wire loads. Case 23 reviews the change of the pulse generator
-from delay cells to a ramp.
+from delay cells to a ramp, and case 24 the move of the macro's benches to the extracted
+array.
 Each row names the run or test that covers it and whether that exists yet.
 
 .. list-table::
@@ -167,3 +168,8 @@ Each row names the run or test that covers it and whether that exists yet.
      - costs margin
      - Each capacitor is 0.06 um narrower than its weight (2 um a step) to cancel the perimeter and switch junction at the carries, and the 1 um sink was sized across the corners with the MIM corner in.
      - benches/pulse_gen.sp at five corners and benches/pulse_gen_mc.sp, 10 samples at ss and ff with every step positive (exists, outside CI); the function and writability rows at five corners (CI)
+   * - 24
+     - The macro's benches took each word line at the 9 fF of wiring that cells/wireload16.spice estimated; the drawn array gives 33 fF (13 fF of it to the row's own RWL). On the extracted line the booster kicked while the line's far end stood at 0.6 to 0.7 of VDD, the line took the boost back from the released rail, and boost_code0 read -27 mV at sf and -16 mV at ss, against at least 30 mV (signoff sim of booster on the extracted cut).
+     - blocks
+     - The macro's benches simulate the extracted array and its cuts, drawn by layout/array.py from the array's geometry, and cells/wireload16.spice keeps only the lines' resistance and the VWWL rail. The kick now waits four gates, the capacitor is 5.6 um square (about 46 fF) and the rail's precharge device 16 um (doc/failures.rst, Booster lost its boost on the extracted word line). The skew bench finds the critical cell's six write-core devices by their nets in the flat extracted netlist.
+     - booster on the extracted cut at five corners (exists; boost_code0 51.1 mV at sf and 55.5 mV at ss, wwl_peak 1.450 V at ff, CI run of 507c4f0); the planted fault tests/faults/booster_long_kick_delay.patch (exists, boost_code0 13.3 mV at sf with it, signoff sim on a patched copy); tests/test_writability.py finds the six devices in a flat extracted case and refuses a missing, extra or misplaced one (exists); DRC and LVS of the array and both cuts in signoff/fossa_array.toml (exists)

@@ -328,11 +328,12 @@ def array(library, name="array16x16", whole=lambda row, column: True):
     return top
 
 
-# THE CUT
+# THE CUTS
 # The critical row and column (row 15, column 15, the far ends of the bit and
-# word lines) keep whole cells, as in cells/array_cut.spice; every other place
-# holds the load cell, so each live line runs its full length past the same
-# shapes as in the array.
+# word lines) keep whole cells in array_cut, and the critical row alone in
+# array_row, as in cells/array_cut.spice and cells/array_row.spice; every other
+# place holds the load cell, so each live line runs its full length past the
+# same shapes as in the array.
 
 CRITICAL_ROW = 15
 CRITICAL_COLUMN = 15
@@ -343,12 +344,16 @@ def cut(library):
                  lambda row, column: row == CRITICAL_ROW or column == CRITICAL_COLUMN)
 
 
+def row_cut(library):
+    return array(library, "array_row", lambda row, column: row == CRITICAL_ROW)
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: array.py OUTPUT_FOLDER")
     folder = pathlib.Path(argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    for name, draw in (("array16x16", array), ("array_cut", cut)):
+    for name, draw in (("array16x16", array), ("array_cut", cut), ("array_row", row_cut)):
         library = gdstk.Library("fossa_array", unit=1e-6, precision=1e-9)
         draw(library)
         # A fixed time stamp keeps the file the same from run to run.

@@ -33,8 +33,9 @@ def whole_cells(text):
     return {tuple(map(int, name.split("_"))) for name in re.findall(r"^xc(\d+_\d+) ", text, re.M)}
 
 
-def test_every_line_carries_sixteen_cells():
-    loads = line_loads(gen_netlists.cut_array())
+@pytest.mark.parametrize("build", [gen_netlists.cut_array, gen_netlists.row_array])
+def test_every_line_carries_sixteen_cells(build):
+    loads = line_loads(build())
     for index in range(16):
         for line, kinds in (("wbl", ("cell", "pg")), ("wblb", ("cell", "pg")), ("wwl", ("cell",))):
             total = sum(loads[f"{line}{index}", kind] for kind in kinds)
@@ -52,11 +53,17 @@ def test_cut_keeps_the_critical_row_and_column_whole():
     assert (15, 15) in cells and (15, 0) in cells and (0, 15) in cells and (0, 0) not in cells
 
 
-def test_load_cells_are_three_kit_devices_on_their_own_lines():
+def test_row_keeps_the_critical_row_whole():
+    cells = whole_cells(gen_netlists.row_array())
+    assert cells == {(15, column) for column in range(16)}
+
+
+@pytest.mark.parametrize("build, places", [(gen_netlists.cut_array, 225), (gen_netlists.row_array, 240)])
+def test_load_cells_are_three_kit_devices_on_their_own_lines(build, places):
     # as drawn: Q on VSS, QB on VDD, the read access device's source on VSS, no m=
-    text = gen_netlists.cut_array()
+    text = build()
     loads = [line.split() for line in text.splitlines() if line.startswith(("xpg", "xra"))]
-    assert len(loads) == 3 * 225
+    assert len(loads) == 3 * places
     for fields in loads:
         assert fields[5] == "sg13_lv_nmos" and not any(f.startswith("m=") for f in fields)
         row, column = fields[0][4 if fields[0].startswith("xpg") else 3:].split("_")

@@ -12,8 +12,9 @@ skew, in units of each device's own mismatch sigma, at which a write still lands
 half-selected cell flips, at the code that the search sets.
 
 Every block is a hand-written SPICE subcircuit in cells/, and the controller is
-rtl/fossa_ctrl.sv with rtl/fossa_search.sv. The bit-cell array and its cut (the
-critical row and column with load cells elsewhere) are drawn by layout/array.py (gdstk)
+rtl/fossa_ctrl.sv with rtl/fossa_search.sv. The bit-cell array and its two cuts (the
+critical row, with or without the critical column, and load cells elsewhere) are drawn by
+layout/array.py (gdstk)
 and pass the kit's DRC and LVS, and the macro's benches simulate their extracted
 netlists (capacitance only) with the periphery's schematics.
 
@@ -65,22 +66,23 @@ cells/fossa_macro.spice wires the blocks. cells/fossa_cut.spice is the same top 
 array replaced by its cut, array_cut: row 15 and column 15 (the far ends of the bit and
 word lines) keep whole cells, and every other place holds a load cell, the three devices
 on its live lines (both write access devices and the read access device) with Q on VSS
-and QB on VDD. cells/timing_loads.spice is the periphery without the array or the timing
-block, the load of the timing block's own bench. All three tops and the array netlists
-are written by cells/gen_netlists.py.
+and QB on VDD. cells/fossa_row.spice, for the half-select bench, keeps row 15 alone whole
+(array_row) and has no read-out. cells/timing_loads.spice is the periphery without the
+array or the timing block, the load of the timing block's own bench. All four tops and
+the array netlists are written by cells/gen_netlists.py.
 
 ## Array layout
 
 layout/array.py draws the 8T cell once (4.18 by 1.50 um) and steps it 16 by 16, mirrored
 in x and y, with substrate-tie columns at both edges and in the middle and n-well tie
 rows at the top and bottom. Metal2 carries the bit lines and VDD, Metal3 the word lines
-and VSS. The same script draws the cut, array_cut, from the same geometry: the load cell
-is the cell less its pull-ups, pull-downs and read drive, so every line of the cut runs
-past the same shapes as in the array. signoff/fossa_array.toml (kind analog) runs the
-kit's DRC, LVS and capacitance extraction on both and the array_leakage bench on the
-extracted array, and signoff/fossa.toml gives both their layouts, so the macro's benches
-simulate the extracted netlists. layout/rules.py measures two of the kit's rules on both
-GDS files as well: the farthest N+ area from a substrate tie (LU.b) and the space beside
+and VSS. The same script draws the two cuts, array_cut and array_row, from the same
+geometry: the load cell is the cell less its pull-ups, pull-downs and read drive, so
+every line of a cut runs past the same shapes as in the array. signoff/fossa_array.toml
+(kind analog) runs the kit's DRC, LVS and capacitance extraction on all three and the
+array_leakage bench on the extracted array, and signoff/fossa.toml gives all three their
+layouts, so the macro's benches simulate the extracted netlists. layout/rules.py measures
+two of the kit's rules on the three GDS files as well: the farthest N+ area from a substrate tie (LU.b) and the space beside
 wide lines on Metal1 to Metal5 and TopMetal2. doc/datasheet.rst has the array's figures
 and doc/array16x16_layout.png its plot (``make layout-plot``).
 
