@@ -6,8 +6,13 @@ is 512 nA for the 256 bits, and 1 pJ for a write of a word at typical. We split 
 limits into a budget for every block, the array included, and hold each block to its
 own share.
 
-Every figure here is from the schematic with the estimated wire loads of
-cells/wireload16.spice. Nothing is extracted.
+Every figure in the tables below is from the schematic with the estimated wire loads
+that cells/wireload16.spice then held; they have not been rerun since the macro's
+benches moved to the extracted array. One run of the bench at ff_1p32V_85C on the
+extracted array (signoff sim of budget on the tree of cc332d4, resized booster) split the
+idle current, 810 nA with the clock stopped low, as: array 361 nA, read sense 135, WWL
+drivers 79, timing 65, predecoders 46, booster 33, precharge 30, RWL drivers 29, pulse
+generator 19, row decoder 9 and write drivers 5, its shares within 0.1 % of the total.
 
 How the shares are taken
 ------------------------

@@ -38,10 +38,11 @@ code 31.
 Figures
 -------
 
-The figures below come from the clean-clone CI run of 155bb4d (schematic, estimated wire
-loads), one column a corner, with the leaner bit cell of the Bit cell section, the RBL
-keepers and the third-attempt periphery. The run of 013af65 gave the same figures on the
-unlumped cut and row, except the half-select margins.
+The figures below come from the clean-clone CI run of cc332d4, one column a corner: the
+extracted array (function, wwl and boost), the extracted cut (writability, read) and the
+extracted row cut (half-select), each with the periphery's schematics. The last column
+gives the worst figure of the CI run of 155bb4d, on the schematic array with estimated
+wire loads, before the booster was resized for the extracted word line.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +53,9 @@ unlumped cut and row, except the half-select margins.
      - ff 1.32 V 85 C
      - sf 1.08 V -40 C
      - fs 1.08 V 85 C
+     - Schematic, 155bb4d
    * - Code set by the search
+     - 3
      - 3
      - 3
      - 3
@@ -64,56 +67,73 @@ unlumped cut and row, except the half-select margins.
      - 0
      - 0
      - 0
+     - 0
    * - Read access (ns)
-     - 1.07
-     - 1.76
-     - 0.78
-     - 1.42
-     - 1.37
+     - 1.26
+     - 2.05
+     - 0.91
+     - 1.64
+     - 1.63
+     - 1.76 at ss
    * - WWL peak at code 31 (V)
-     - 1.299
-     - 1.168
-     - 1.428
-     - 1.161
-     - 1.180
+     - 1.326
+     - 1.205
+     - 1.450
+     - 1.192
+     - 1.209
+     - 1.428 at ff
    * - WWL before the kick at code 31 (V)
-     - 1.080
-     - 1.039
-     - 1.082
-     - 1.014
-     - 0.974
+     - 1.022
+     - 1.013
+     - 1.029
+     - 0.993
+     - 0.907
+     - 0.974 at fs
    * - WWL peak above VDD at code 0 (mV)
-     - 96
-     - 77
-     - 109
-     - 68
-     - 101
+     - 45
+     - 55
+     - 59
+     - 51
+     - 61
+     - 68 at sf
+   * - Kick after the WWL's half-supply point at code 0 (ps)
+     - 69
+     - 137
+     - 39
+     - 98
+     - 87
+     - not printed then
    * - VWWL droop over the pulse (mV)
-     - 2.6
-     - 1.1
-     - 5.9
-     - 1.5
-     - 3.5
+     - 2.5
+     - 1.8
+     - 6.9
+     - 1.6
+     - 3.7
+     - 5.9 at ff
    * - T_WL(31) (ns)
-     - 2.19
-     - 2.87
-     - 2.11
-     - 2.26
-     - 3.28
+     - 2.17
+     - 2.83
+     - 2.10
+     - 2.24
+     - 3.25
+     - 3.28 at fs
    * - Writability, smaller limit (sigma)
-     - 8.3
-     - 8.6
-     - 7.2
+     - 9.1
+     - 8.9
      - 8.2
-     - 6.8
+     - 8.6
+     - 7.6
+     - 6.8 at fs
 
-Write energy is 1.067 pJ a word at tt at code 3, the code that the search sets (limit
-1 pJ), and the idle leakage is 3.19 nA a bit at ff_1p32V_85C with the clock stopped low,
-the worst of three stopped states (limit 2 nA), both from supply current in transients
-of the whole macro. In the half-select run (30 samples each at fs and ff, longest code)
-no cell flipped, and the half-selected cells stayed 0.316 V (fs) and 0.382 V (ff) or
-more from mid-supply (0.322 V and 0.391 V in the run of 013af65, whose samples drew other
-numbers for the row's cells).
+In every writability run the half-select limit binds (k_half1 as printed above, k_half0
+9.7, 9.7, 8.3, 8.9 and 8.3 sigma), and the write cases passed at the same skew, a floor of
+their own limits. Write energy is 1.105 pJ a word at tt at code 3, the code that the
+search sets (limit 1 pJ), and the idle leakage is 3.19 nA a bit at ff_1p32V_85C with the
+clock stopped low (818 nA), the worst of three stopped states (limit 2 nA), both from
+supply current in transients of the whole macro with the extracted array. In the
+half-select run on the extracted row cut (30 samples each at fs and ff, longest code) no
+cell flipped, and the half-selected cells stayed 0.334 V (fs) and 0.406 V (ff) or more
+from mid-supply (0.316 V and 0.382 V on the schematic in the CI run of 155bb4d).
 
 Code across extremes
 --------------------

@@ -161,8 +161,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
-     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none of those was kept (doc/failures.rst). The load cells of the cut and the row are now one kit device with m copies a column, the kit's exact multiplier, which takes the cut from 2,149 to 1,309 devices and the row from 1,373 to 953 with the same writability limits at all five corners, and the function deck runs at xtrtol 3, which passed at all five corners in about 60 % of the time.
-     - doc/timing.rst, CI wall and CPU time (exists, 120.6 CPU-minutes and 1,197 s in the clean-clone CI run of 155bb4d, within the budget; 219 CPU-minutes at 5425d06, 239 at f00a828, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
+     - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none of those was kept (doc/failures.rst). The load cells of the cut and the row were then one kit device with m copies a column, the kit's exact multiplier (the cut 1,309 devices against 2,149), and the function deck runs at xtrtol 3, which passed at all five corners in about 60 % of the time. With the cuts drawn and extracted (case 24) each load cell is its three drawn devices again (fossa_cut 1,928 devices, fossa_row 1,613); the half-select bench keeps the row cut, the writability bench tries the half cases first, and the booster bench runs at a 10 ps step limit.
+     - doc/timing.rst, CI wall and CPU time (exists, 159.6 CPU-minutes and 1,605 s in the clean-clone CI run of cc332d4 on the extracted array, within the budget; 120.6 CPU-minutes at 155bb4d on the schematic with lumped loads, 219 at 5425d06, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin
@@ -172,4 +172,4 @@ Each row names the run or test that covers it and whether that exists yet.
      - The macro's benches took each word line at the 9 fF of wiring that cells/wireload16.spice estimated; the drawn array gives 33 fF (13 fF of it to the row's own RWL). On the extracted line the booster kicked while the line's far end stood at 0.6 to 0.7 of VDD, the line took the boost back from the released rail, and boost_code0 read -27 mV at sf and -16 mV at ss, against at least 30 mV (signoff sim of booster on the extracted cut).
      - blocks
      - The macro's benches simulate the extracted array and its cuts, drawn by layout/array.py from the array's geometry, and cells/wireload16.spice keeps only the lines' resistance and the VWWL rail. The kick now waits four gates, the capacitor is 5.6 um square (about 46 fF) and the rail's precharge device 16 um (doc/failures.rst, Booster lost its boost on the extracted word line). The skew bench finds the critical cell's six write-core devices by their nets in the flat extracted netlist.
-     - booster on the extracted cut at five corners (exists; boost_code0 51.1 mV at sf and 55.5 mV at ss, wwl_peak 1.450 V at ff, CI run of 507c4f0); the planted fault tests/faults/booster_long_kick_delay.patch (exists, boost_code0 13.3 mV at sf with it, signoff sim on a patched copy); tests/test_writability.py finds the six devices in a flat extracted case and refuses a missing, extra or misplaced one (exists); DRC and LVS of the array and both cuts in signoff/fossa_array.toml (exists)
+     - booster on the extracted cut at five corners (exists; boost_code0 51.1 mV at sf and 55.5 mV at ss, wwl_peak 1.450 V at ff, CI runs of 507c4f0 and cc332d4); the planted fault tests/faults/booster_long_kick_delay.patch (exists, boost_code0 13.3 mV at sf with it, signoff sim on a patched copy); tests/test_writability.py finds the six devices in a flat extracted case and refuses a missing, extra or misplaced one (exists); DRC and LVS of the array and both cuts in signoff/fossa_array.toml (exists)

@@ -624,3 +624,17 @@ design of the boost for the extracted line, with the kick fired with the pulse a
 driver sized for the line, is left to the window work. The booster bench now takes a
 10 ps step limit: on the extracted cut at tt its figures moved by less than 0.6 mV and
 0.4 ps against a 2 ps limit, in 55 against 194 s.
+
+Supply ramp stopped at sf on the extracted array
+------------------------------------------------
+
+In the clean-clone CI run of 507c4f0, the first with the extracted array, the function
+run and the writability search at sf_1p08V_m40C stopped in the supply ramp with
+"timestep too small" (at 2.55 ns and 4.76 ns, no node named), while the other four
+corners passed. Both decks ran at reltol 1e-3 with a 0.5 ns step limit. Plain ngspice on
+copies of the CI decks reproduced both stops; the search ran through with reltol 1e-4 or
+with a 0.2 ns step limit, but not with rshunt 1e12 or gmin 1e-15, and the function run
+ran through with a 0.2 ns limit or without xtrtol 3. A 0.2 ns limit costs fewer
+timepoints than dropping xtrtol 3 (doc/timing.rst), so both decks now take it; the
+function run at sf then passed with code 3 in about 15 minutes, and the writability
+bench at sf gave 8.6 sigma (signoff sim of writability at sf_1p08V_m40C).

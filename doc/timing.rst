@@ -54,9 +54,10 @@ Function bench
 
 The function run is 705 ns: the supply ramp and reset (3 cycles), the search (26
 cycles, a probe of four and one to count the last probe) and the pattern of 16 writes,
-16 reads and the four row-share writes and reads (42 cycles). The macro now has 3,049
-sg13_lv devices (3,065 before the RBL keepers, the column decoder and the leaner
-periphery), and a run takes 11,500 to 12,200 timepoints. A write cycle costs about 200
+16 reads and the four row-share writes and reads (42 cycles). The macro now has 3,053
+sg13_lv devices (3,049 before the two kick delay gates of the resized booster, 3,065
+before the RBL keepers, the column decoder and the leaner periphery), and a run took
+11,500 to 12,200 timepoints on the schematic array. A write cycle costs about 200
 timepoints and an idle one about 120, almost all of them within 1.5 ns of a clock edge,
 and ngspice spends 90 % of its time evaluating devices (the cost deck at tt: 67 of 74 s
 in matrix load), so the cost of a cycle follows the device count.
@@ -68,23 +69,36 @@ corners passed with the same code and bits in 700 to 770 s each, side by side wi
 other jobs on 8 cores, and at 7 some corners stopped with "timestep too small"
 (doc/failures.rst). The bench has ``minutes = 30``.
 
-Cut and row loads
------------------
+Drawn cuts
+----------
 
-The cut and the row carry the cells off the critical lines as loads. Each column's load
-cells are one kit device of m copies, which the kit hands to PSP as its exact multiplier
-(doc/failures.rst, CI over its CPU budget). The cut has 1,309 devices against 2,149
-before and the row 953 against 1,373, so the writability, read, write_energy and
-halfselect benches cost about 60 % of what they did.
+The macro's benches now simulate the extracted array and cuts (capacitance only). The
+cuts are drawn (layout/array.py) with one load cell of three devices at every place off
+the critical lines, each on its own row's lines as in the array, so the lumped loads of
+155bb4d (one kit device with m copies a column) could not stay: array_cut has 923
+devices (fossa_cut 1,928 against 1,309) and array_row 848 (fossa_row 1,613 against 953).
+The extracted array adds 8,060 capacitors to the whole macro's 3,053 devices, and the
+function run at tt took about 14.7 minutes against 11.6 to 12.5 (CI run of 507c4f0).
+
+With the half-select bench on array_cut a sample took 0.61 to 0.82 minutes and the 60
+samples 42.8 minutes (CI run of 507c4f0), so the row cut was drawn for it: about 35 s a
+nominal sample at fs and ff (signoff sim beside two other runs), and 29.9 minutes for the
+60 samples in the CI run of cc332d4. The booster bench, whose line load is now
+array_cut, took 194 s at tt against 44 s before; its step limit went from 2 to 10 ps,
+which moved its figures by less than 0.6 mV (doc/failures.rst), and a run takes about
+0.9 minutes. The writability bench tries the half cases first, which bind at every
+corner: a half trial leaves the cell as it was, so its bisection needs no writes, and at
+tt on the extracted cut the skew session took 16 cycles against 30.
 
 Bench costs
 -----------
 
-The times below are the wall times of each run in the clean-clone CI run of 155bb4d (8
+The times below are the wall times of each run in the clean-clone CI run of cc332d4 (8
 cores, each run on one core, eight runs at a time on an otherwise quiet machine), so they
-are upper bounds of the single-core CPU time. That tree lumps the cut and row loads and
-sets xtrtol 3 on the function deck. A bench's ``minutes`` in its configuration is at least
-twice its figure here, and a sample of halfselect is one run.
+are upper bounds of the single-core CPU time. That tree simulates the extracted array and
+cuts and gives the function and search decks a 0.2 ns step limit. A bench's ``minutes``
+in its configuration is at least twice its figure here, and a sample of halfselect is
+one run.
 
 .. list-table::
    :header-rows: 1
@@ -93,42 +107,45 @@ twice its figure here, and a sample of halfselect is one run.
      - Run (min)
      - Runs in CI
      - ``minutes``
-   * - function
-     - 11.6 to 12.5
+   * - function (whole macro, extracted array)
+     - 13.9 to 15.0
      - 5 corners
-     - 30
-   * - writability (search of about 2.6 min, then 16 to 29 skew cycles)
-     - 4.7 to 6.6
+     - 32
+   * - writability (search of about 4.5 min, then 16 to 17 skew cycles, extracted cut)
+     - 7.7 to 8.2
      - 5 corners
      - 20
-   * - halfselect, one sample
-     - 0.23 to 0.35 (17.1 for all 60)
+   * - halfselect, one sample (extracted row cut)
+     - 0.43 to 0.58 (29.9 for all 60)
      - 30 samples at 2 corners
      - 3
-   * - read
-     - 0.50 to 0.57
+   * - read (extracted cut)
+     - 0.79 to 0.87
      - 5 corners
      - 5
-   * - booster (codes 31, 0 and 31)
-     - 0.71 to 0.81
+   * - booster (codes 31, 0 and 31, extracted cut as the line load)
+     - 0.91 to 0.99
      - 5 corners, and the planted fault at 2
      - 5
    * - leakage (benches/leakage.sp, three stopped states of 10 us)
-     - 1.1
+     - 1.3
      - ff_1p32V_85C
      - 10
    * - write_energy (search on the cut, then the whole-macro write)
-     - 3.8
+     - 5.6
      - tt_1p20V_25C
      - 20
    * - flow (stock ORFS flow of the controller)
      - 1.0
      - once
      - 20
-   * - fossa_array (DRC, LVS, extraction, array_leakage, the layout fault)
-     - 2.0 CPU-minutes in all (signoff run of fossa_array at 5306892, outside CI)
+   * - fossa_array (DRC 11 s, LVS 3 s and extraction 3 s of the array and both cuts, array_leakage 94 s, the layout fault)
+     - about 2 CPU-minutes in all
      - once
      - 5 for array_leakage
+
+The extraction that the macro's benches take (signoff's pex of the array and both cuts,
+capacitance only) costs seconds in each run of signoff/fossa.toml.
 
 The block benches benches/timing_block.sp, benches/pulse_gen.sp,
 benches/pulse_gen_mc.sp and benches/cell_write.sp and the split bench benches/budget.py
@@ -140,17 +157,20 @@ benches/timing_block.sp loads the timing block with the macro's periphery
 CI
 --
 
-The clean-clone run of ``.ci/run`` at 155bb4d, with an empty HOME on 8 cores and nothing
-else running, passed in 1,197 s of wall time and 120.6 CPU-minutes of its children (the
-shell's ``times``, 120.0 user and 0.6 system). fossa ended SIGNOFF OPEN, with only
-pending rows failing, and fossa_array SIGNOFF PASS, with the same figures as the runs
-before it except the half-select margins, whose samples now draw other numbers
-(doc/failures.rst, CI over its CPU budget). The five function runs take 61 of those
-minutes, the five writability runs 27 and the 60 half-select samples 17. A 2-core
-machine would need about 60 minutes. The run at 10eb84e, which changes only documents
-and the pending list, passed the same way in 1,231 s and 123.0 CPU-minutes (122.4 user
-and 0.6 system).
+The clean-clone run of ``.ci/run`` at cc332d4, with an empty HOME on 8 cores and nothing
+else running, passed in 1,605 s of wall time and 159.6 CPU-minutes of its children (the
+shell's ``times``, 158.9 user and 0.7 system). fossa ended SIGNOFF OPEN, with only
+pending rows failing, and fossa_array SIGNOFF PASS. The five function runs take 73 of
+those minutes, the five writability runs 40 and the 60 half-select samples 30. A 2-core
+machine would need about 80 minutes.
 
-Before the cut and row loads were lumped and the function deck moved to xtrtol 3, the
-clean-clone run at 5425d06 took 2,115 s and 219 CPU-minutes, at f00a828 2,322 s and 239,
-at 013af65 2,943 s and 258 beside the crossing runs, and at 7443a78 3,072 s and 348.
+The run at 507c4f0, the first on the extracted array, took 1,552 s and 154.6
+CPU-minutes and failed: its function run and writability search at sf_1p08V_m40C stopped
+in the supply ramp (doc/failures.rst), and its half-select bench ran on the cut rather
+than the row cut, 42.8 minutes for the 60 samples.
+
+On the schematic with the lumped loads, the clean-clone run at 155bb4d passed in 1,197 s
+and 120.6 CPU-minutes, and the run at 10eb84e in 1,231 s and 123.0. Before the cut and
+row loads were lumped and the function deck moved to xtrtol 3, the clean-clone run at
+5425d06 took 2,115 s and 219 CPU-minutes, at f00a828 2,322 s and 239, at 013af65 2,943 s
+and 258 beside the crossing runs, and at 7443a78 3,072 s and 348.

@@ -107,39 +107,50 @@ k + 1.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, taken from the clean-clone
-CI run of 155bb4d (`.ci/run`, `signoff run` of both configurations) unless another run is
-named. The runs of 013af65 and f00a828 gave the same figures except the half-select
-margins. Only the array alone is extracted, and the model is not built.
+Every figure of the macro is taken from the clean-clone CI run of cc332d4 (`.ci/run`,
+`signoff run` of both configurations) unless another run is named. Those runs simulate
+the extracted array and cuts (capacitance only, layout/array.py) with the schematics of
+the periphery, marked "extracted array" below; signoff's own tables call them schematic,
+because the periphery is, although each run's netlist holds the extracted array. The
+model is not built.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| function_typ | 0 bits missed | 0 bits, code 3 | tt_1p20V_25C | met |
-| function | 0 bits missed | 0 bits, code 3 at each corner | all five | met |
-| function_row_share (own row) | 0 bits missed | 0 bits | all five | met |
-| wwl_peak | at most 1.5 V | 1.428 V | ff_1p32V_85C (worst) | met |
-| boost_code0 (own row) | at least 30 mV above VDD | 68.4 mV (77.0 mV at ss) | sf_1p08V_m40C (worst) | met |
-| writability | at least 3.5 sigma | 6.8 sigma (8.3 tt, 8.6 ss, 7.2 ff, 8.2 sf) | fs_1p08V_85C (worst) | met on the schematic, extraction pending |
+| function_typ | 0 bits missed | 0 bits, code 3 | tt_1p20V_25C | met, extracted array |
+| function | 0 bits missed | 0 bits, code 3 at each corner | all five | met, extracted array |
+| function_row_share (own row) | 0 bits missed | 0 bits | all five | met, extracted array |
+| wwl_peak | at most 1.5 V | 1.450 V | ff_1p32V_85C (worst) | met, extracted array |
+| boost_code0 (own row) | at least 30 mV above VDD | 51.1 mV (55.5 mV at ss) | sf_1p08V_m40C (worst) | met, extracted array |
+| writability | at least 3.5 sigma | 7.6 sigma (9.1 tt, 8.9 ss, 8.2 ff, 8.6 sf), half-select limit binding at every corner | fs_1p08V_85C (worst) | met, extracted cut |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
-| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.316 V (fs) and 0.382 V (ff) or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met |
-| read_access | at most 4 ns | 1.758 ns | ss_1p08V_m40C | met on the schematic, extraction pending |
-| leakage | at most 2 nA a bit | 3.19 nA a bit, the clock stopped low (815 nA), worst of three stopped states | ff_1p32V_85C | missed after three attempts, pending |
-| write_energy | at most 1 pJ a word | 1.067 pJ at code 3, the code the search sets | tt_1p20V_25C | missed after three attempts, pending |
+| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.334 V (fs) and 0.406 V (ff) or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met, extracted row cut |
+| read_access | at most 4 ns | 2.052 ns | ss_1p08V_m40C | met, extracted cut |
+| leakage | at most 2 nA a bit | 3.19 nA a bit, the clock stopped low (818 nA), worst of three stopped states | ff_1p32V_85C | missed after three attempts, pending |
+| write_energy | at most 1 pJ a word | 1.105 pJ at code 3, the code the search sets | tt_1p20V_25C | missed after three attempts, pending |
 | model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | flow_route | 0 violations | 0 | routed controller | met |
 | flow_slack_slow | at least 0 ns | 0.0725 ns | kit slow Liberty, 5 % derate | met |
 | flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
-| array_leakage (fossa_array) | at most 2 nA a bit | 1.69 nA a bit, extracted array | ff_1p32V_85C | met, SIGNOFF PASS |
+| array_leakage (fossa_array) | at most 2 nA a bit | 1.69 nA a bit | ff_1p32V_85C | met, extracted array alone, SIGNOFF PASS |
 
-The booster bench also prints the WWL just before the kick at code 31 (1.04 V at ss,
-1.08 V at ff) and the rail droop over T_WL(31) (5.9 mV at ff), and T_WL(31) is 2.87 ns at
-ss and 3.28 ns at fs. The writability limits k_write and k_half are the smaller over both
+On the schematic with estimated wire loads (CI run of 155bb4d) writability was 6.8 sigma
+at fs, read access 1.758 ns at ss, wwl_peak 1.428 V, boost_code0 68.4 mV, write energy
+1.067 pJ and leakage 3.185 nA a bit. The extracted word lines carry 33 fF of wiring
+against the 9 fF estimated, which took the boost away until the booster was resized
+(doc/failures.rst). Which of the changes raised the half-select limit (the extracted
+lines, the slower word-line edge or the resized booster) has not been separated.
+
+The booster bench also prints the WWL just before the kick at code 31 (1.01 V at ss,
+1.03 V at ff) and the rail droop over T_WL(31) (6.9 mV at ff), and T_WL(31) is 2.83 ns at
+ss and 3.25 ns at fs. The writability limits k_write and k_half are the smaller over both
 data values. The writability figure, the smallest of the four, is resolved to 0.1 sigma;
 each of the other three prints the largest skew at which it passed, a floor of its own
 limit no lower than the figure. Every case is first tried at 12.8 sigma, doubled while
-all four pass. The crossing runs of doc/crossings.rst pass every row.
+all four pass, and the half cases are tried first. The crossing runs of
+doc/crossings.rst passed every row on the schematic design with estimated wire loads and
+have not been rerun on the extracted array and the resized booster.
 
 The leakage bench holds the macro in three stopped-clock states, 10 us each: the clock
 stopped low, stopped high after an idle cycle and stopped high after a read. Each state
@@ -150,7 +161,7 @@ must still stand at Q at the end. The row takes the worst settled state.
 
 The EDA tools (ngspice, Icarus Verilog, OpenROAD-flow-scripts, Yosys, KLayout, Magic,
 Netgen) and the kit are expected on the machine, as is the sign-off command `signoff`.
-From a fresh clone, the main job, the function bench at typical (about 30 minutes of
+From a fresh clone, the main job, the function bench at typical (about 15 minutes of
 one core), is
 
     make function-typ
@@ -168,8 +179,8 @@ output delay (doc/crossings.rst), outside CI.
 `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
-configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,197 s and 121
-CPU-minutes on 8 cores in the clean-clone run of 155bb4d, within the budget of 200.
+configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,605 s and 160
+CPU-minutes on 8 cores in the clean-clone run of cc332d4, within the budget of 200.
 
 ## Sign-off
 
