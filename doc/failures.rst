@@ -605,8 +605,10 @@ kicked while the far end of the line stood at 0.6 to 0.7 of VDD, the line drew t
 of its charge from the released rail, and the boost was gone: boost_code0 read -27 mV at
 sf and -16 mV at ss against at least 30 mV, code 31 peaked only 17 to 23 mV above VDD,
 and at ff the kick came before the line's half-supply point, which the bench refuses as
-out of order (signoff sim of booster at four corners on the extracted cut). We tried, in
-plain ngspice on copies of those decks with the booster changed, at sf, ss and ff:
+out of order (signoff sim of booster at four corners on the extracted cut, on the tree of
+507c4f0 with the booster of feac24b). The variants below ran in plain ngspice on copies of
+those run folders with the booster changed, at sf, ss and ff, before 507c4f0 was
+committed:
 
 - two more delay gates: the kick came at 0.9 of VDD, but code 0 still peaked 16 mV (sf)
   and 10 mV (ss) below VDD;
@@ -619,11 +621,12 @@ plain ngspice on copies of those decks with the booster changed, at sf, ss and f
   sag by 0.1 V while the line charged: 51 and 55 mV, code 31 at ff 1.450 V.
 
 The booster now has the last form. On the extracted cut boost_code0 reads 51 mV at sf and
-55 mV at ss, and wwl_peak 1.450 V at ff (signoff sim of booster at all five corners). The
+55 mV at ss, and wwl_peak 1.450 V at ff (CI runs of 507c4f0 and cc332d4). The
 design of the boost for the extracted line, with the kick fired with the pulse and the
 driver sized for the line, is left to the window work. The booster bench now takes a
-10 ps step limit: on the extracted cut at tt its figures moved by less than 0.6 mV and
-0.4 ps against a 2 ps limit, in 55 against 194 s.
+10 ps step limit: on the extracted cut at tt, with the booster of feac24b, its figures
+moved by less than 0.6 mV and 0.4 ps against a 2 ps limit, in 55 against 194 s (plain
+ngspice on a copy of the signoff sim run folder, before 507c4f0 was committed).
 
 Supply ramp stopped at sf on the extracted array
 ------------------------------------------------
@@ -636,5 +639,6 @@ copies of the CI decks reproduced both stops; the search ran through with reltol
 with a 0.2 ns step limit, but not with rshunt 1e12 or gmin 1e-15, and the function run
 ran through with a 0.2 ns limit or without xtrtol 3. A 0.2 ns limit costs fewer
 timepoints than dropping xtrtol 3 (doc/timing.rst), so both decks now take it; the
-function run at sf then passed with code 3 in about 15 minutes, and the writability
-bench at sf gave 8.6 sigma (signoff sim of writability at sf_1p08V_m40C).
+function run at sf then passed with code 3 in about 15 minutes (plain ngspice on a copy
+of the CI deck), and the writability bench at sf gave 8.6 sigma (signoff sim of
+writability at sf_1p08V_m40C on the tree of cc332d4, and the CI run of cc332d4).

@@ -82,13 +82,18 @@ function run at tt took about 14.7 minutes against 11.6 to 12.5 (CI run of 507c4
 
 With the half-select bench on array_cut a sample took 0.61 to 0.82 minutes and the 60
 samples 42.8 minutes (CI run of 507c4f0), so the row cut was drawn for it: about 35 s a
-nominal sample at fs and ff (signoff sim beside two other runs), and 29.9 minutes for the
+nominal sample at fs and ff (signoff sim on the tree of cc332d4, beside two other runs), and 29.9 minutes for the
 60 samples in the CI run of cc332d4. The booster bench, whose line load is now
-array_cut, took 194 s at tt against 44 s before; its step limit went from 2 to 10 ps,
+array_cut, took 194 s at tt against 44 s on the schematic of feac24b (signoff sim of
+booster, the first beside two other runs and before the booster was resized); its step
+limit went from 2 to 10 ps,
 which moved its figures by less than 0.6 mV (doc/failures.rst), and a run takes about
 0.9 minutes. The writability bench tries the half cases first, which bind at every
 corner: a half trial leaves the cell as it was, so its bisection needs no writes, and at
-tt on the extracted cut the skew session took 16 cycles against 30.
+tt on the extracted cut the skew session took 16 cycles against 30 (signoff sim of
+writability at tt_1p20V_25C, the first on the tree of 507c4f0, the second with the old
+order and the booster of feac24b; the search against known limits in
+tests/test_writability.py takes 17 against 30 cycles).
 
 Bench costs
 -----------
