@@ -42,7 +42,7 @@ LOGIC_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,build/logic)
 .PHONY: logic-bench
 logic-bench:
 	@mkdir -p $(LOGIC_DIR)
-	@iverilog -g2012 -s tb_ctrl -o $(LOGIC_DIR)/tb_ctrl.vvp $(RTL) \
+	@iverilog -g2012 -I model -s tb_ctrl -o $(LOGIC_DIR)/tb_ctrl.vvp $(RTL) \
 		tb/fossa_macro_model.sv tb/fossa_pattern.sv tb/tb_ctrl.sv >$(LOGIC_DIR)/compile.log 2>&1 \
 		|| { cat $(LOGIC_DIR)/compile.log >&2; exit 1; }
 	@iverilog -g2012 -s tb_reset -o $(LOGIC_DIR)/tb_reset.vvp $(RTL) tb/tb_reset.sv >>$(LOGIC_DIR)/compile.log 2>&1 \
@@ -149,3 +149,39 @@ crossings-logic: build
 	    echo "$$name delay $$delay: $$(tr '\n' ' ' <$$run/search_only.log)"; \
 	  done; \
 	done
+
+# WINDOW
+# The window model's curves at the five corners against the cell block's own T_crit,
+# outside CI. Writes doc/window_curves.csv, doc/window_tcrit.png and
+# model/fossa_model_codes.svh, which the logic bench includes.
+
+WINDOW_DIR := build/window
+WINDOW_CORNERS := tt_1p20V_25C ss_1p08V_m40C ff_1p32V_85C sf_1p08V_m40C fs_1p08V_85C
+
+.PHONY: window
+window: build
+	@mkdir -p $(WINDOW_DIR)
+	@pids=""; for corner in $(WINDOW_CORNERS); do \
+	  rm -rf $(WINDOW_DIR)/$$corner; \
+	  signoff sim signoff/fossa.toml window_curves --corner $$corner --out $(WINDOW_DIR)/$$corner \
+	    >$(WINDOW_DIR)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(WINDOW_CORNERS); do tail -n 3 $(WINDOW_DIR)/$$corner.log; done; exit $$status
+	$(VENV)/bin/python model/window_report.py $(WINDOW_DIR)
+
+# PLOTS
+# doc/wwl_code0_31.png, doc/read_waveform.png and doc/leakage_by_block.png are written here
+# and committed. The budget run takes about 7 minutes of one core, each of the others about one.
+
+PLOTS_DIR := build/plots
+PLOTS_SIM := signoff sim signoff/fossa.toml
+
+.PHONY: plots
+plots: build
+	$(PLOTS_SIM) booster --corner ff_1p32V_85C --out $(PLOTS_DIR)/booster_ff_1p32V_85C
+	$(PLOTS_SIM) booster --corner sf_1p08V_m40C --out $(PLOTS_DIR)/booster_sf_1p08V_m40C
+	$(PLOTS_SIM) read --corner ss_1p08V_m40C --out $(PLOTS_DIR)/read_ss_1p08V_m40C
+	$(PLOTS_SIM) budget --corner ff_1p32V_85C --samples 0 --out $(PLOTS_DIR)/budget_ff_1p32V_85C
+	$(VENV)/bin/python doc/plots.py \
+		--booster $(PLOTS_DIR)/booster_ff_1p32V_85C $(PLOTS_DIR)/booster_sf_1p08V_m40C \
+		--read $(PLOTS_DIR)/read_ss_1p08V_m40C --budget $(PLOTS_DIR)/budget_ff_1p32V_85C

@@ -51,17 +51,12 @@ xwwl13 rsoff pulse vwwl wwld13 vdd 0 wwl_driver
 xwwl14 rsoff pulse vwwl wwld14 vdd 0 wwl_driver
 xwwl15 rs15 pulse vwwl wwld15 vdd 0 wwl_driver
 
-* RAIL N-WELL
-* Estimate of the well strip under the sixteen driver PMOS, about 3 fF a
-* driver (area and sidewall to substrate). Their junctions are in the models.
-cnwell vwwl 0 48f
-
 * WIRES AND ARRAY
 * Every word line runs through the resistance of its drawn line into the
 * extracted cut (array_cut): row 15 whole and a load cell at every other place,
 * so each line carries its extracted wiring and the access gates of its 16
 * cells. Read word lines are idle low and the bit lines sit at VDD, as in a
-* write's half-selected columns. The VWWL rail keeps its estimate.
+* write's half-selected columns. The VWWL rail and the drivers' n-well keep their estimates, in wireload16.
 xwires wwld0 wwld1 wwld2 wwld3 wwld4 wwld5 wwld6 wwld7 wwld8 wwld9 wwld10 wwld11 wwld12 wwld13 wwld14 wwld15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -86,6 +81,7 @@ save v(vdd) v(pulse) v(vwwl) v(wwld15) v(wwl15) v(xbooster.bottom)
 * extracted cut (boost_code0 -21.2 against -21.8 mV, wwl_max 1.2187 against
 * 1.2185 V), in 55 s against 194 s.
 tran 10p 31n
+wrdata booster.txt v(pulse) v(vwwl) v(wwl15)
 
 * RUN CHECK
 let points = length(time)

@@ -69,7 +69,6 @@ xwwl12 rsoff pulse vwwl wwld12 vdd 0 wwl_driver
 xwwl13 rsoff pulse vwwl wwld13 vdd 0 wwl_driver
 xwwl14 rsoff pulse vwwl wwld14 vdd 0 wwl_driver
 xwwl15 rs15 pulse vwwl wwld15 vdd 0 wwl_driver
-cnwell vwwl 0 48f
 
 * WIRES AND ARRAY
 * Every word line runs through the resistance of its drawn line into the

@@ -61,6 +61,7 @@ cwire3 q3 0 10f
 
 .control
 run
+wrdata read.txt v(clk) v(q3)
 let half = logic_half
 meas tran clk_rise_r0 when v(clk)=half rise=6
 meas tran q3_fall when v(q3)=half fall=1 td=50n

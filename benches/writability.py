@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import fossa_measure  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+from fossa_model import ModelError  # noqa: E402
+
 # Local Vth sigma of sg13_lv, sg13g2_moslv_mismatch.lib: A_VT / sqrt(W L)
 A_VT_MV_UM = {"n": 3.9, "p": 2.2}
 CELL_DEVICES = ("pul", "pur", "pdl", "pdr", "pgl", "pgr")
@@ -649,7 +652,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    netlist = pathlib.Path(netlist_path).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         sizes = device_sizes(netlist)
@@ -662,13 +666,20 @@ def main(argv=None):
             print(f"given_code = {code}", flush=True)
         if options.search_only:
             return 0
+
+        # the window model at the same code, from its own block simulations in this run
+        import window
+        _, model_sigma = window.model_run(folder, header, netlist_path, netlist, vdd, code,
+                                          report=lambda line: print(line, flush=True))
+
         limits = skew_limits(folder, header, netlist, code, sizes, vdd)
         # the smallest is resolved to RESOLUTION; the others are floors of their limits
         for case, limit in limits.items():
             print(f"k_{case} = {limit:.2f}")
         sigma, _ = writability(limits)
         print(f"sigma = {sigma:.2f}")
-    except (BenchError, fossa_measure.MeasureError) as error:
+        print(f"model_error_sigma = {abs(model_sigma - sigma):.2f}")
+    except (BenchError, fossa_measure.MeasureError, ModelError) as error:
         print(f"writability: {error}", file=sys.stderr)
         return 1
     return 0

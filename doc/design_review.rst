@@ -6,8 +6,8 @@ working concrete cases through it. A second reading added cases 10 to 13, and th
 review of the first cut added cases 14 to 22. Their figures come from per-block supply
 meters, a one-cell write-window sweep and the CI run of the first cut, all on the
 schematic with estimated wire loads. Case 23 reviews the change of the pulse generator
-from delay cells to a ramp, and case 24 the move of the macro's benches to the extracted
-array.
+from delay cells to a ramp, case 24 the move of the macro's benches to the extracted
+array, and case 25 a load that the window model found missing from the macro.
 Each row names the run or test that covers it and whether that exists yet.
 
 .. list-table::
@@ -35,7 +35,9 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks at ss
      - Falling-edge launch gives half a cycle of setup and hold, the user port
        included.
-     - function at ss and ff (exists); the bridge-delay step run (not yet)
+     - function at ss and ff (exists); the search on the cut with the d_cosim output
+       delay at 20 ps and 1 ns at ss and ff, make crossings-logic (exists, outside CI,
+       doc/crossings.rst, code 3 and READY in every run)
    * - 3
      - A rail that floats before the selected WWL charges shares charge with it
        and ends near 0.75 VDD, and a kick that lands first overshoots.
@@ -49,13 +51,16 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks
      - The booster bench carries all sixteen drivers, an n-well estimate and the
        rail wire, and the capacitor is sized on that load.
-     - booster bench (exists); model_agreement (model not built)
+     - booster bench (exists); the window model's word-line block carries the same
+       load, and model_agreement at five corners (exists); the macro now carries the
+       n-well estimate too (case 25)
    * - 5
      - The fast corner took the MIM corner with the least boost.
      - costs margin
      - ff and fs take the largest MIM, ss and sf the smallest; opposite MIM
        corners are crossings.
-     - wwl_peak at ff (exists); crossing runs (not yet)
+     - wwl_peak at ff (exists); the booster and pulse generator decks at ss and ff with
+       the opposite MIM corner (exists, outside CI, doc/crossings.rst)
    * - 6
      - Fifteen deselected driver PMOS see a boosted source with the gate at VDD,
        and the rail droop was in no bench.
@@ -81,7 +86,10 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks
      - The model is anchored at k = 0 by a one-cell simulation at the same corner
        and takes only its slope from device sensitivities.
-     - model_agreement (model not built)
+     - model_agreement at five corners (exists): model/fossa_model.py anchors
+       T_crit,write(0) and the static half-select limit on a one-cell block simulation at
+       the corner and takes the slope in k from a charge balance of device tables from
+       the same run; tests/test_model.py (exists)
    * - 10
      - The code is set once at start-up. A die that leaves reset hot at high
        supply and then cools to -40 C at 1.08 V writes with a code that was right
@@ -147,7 +155,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - Writability has no figure at ss, its bisection is coarse outside 3 to 5 sigma and caps at 12.8 sigma, and its session ends after a number of seconds.
      - blocks
      - The skew session starts from a supply ramp on KLU and writes a nominal 0 in its first cycle. Every case is tried at one top, which doubles while all four pass; the case that fails lowest is bisected to 0.1 sigma and each other case is tried once just below its failure, so the smallest limit is exact to 0.1 sigma in about 15 trials, and the session is bounded by trial count, not seconds.
-     - writability at five corners (exists, 6.8 sigma at fs and 8.6 at ss with the leaner cell in the CI run of 013af65, schematic; 11.2 and 12.3 with the first cell); tests/test_writability.py for the bracket (exists); model_agreement (not yet)
+     - writability at five corners (exists, 6.8 sigma at fs and 8.6 at ss with the leaner cell in the CI run of 013af65, schematic; 11.2 and 12.3 with the first cell); tests/test_writability.py for the bracket (exists); model_agreement at five corners (exists)
    * - 20
      - Code across extremes was planned across two processes, so a die searched hot at 1.32 V and writing cold at 1.08 V was never run.
      - costs margin
@@ -156,8 +164,8 @@ Each row names the run or test that covers it and whether that exists yet.
    * - 21
      - A model fault aimed at the writability bench reruns a 20 to 40 minute bench at five corners.
      - costs CI time
-     - Aim it at the booster's code-0 row and show the model's word-line level move. With the leaner cell the selected word line is lighter, so the code 0 boost at sf rose from 70 to 82.7 mV (signoff sim of booster, schematic), and a fault on that row must take away more of it to fall below 30 mV.
-     - the second circuit fault (not yet)
+     - Aim it at a short bench of the model's own. The window bench (benches/window.py) runs only the model's block simulations, about 1.4 minutes a corner, and its own row model_boost holds the model's word-line level at its code at least 30 mV above VDD at sf and ss. The writability bench, which also prints model_error_sigma, is never rerun by a fault.
+     - the planted fault tests/faults/booster_small_bootstrap_cap.patch, a bootstrap capacitor of a tenth of its area, on model_boost (exists)
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
@@ -173,3 +181,8 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks
      - The macro's benches simulate the extracted array and its cuts, drawn by layout/array.py from the array's geometry, and cells/wireload16.spice keeps only the lines' resistance and the VWWL rail. The kick now waits four gates, the capacitor is 5.6 um square (about 46 fF) and the rail's precharge device 16 um (doc/failures.rst, Booster lost its boost on the extracted word line). The skew bench finds the critical cell's six write-core devices by their nets in the flat extracted netlist.
      - booster on the extracted cut at five corners (exists; boost_code0 51.1 mV at sf and 55.5 mV at ss, wwl_peak 1.450 V at ff, CI runs of 507c4f0 and cc332d4); the planted fault tests/faults/booster_long_kick_delay.patch (exists, boost_code0 13.3 mV at sf with it, signoff sim on a patched copy); tests/test_writability.py finds the six devices in a flat extracted case and refuses a missing, extra or misplaced one (exists); DRC and LVS of the array and both cuts in signoff/fossa_array.toml (exists)
+   * - 25
+     - The booster benches carried a 48 fF estimate of the sixteen drivers' n-well on VWWL, but the macro's netlists did not, so the macro's word line peaked 17 mV higher than the block that sizes the booster and feeds the model (1.326 against 1.308 V at tt, code 3). With its word-line block's bit lines also tied to VDD, the model's half-select anchor sat 0.12 to 0.18 sigma below the cut.
+     - costs margin
+     - The n-well estimate is part of cells/wireload16.spice, which the macro, its cuts and every booster bench include, and the word-line block writes 0101 to group 0 through every column's precharge and write driver (doc/failures.rst, Window model's half-select limit low against the cut).
+     - writability and model_agreement at five corners on the extracted cut (exists); booster and model_boost (exists); tests/test_netlists.py (exists)

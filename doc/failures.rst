@@ -642,3 +642,46 @@ timepoints than dropping xtrtol 3 (doc/timing.rst), so both decks now take it; t
 function run at sf then passed with code 3 in about 15 minutes (plain ngspice on a copy
 of the CI deck), and the writability bench at sf gave 8.6 sigma (signoff sim of
 writability at sf_1p08V_m40C on the tree of cc332d4, and the CI run of cc332d4).
+
+Window model's half-select limit low against the cut
+----------------------------------------------------
+
+The first model run held its half-select anchor 0.12 to 0.18 sigma below the transistor
+limit on the cut at every corner (8.92 against 9.1 at tt, 8.04 against 8.2 at ff, in
+runs of benches/window.py on the extracted cut against the CI run of 860630d). Two
+things differed between the word-line block and the macro:
+
+- The block tied every bit line to VDD, so the row's access devices carried none of the
+  channel charge of a write. Its line rose 12 mV faster than the cut's (1.130 against
+  1.118 V 100 ps after the half-VDD crossing, tt, code 3), and the half-selected node
+  rose 5 to 10 mV higher. The block now has every column's precharge and write driver
+  and writes 0101 to group 0, as the half cases do.
+- The booster benches carried a 48 fF estimate of the drivers' n-well on VWWL, while
+  the macro's netlists had none, so the macro's line peaked 17 mV higher (1.326 against
+  1.308 V at tt). The estimate moved into cells/wireload16.spice, which every bench
+  with the rail includes, and out of the booster benches.
+
+With both, the model agrees within 0.04 to 0.11 sigma at the five corners (signoff sim
+of writability, extracted cut). The macro's writability did not move by more than the
+0.1 sigma step: 9.1, 9.0, 8.2, 8.7 and 7.6 sigma at tt, ss, ff, sf and fs.
+
+Node capacitance read from a metastable cell
+--------------------------------------------
+
+The first capacitance deck probed Q with both cell nodes free. The operating point
+settled with both at 0.54 V, where the inverters' gain multiplies the coupling, and read
+24 fF on Q against 2.03 fF. .nodeset did not hold the state through ngspice's gmin
+stepping. The deck now holds the other node with a source and uses a second copy of
+the cell for QB. With the precharge off, the cross-coupled keeper latched on the
+lines' leakage at fs and read 16.2 fF on WBL against 12.7 fF elsewhere, so the deck
+keeps the precharge on.
+
+Shaped pulses lost the rail's drop
+----------------------------------
+
+The model cuts the code 31 waveform to a shorter width and moves its falling edge. The
+booster's rail drops about 80 mV once the pulse generator's output falls, some 100 ps
+before the driver pulls the line, and the first rule (the last local maximum before the
+half-VDD fall) started the edge after that drop, so a shaped code 3 pulse stayed at the
+full boost until its fall. The edge now starts where the pulse generator's output falls
+through 0.9 VDD in the same run.

@@ -135,12 +135,19 @@ module tb_ctrl;
   endtask
 
   // CASES
-  int pass_codes [7] = '{0, 1, 7, 15, 30, 31, NEVER};
+  // The model's smallest passing code at each corner, then the ends of the range.
+  `include "fossa_model_codes.svh"
+
+  int edge_codes [7] = '{0, 1, 7, 15, 30, 31, NEVER};
 
   initial begin
     noise_on = 1'b1;
-    foreach (pass_codes[i])
-      run_case(pass_codes[i]);
+    for (int corner = 0; corner < MODEL_CORNERS; corner++) begin
+      $display("model pass code %0d at %s", model_pass_code(corner), model_corner(corner));
+      run_case(model_pass_code(corner));
+    end
+    foreach (edge_codes[i])
+      run_case(edge_codes[i]);
 
     if (passed + failed == 0)
       failed = 1;

@@ -22,7 +22,7 @@ def run_bench(project, work):
 
 
 def copy_project(target):
-    for folder in ("rtl", "tb"):
+    for folder in ("rtl", "tb", "model"):
         shutil.copytree(ROOT / folder, target / folder)
     shutil.copy(ROOT / "Makefile", target / "Makefile")
 

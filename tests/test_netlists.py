@@ -75,12 +75,15 @@ def test_load_cells_are_three_kit_devices_on_their_own_lines(build, places):
 
 
 def test_wire_loads_are_line_resistance_and_the_rail():
-    # the extracted array carries every drawn line's capacitance
+    # the extracted array carries every drawn line's capacitance; the rail and the
+    # drivers' n-well on it are not drawn
     text = gen_netlists.wire_loads()
     elements = [line.split() for line in text.splitlines() if line[:1] in ("r", "c")]
     resistors = [fields for fields in elements if fields[0].startswith("r")]
     capacitors = [fields for fields in elements if fields[0].startswith("c")]
-    assert len(resistors) == 5 * 16 and [fields[:3] for fields in capacitors] == [["cvwwl", "vwwl", "vss"]]
+    assert len(resistors) == 5 * 16
+    assert [fields[:4] for fields in capacitors] == [["cvwwl", "vwwl", "vss", "10.0f"],
+                                                      ["cnwell", "vwwl", "vss", "48.0f"]]
     values = {fields[0]: float(fields[3]) for fields in resistors}
     # 69.58 um of Metal3 and 26 um of Metal2 at 0.515 ohm a um
     assert values["rwwl15"] == pytest.approx(35.8) and values["rrwl0"] == pytest.approx(35.8)
