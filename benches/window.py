@@ -4,7 +4,6 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -291,7 +290,7 @@ def axis_sweep(axis):
 def table_deck(header, netlist_text, vdd):
     core = writability.core_devices("\n".join(cell_lines(netlist_text)))
     blocks = [writability.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
-    lines = [f"* fossa device tables for the window model", f".include {header}", *blocks,
+    lines = ["* fossa device tables for the window model", f".include {header}", *blocks,
              "vsupply vdd 0 {vdd}"]
     commands = []
     for role in writability.CELL_DEVICES:

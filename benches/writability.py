@@ -13,23 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fossa_measure  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "model"))
-from fossa_model import ModelError  # noqa: E402
+from fossa_model import CORE, ModelError, gate_offsets  # noqa: E402
 
-# Local Vth sigma of sg13_lv, sg13g2_moslv_mismatch.lib: A_VT / sqrt(W L)
-A_VT_MV_UM = {"n": 3.9, "p": 2.2}
-CELL_DEVICES = ("pul", "pur", "pdl", "pdr", "pgl", "pgr")
-
-# SKEW DIRECTIONS
-# +1 makes a device stronger, -1 weaker (Kim et al., Variation-Aware Static and
-# Dynamic Writability Analysis, Section III.B). A write of 1 raises Q from 0, and
-# so does the flip of a half-selected cell that holds 0. The 0 cases mirror them.
-DIRECTIONS = {
-    "write1": {"pgl": -1, "pgr": -1, "pdl": +1, "pul": -1, "pdr": -1, "pur": +1},
-    "half1": {"pgl": +1, "pgr": -1, "pdl": -1, "pul": +1, "pur": -1, "pdr": +1},
-}
-MIRROR = {"pgl": "pgr", "pgr": "pgl", "pdl": "pdr", "pdr": "pdl", "pul": "pur", "pur": "pul"}
-DIRECTIONS["write0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["write1"].items()}
-DIRECTIONS["half0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["half1"].items()}
+CELL_DEVICES = CORE
 
 # Each case: value the critical cell (row 15, column 15) holds before the write
 # cycle, the group and word written, and the value it must hold afterwards.
@@ -206,24 +192,6 @@ def micron(text):
         raise BenchError(f"size {text} not understood")
     value = float(match.group(1))
     return value if match.group(2) else value * 1e6
-
-
-def sigma_volts(polarity, width_um, length_um):
-    return A_VT_MV_UM[polarity] / (width_um * length_um) ** 0.5 * 1e-3
-
-
-def gate_offsets(sizes, case, k):
-    """Series gate offset of each device, in volts, for skew k sigma.
-
-    A stronger NMOS sees its gate raised by its Vth shift, a stronger PMOS sees
-    its gate lowered, and the opposite for a weaker device.
-    """
-    offsets = {}
-    for name, sign in DIRECTIONS[case].items():
-        polarity, width, length = sizes[name]
-        shift = k * sigma_volts(polarity, width, length)
-        offsets[name] = sign * shift if polarity == "n" else -sign * shift
-    return offsets
 
 
 # SEARCH
@@ -650,6 +618,8 @@ def main(argv=None):
     parser.add_argument("--logic-delay", type=float, default=LOGIC_DELAY,
                         help="output delay of the d_cosim instance in seconds")
     options = parser.parse_args(argv)
+    # window imports this file as a module of its own, so its BenchError is another class
+    import window
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -668,7 +638,6 @@ def main(argv=None):
             return 0
 
         # the window model at the same code, from its own block simulations in this run
-        import window
         _, model_sigma = window.model_run(folder, header, netlist_path, netlist, vdd, code,
                                           report=lambda line: print(line, flush=True))
 
@@ -679,7 +648,7 @@ def main(argv=None):
         sigma, _ = writability(limits)
         print(f"sigma = {sigma:.2f}")
         print(f"model_error_sigma = {abs(model_sigma - sigma):.2f}")
-    except (BenchError, fossa_measure.MeasureError, ModelError) as error:
+    except (BenchError, window.BenchError, fossa_measure.MeasureError, ModelError) as error:
         print(f"writability: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,12 +4,13 @@ Fossa datasheet
 Fossa is a 64-word by 4-bit 8T SRAM macro on IHP SG13G2 sg13_lv devices, with a
 16 by 16 array in 4-way column interleave and one shared bootstrapped write word line.
 Its pulse code is set at start-up by the controller's search. The bit-cell array and
-its cut are drawn (layout/array.py), and the macro's benches simulate their extracted
+its cuts are drawn (layout/array.py), and the macro's benches simulate their extracted
 netlists (capacitance only) with the schematics of the periphery, while
 cells/wireload16.spice adds the resistance of the drawn lines and the capacitance of the
-VWWL rail, which is not drawn. A figure marked "extracted array" comes from such a run;
-one marked "schematic" comes from an earlier run with the schematic array and estimated
-wire loads, named with it.
+VWWL rail and the drivers' n-well, which are not drawn. Each figure below names its
+source: "extracted" for such a run, "schematic" for an earlier run with the schematic
+array and estimated wire loads, and "model" for model/fossa_model.py on its block
+simulations.
 
 Operation
 ---------
@@ -24,7 +25,7 @@ a binary-weighted bank of cap_cmim capacitors on that node, and the pulse ends w
 node crosses half the supply, so each code adds about 60 ps at tt. The booster releases
 the VWWL precharge and kicks its capacitor four gates after the pulse starts, when the
 extracted word line has charged to 0.8 to 0.95 of VDD, so every write is boosted, code 0
-included.
+included. When the pulse ends the rail drops first, and the line about 100 ps later.
 
 After RST_N rises the controller probes code 31 with a write and read of 0101 and
 1010 at word 63 (row 15, group 3, which holds the far column), then bisects in five
@@ -35,14 +36,54 @@ cycle after the last probe counts it, so READY rises 26 cycles after RST_N. FAIL
 six cycles after RST_N if code 31 misses, and the user port is then still enabled at
 code 31.
 
-Figures
--------
+Ports
+-----
 
-The figures below come from the clean-clone CI run of cc332d4, one column a corner: the
-extracted array (function, wwl and boost), the extracted cut (writability, read) and the
-extracted row cut (half-select), each with the periphery's schematics. The last column
-gives the worst figure of the CI run of 155bb4d, on the schematic array with estimated
-wire loads, before the booster was resized for the extracted word line.
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - CLK
+     - in
+     - 10 ns period, 50 % duty
+   * - RST_N
+     - in
+     - the start-up search runs after it rises
+   * - A[5:0]
+     - in
+     - A[5:2] row, A[1:0] column group
+   * - D[3:0]
+     - in
+     - write data
+   * - WE, RE
+     - in
+     - write or read, WE wins when both are high
+   * - Q[3:0]
+     - out
+     - read data, held until the next read
+   * - READY
+     - out
+     - search done, user port live
+   * - FAIL
+     - out
+     - no code wrote the built-in word
+   * - CODE[4:0]
+     - out
+     - pulse code in use
+   * - VDD, VSS
+     - supply
+     - one supply, 1.08 to 1.32 V
+
+Timing
+------
+
+The write pulse T_WL is the width of the far end of word line 15 through half the
+supply. T_WL(0) and the step are from the word-line block of the window bench (signoff
+sim of window_curves at each corner, ``make window``, extracted cut), T_WL(31) from the
+booster bench and the read access from the read bench, both in the clean-clone CI run of
+593ef80 (extracted cut).
 
 .. list-table::
    :header-rows: 1
@@ -53,87 +94,214 @@ wire loads, before the booster was resized for the extracted word line.
      - ff 1.32 V 85 C
      - sf 1.08 V -40 C
      - fs 1.08 V 85 C
-     - Schematic, 155bb4d
-   * - Code set by the search
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
-   * - Pattern bits missed
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Read access (ns)
-     - 1.26
-     - 2.05
-     - 0.91
-     - 1.64
-     - 1.63
-     - 1.76 at ss
-   * - WWL peak at code 31 (V)
-     - 1.326
-     - 1.205
-     - 1.450
-     - 1.192
-     - 1.209
-     - 1.428 at ff
-   * - WWL before the kick at code 31 (V)
-     - 1.022
-     - 1.013
-     - 1.029
-     - 0.993
-     - 0.907
-     - 0.974 at fs
-   * - WWL peak above VDD at code 0 (mV)
-     - 45
-     - 55
-     - 59
-     - 51
-     - 61
-     - 68 at sf
-   * - Kick after the WWL's half-supply point at code 0 (ps)
-     - 69
-     - 137
-     - 39
-     - 98
-     - 87
-     - not printed then
-   * - VWWL droop over the pulse (mV)
-     - 2.5
-     - 1.8
-     - 6.9
-     - 1.6
-     - 3.7
-     - 5.9 at ff
+   * - T_WL(0) (ps)
+     - 316
+     - 443
+     - 260
+     - 358
+     - 436
+   * - Mean step, codes 0 to 31 (ps)
+     - 59.9
+     - 77.4
+     - 59.5
+     - 60.9
+     - 91.1
    * - T_WL(31) (ns)
      - 2.17
      - 2.83
      - 2.10
      - 2.24
      - 3.25
-     - 3.28 at fs
-   * - Writability, smaller limit (sigma)
-     - 9.1
-     - 8.9
-     - 8.2
-     - 8.6
-     - 7.6
-     - 6.8 at fs
+   * - Read access, CLK rising to Q at 50 % (ns)
+     - 1.26
+     - 2.05
+     - 0.91
+     - 1.64
+     - 1.63
 
-In every writability run the half-select limit binds (k_half1 as printed above, k_half0
-9.7, 9.7, 8.3, 8.9 and 8.3 sigma), and the write cases passed at the same skew, a floor of
-their own limits. Write energy is 1.105 pJ a word at tt at code 3, the code that the
-search sets (limit 1 pJ), and the idle leakage is 3.19 nA a bit at ff_1p32V_85C with the
-clock stopped low (818 nA), the worst of three stopped states (limit 2 nA), both from
-supply current in transients of the whole macro with the extracted array. In the
-half-select run on the extracted row cut (30 samples each at fs and ff, longest code) no
-cell flipped, and the half-selected cells stayed 0.334 V (fs) and 0.406 V (ff) or more
-from mid-supply (0.316 V and 0.382 V on the schematic in the CI run of 155bb4d).
+The read of 0 is the slow one at every corner (0.54 ns for a 1 at ss). The search takes
+26 cycles from RST_N to READY, and every write event ends inside the high phase, since
+T_WL(31) is at most 3.25 ns.
+
+Figures
+-------
+
+Every row of the specification and the project's own rows, from the clean-clone CI run
+of 593ef80 (``.ci/run``, ``signoff run`` of both configurations), one column a corner.
+A dash is a corner at which the row is not run. The worst figure of the CI run of
+155bb4d, on the schematic array with estimated wire loads, is given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt 1.20 V 25 C
+     - ss 1.08 V -40 C
+     - ff 1.32 V 85 C
+     - sf 1.08 V -40 C
+     - fs 1.08 V 85 C
+     - Source
+   * - function_typ, function: bits missed (0), code set
+     - 0, code 3
+     - 0, code 3
+     - 0, code 3
+     - 0, code 3
+     - 0, code 3
+     - extracted array; schematic 0 bits, code 3
+   * - function_row_share: bits missed (0, own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - wwl_peak: WWL peak at code 31 (at most 1.5 V)
+     - 1.326
+     - 1.205
+     - 1.450
+     - 1.192
+     - 1.209
+     - extracted cut as the line load; schematic 1.428 at ff
+   * - boost_code0: WWL above VDD at code 0 (at least 30 mV, own row)
+     - 45.2
+     - 55.5
+     - 59.1
+     - 51.1
+     - 61.4
+     - extracted cut as the line load; rows at sf and ss; schematic 68.4 at sf
+   * - writability: smaller limit (at least 3.5 sigma, stretch 4.5)
+     - 9.1
+     - 9.0
+     - 8.2
+     - 8.7
+     - 7.6
+     - extracted cut; half1 binds at every corner; schematic 6.8 at fs
+   * - k_half0, as a floor of its own limit (sigma)
+     - 9.7
+     - 9.7
+     - 8.3
+     - 8.9
+     - 8.3
+     - extracted cut
+   * - Model writability at the searched code (sigma)
+     - 9.02
+     - 8.94
+     - 8.12
+     - 8.59
+     - 7.56
+     - model, block simulations on the extracted cut in the same run
+   * - model_agreement: model less transistors (at most 0.3 sigma)
+     - 0.08
+     - 0.06
+     - 0.08
+     - 0.11
+     - 0.04
+     - model against extracted cut
+   * - model_boost: model's WWL above VDD at its code (at least 30 mV, own row)
+     - \-
+     - 107.3
+     - \-
+     - 95.1
+     - \-
+     - model, word-line block on the extracted cut
+   * - half_select_mc: flips in 30 samples (0), least margin from mid-supply (V)
+     - \-
+     - \-
+     - 0, 0.410
+     - \-
+     - 0, 0.338
+     - extracted row cut, longest code; schematic 0.316 at fs
+   * - read_access (at most 4 ns)
+     - 1.26
+     - 2.05
+     - 0.91
+     - 1.64
+     - 1.63
+     - extracted cut; schematic 1.76 at ss
+   * - leakage (at most 2 nA a bit)
+     - \-
+     - \-
+     - 3.19
+     - \-
+     - \-
+     - extracted array, clock stopped low (818 nA), worst of three stopped states; missed, pending
+   * - write_energy (at most 1 pJ a word)
+     - 1.105
+     - \-
+     - \-
+     - \-
+     - \-
+     - extracted array, code 3; missed, pending
+   * - logic_bench, logic_reset (0 failures, 0 unknown bits)
+     - 0, 0
+     - \-
+     - \-
+     - \-
+     - \-
+     - RTL in Icarus, pass codes from the model
+   * - flow_route (0), flow_slack_slow and flow_slack_fast (at least 0 ns)
+     - 0; 0.0725 and 0.127 ns
+     - \-
+     - \-
+     - \-
+     - \-
+     - stock ORFS flow, kit's slow and fast Liberty with a 5 % derate
+   * - array_leakage, fossa_array (at most 2 nA a bit)
+     - \-
+     - \-
+     - 1.69
+     - \-
+     - \-
+     - extracted array alone, checkerboard, SIGNOFF PASS
+
+The booster bench also prints the WWL just before the kick at code 31 (1.02 V at tt,
+1.01 V at ss, 1.03 V at ff, 0.99 V at sf and 0.91 V at fs), the kick 39 (ff) to 137 ps
+(ss) after the line's half-supply point, and the rail droop over T_WL(31) (6.9 mV at ff).
+The planted faults are caught in the same CI run: long_kick_delay leaves 13.3 and 14.3 mV
+of boost at code 0 (sf, ss), small_bootstrap_cap leaves the model's word line 3.9 and
+5.0 mV above VDD at its code and the model's writability at 7.41 and 7.47 sigma,
+write-limited, and early_compare fails 380 checks of the logic bench.
+
+Write window
+------------
+
+.. figure:: window_tcrit.png
+
+   T_crit against k for the four cases at each corner, the model (lines) against the
+   one-cell block simulation (points) at k = 0, 3.5, 4.5 and 8, with T_WL at the code
+   the model predicts (``make window``, extracted critical cell, schematic periphery).
+
+The model gives T_crit,write(k) for both data values and T_crit,half(k) for both stored
+values (doc/write_window.rst). At every corner the nominal cell writes in 71 to 204 ps,
+so T_WL(0) exceeds it, c_min is 0 and the search sets code 3, the margin. The write limit
+at code 3 is 9.89 sigma (sf) or more in the model, and the half-select limit binds,
+static in the pulse: a half-selected cell that survives the first 300 ps of
+its pulse does not flip later. The static limits of the cell block are 7.56 (fs) to
+9.02 (tt) sigma for a stored 0 and 8.46 to 9.92 for a stored 1.
+
+Waveforms and leakage
+---------------------
+
+.. figure:: wwl_code0_31.png
+
+   The selected word line at its far end, the VWWL rail and the pulse generator's
+   output in the code 0 and code 31 writes of the booster bench at ff_1p32V_85C and
+   sf_1p08V_m40C (``make plots``, extracted cut as the line load).
+
+.. figure:: read_waveform.png
+
+   CLK and Q3 in a read of 0 and a read of 1 from the critical cell at ss_1p08V_m40C
+   (``make plots``, read bench, extracted cut).
+
+.. figure:: leakage_by_block.png
+
+   Idle current by block with the clock stopped low at ff_1p32V_85C, 810 nA in all
+   (``make plots``, budget bench, extracted array; doc/budget.rst).
+
+The three plots were made on the tree of 860630d, before the drivers' n-well estimate
+moved into cells/wireload16.spice. The booster bench carried the same estimate itself,
+so its waveforms are unchanged, the read path does not touch VWWL, and the idle current
+moves by 0.04 nA.
 
 Code across extremes
 --------------------
@@ -210,48 +378,6 @@ The off currents behind these choices were taken at ff_1p32V_85C with the device
 (drain at 1.32 V, gate off). At W = 0.15 um a minimum-length NMOS leaks 0.53 nA, at
 0.20 um 0.43 nA and at 0.30 um 0.53 nA again, and at L = 0.5 um it leaks 5.5 nA. A
 0.15 um PMOS leaks 0.71 nA at L = 0.13 um, 0.43 nA at 0.20 um and 0.24 nA at 0.30 um.
-
-The figures below are from the cell in this section, on the schematic with the estimated
-wire loads. Each comes from ``signoff sim signoff/fossa.toml BENCH`` with the bench named,
-run before the third-attempt periphery and the RBL keepers were merged. The Figures
-section above gives the CI run of the merged design.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Run
-   * - Critical write pulse, nominal cell, rail at VDD
-     - 133 ps at ss, 111 ps at sf, 74 ps at tt (doc/write_window.rst)
-     - cell_write
-   * - Code set by the search
-     - 3 (c_min 0) at ss, sf and fs
-     - writability
-   * - Writability, smaller limit (sigma)
-     - 8.5 at ss, 8.1 at sf, 6.7 at fs (k_half sets all three; k_write 11.3, 11.2 and 12.8; first cell 11.2 at fs)
-     - writability
-   * - Half-select flips, margin from mid-supply
-     - 0 flips in 30 samples at fs and 30 at ff; at least 0.318 V (fs) and 0.380 V (ff) (first cell 0.383 V and 0.448 V)
-     - ``signoff run signoff/fossa.toml --only =spec --items=half_select_mc``
-   * - Read access
-     - 1.55 ns at ss_1p08V_m40C (first cell 1.52 ns)
-     - read
-   * - Boost at code 0, WWL peak at code 31
-     - 82.7 mV above VDD, 1.172 V, at sf_1p08V_m40C (first cell 70 mV, 1.162 V)
-     - booster
-   * - Pattern bits missed, code set
-     - 0 bits, code 3, at tt_1p20V_25C
-     - function
-   * - Write energy (bench writes at code 16)
-     - 1.22 pJ a word at tt_1p20V_25C (first cell 1.33 pJ, limit 1 pJ)
-     - write_energy
-   * - Macro idle leakage
-     - 5.10 nA a bit, 1.31 uA in all, at ff_1p32V_85C (first cell 5.72 nA, limit 2 nA)
-     - leakage
-
-The search still lands on code 0, so the code in use is the margin alone.
-doc/write_window.rst sets T_WL(code) against the cell's critical pulse at each corner.
 
 Array layout
 ------------

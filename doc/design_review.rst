@@ -86,10 +86,12 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks
      - The model is anchored at k = 0 by a one-cell simulation at the same corner
        and takes only its slope from device sensitivities.
-     - model_agreement at five corners (exists): model/fossa_model.py anchors
-       T_crit,write(0) and the static half-select limit on a one-cell block simulation at
-       the corner and takes the slope in k from a charge balance of device tables from
-       the same run; tests/test_model.py (exists)
+     - model_agreement at five corners (exists, 0.04 to 0.11 sigma in the CI run of
+       593ef80, extracted cut): model/fossa_model.py anchors T_crit,write(0) and the
+       static half-select limit on a one-cell block simulation at the corner and takes
+       the slope in k from a charge balance of device tables from the same run, within
+       4.2 % of the block's T_crit,write up to k = 8 (make window, doc/write_window.rst);
+       tests/test_model.py (exists)
    * - 10
      - The code is set once at start-up. A die that leaves reset hot at high
        supply and then cools to -40 C at 1.08 V writes with a code that was right
@@ -165,12 +167,12 @@ Each row names the run or test that covers it and whether that exists yet.
      - A model fault aimed at the writability bench reruns a 20 to 40 minute bench at five corners.
      - costs CI time
      - Aim it at a short bench of the model's own. The window bench (benches/window.py) runs only the model's block simulations, about 1.4 minutes a corner, and its own row model_boost holds the model's word-line level at its code at least 30 mV above VDD at sf and ss. The writability bench, which also prints model_error_sigma, is never rerun by a fault.
-     - the planted fault tests/faults/booster_small_bootstrap_cap.patch, a bootstrap capacitor of a tenth of its area, on model_boost (exists)
+     - the planted fault tests/faults/booster_small_bootstrap_cap.patch, a bootstrap capacitor of a tenth of its area, on model_boost (exists; the model's word line 3.9 mV above VDD at sf and 5.0 mV at ss with it, against 95.1 and 107.3 mV, in the CI run of 593ef80)
    * - 22
      - CI costs about 320 CPU-minutes, which a 2-core machine finishes in about 160 minutes against the 2-hour limit. The five function runs (about 25 minutes each), the five writability runs and the 60 half-select samples are most of it.
      - blocks landing on a small machine
      - Cycles, devices and tolerances are cut where a figure allows: a search probe of four cycles with both reads registered (READY after 26 cycles, not 31), a half-select row without the read-out and its idle cycle, the read bench at reltol 1e-3, a writability search that resolves only the smallest case, and 402 fewer devices from the ramp pulse generator and the leaner timing block. The per-cycle cost is set by the device count. Looser tolerances on the decks that carry the controller (xtrtol 7, or chgtol 1e-13 before or after the supply ramp) halved a run but stopped two of five function runs with "timestep too small", and reltol 1e-3 on the skew trials raised the fs limit by 0.3 sigma, so none of those was kept (doc/failures.rst). The load cells of the cut and the row were then one kit device with m copies a column, the kit's exact multiplier (the cut 1,309 devices against 2,149), and the function deck runs at xtrtol 3, which passed at all five corners in about 60 % of the time. With the cuts drawn and extracted (case 24) each load cell is its three drawn devices again (fossa_cut 1,928 devices, fossa_row 1,613); the half-select bench keeps the row cut, the writability bench tries the half cases first, and the booster bench runs at a 10 ps step limit.
-     - doc/timing.rst, CI wall and CPU time (exists, 159.6 CPU-minutes and 1,605 s in the clean-clone CI run of cc332d4 on the extracted array, within the budget; 120.6 CPU-minutes at 155bb4d on the schematic with lumped loads, 219 at 5425d06, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
+     - doc/timing.rst, CI wall and CPU time (exists, 177.6 CPU-minutes and 1,752 s in the clean-clone CI run of 593ef80 with the window model, 159.6 and 1,605 s at cc332d4 on the extracted array, within the budget; 120.6 CPU-minutes at 155bb4d on the schematic with lumped loads, 219 at 5425d06, 348 before); tests/test_netlists.py checks that every line of the cut and the row carries sixteen cells
    * - 23
      - The pulse generator moved from 31 thermometer-enabled delay cells (391 devices, 209 nA at ff with the clock low) to one ramp on a binary cap_cmim bank (31 devices, 23 nA, both in benches/pulse_gen.sp, schematic). A ramp can lose monotonic order at a carry, and the kit's MIM corner runs against its transistor corner, so at fs T_WL(31) is 3.22 ns and the steps reach 116 ps (benches/pulse_gen.sp, schematic, before the base capacitor grew; the CI run of dd9f449 gives 3.28 ns at fs in the booster bench).
      - costs margin
@@ -180,9 +182,9 @@ Each row names the run or test that covers it and whether that exists yet.
      - The macro's benches took each word line at the 9 fF of wiring that cells/wireload16.spice estimated; the drawn array gives 33 fF (13 fF of it to the row's own RWL). On the extracted line the booster kicked while the line's far end stood at 0.6 to 0.7 of VDD, the line took the boost back from the released rail, and boost_code0 read -27 mV at sf and -16 mV at ss, against at least 30 mV (signoff sim of booster on the extracted cut).
      - blocks
      - The macro's benches simulate the extracted array and its cuts, drawn by layout/array.py from the array's geometry, and cells/wireload16.spice keeps only the lines' resistance and the VWWL rail. The kick now waits four gates, the capacitor is 5.6 um square (about 46 fF) and the rail's precharge device 16 um (doc/failures.rst, Booster lost its boost on the extracted word line). The skew bench finds the critical cell's six write-core devices by their nets in the flat extracted netlist.
-     - booster on the extracted cut at five corners (exists; boost_code0 51.1 mV at sf and 55.5 mV at ss, wwl_peak 1.450 V at ff, CI runs of 507c4f0 and cc332d4); the planted fault tests/faults/booster_long_kick_delay.patch (exists, boost_code0 13.3 mV at sf with it, signoff sim on a patched copy); tests/test_writability.py finds the six devices in a flat extracted case and refuses a missing, extra or misplaced one (exists); DRC and LVS of the array and both cuts in signoff/fossa_array.toml (exists)
+     - booster on the extracted cut at five corners (exists; boost_code0 51.1 mV at sf and 55.5 mV at ss, wwl_peak 1.450 V at ff, CI runs of 507c4f0 and cc332d4); the planted fault tests/faults/booster_long_kick_delay.patch (exists, boost_code0 13.3 mV at sf with it, signoff sim on a patched copy and the CI run of 593ef80); tests/test_writability.py finds the six devices in a flat extracted case and refuses a missing, extra or misplaced one (exists); DRC and LVS of the array and both cuts in signoff/fossa_array.toml (exists)
    * - 25
      - The booster benches carried a 48 fF estimate of the sixteen drivers' n-well on VWWL, but the macro's netlists did not, so the macro's word line peaked 17 mV higher than the block that sizes the booster and feeds the model (1.326 against 1.308 V at tt, code 3). With its word-line block's bit lines also tied to VDD, the model's half-select anchor sat 0.12 to 0.18 sigma below the cut.
      - costs margin
      - The n-well estimate is part of cells/wireload16.spice, which the macro, its cuts and every booster bench include, and the word-line block writes 0101 to group 0 through every column's precharge and write driver (doc/failures.rst, Window model's half-select limit low against the cut).
-     - writability and model_agreement at five corners on the extracted cut (exists); booster and model_boost (exists); tests/test_netlists.py (exists)
+     - writability and model_agreement at five corners on the extracted cut (exists; 9.1, 9.0, 8.2, 8.7 and 7.6 sigma at tt, ss, ff, sf and fs, the model within 0.04 to 0.11 sigma, CI run of 593ef80); booster and model_boost (exists); tests/test_netlists.py (exists)

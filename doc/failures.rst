@@ -662,8 +662,9 @@ things differed between the word-line block and the macro:
   with the rail includes, and out of the booster benches.
 
 With both, the model agrees within 0.04 to 0.11 sigma at the five corners (signoff sim
-of writability, extracted cut). The macro's writability did not move by more than the
-0.1 sigma step: 9.1, 9.0, 8.2, 8.7 and 7.6 sigma at tt, ss, ff, sf and fs.
+of writability before the commit, and the clean-clone CI run of 593ef80, extracted cut).
+The macro's writability moved by no more than the 0.1 sigma step: 9.1, 9.0, 8.2, 8.7 and
+7.6 sigma at tt, ss, ff, sf and fs, against 9.1, 8.9, 8.2, 8.6 and 7.6 before.
 
 Node capacitance read from a metastable cell
 --------------------------------------------

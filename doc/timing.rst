@@ -98,10 +98,11 @@ tests/test_writability.py takes 17 against 30 cycles).
 Bench costs
 -----------
 
-The times below are the wall times of each run in the clean-clone CI run of cc332d4 (8
+The times below are the wall times of each run in the clean-clone CI run of 593ef80 (8
 cores, each run on one core, eight runs at a time on an otherwise quiet machine), so they
 are upper bounds of the single-core CPU time. That tree simulates the extracted array and
-cuts and gives the function and search decks a 0.2 ns step limit. A bench's ``minutes``
+cuts, gives the function and search decks a 0.2 ns step limit and runs the window model
+in the writability bench. A bench's ``minutes``
 in its configuration is at least twice its figure here, and a sample of halfselect is
 one run.
 
@@ -113,31 +114,36 @@ one run.
      - Runs in CI
      - ``minutes``
    * - function (whole macro, extracted array)
-     - 13.9 to 15.0
+     - 14.3 to 15.7
      - 5 corners
      - 32
-   * - writability (search of about 4.5 min, then 16 to 17 skew cycles, extracted cut)
-     - 7.7 to 8.2
+   * - writability (search of about 4.5 min, the window model's block simulations and
+       charge balance 1.2 to 1.4 min, then 16 to 19 skew cycles, extracted cut)
+     - 9.0 to 9.7
      - 5 corners
      - 20
+   * - window (the model's block simulations and charge balance alone)
+     - 1.20 to 1.31
+     - sf and ss, and the planted fault at both
+     - 3
    * - halfselect, one sample (extracted row cut)
-     - 0.43 to 0.58 (29.9 for all 60)
+     - 0.43 to 0.66 (31.0 for all 60)
      - 30 samples at 2 corners
      - 3
    * - read (extracted cut)
-     - 0.79 to 0.87
+     - 0.83 to 0.93
      - 5 corners
      - 5
    * - booster (codes 31, 0 and 31, extracted cut as the line load)
-     - 0.91 to 0.99
+     - 0.90 to 0.97
      - 5 corners, and the planted fault at 2
      - 5
    * - leakage (benches/leakage.sp, three stopped states of 10 us)
-     - 1.3
+     - 1.2
      - ff_1p32V_85C
      - 10
    * - write_energy (search on the cut, then the whole-macro write)
-     - 5.6
+     - 5.9
      - tt_1p20V_25C
      - 20
    * - flow (stock ORFS flow of the controller)
@@ -153,8 +159,10 @@ The extraction that the macro's benches take (signoff's pex of the array and bot
 capacitance only) costs seconds in each run of signoff/fossa.toml.
 
 The block benches benches/timing_block.sp, benches/pulse_gen.sp,
-benches/pulse_gen_mc.sp and benches/cell_write.sp and the split bench benches/budget.py
-(``make budget``, about 18 minutes) feed no row, so ``signoff run`` does not run them.
+benches/pulse_gen_mc.sp and benches/cell_write.sp, the split bench benches/budget.py
+(``make budget``, about 18 minutes) and the model's curves (window_curves, ``make
+window``, 2.1 to 2.6 minutes a corner, five side by side) feed no row, so ``signoff run``
+does not run them.
 benches/timing_block.sp loads the timing block with the macro's periphery
 (cells/timing_loads.spice), so a run takes about 6.3 minutes with two side by side
 (``minutes = 15``), and benches/pulse_gen_mc.sp lumps each word line into 30 fF.
@@ -162,12 +170,15 @@ benches/timing_block.sp loads the timing block with the macro's periphery
 CI
 --
 
-The clean-clone run of ``.ci/run`` at cc332d4, with an empty HOME on 8 cores and nothing
-else running, passed in 1,605 s of wall time and 159.6 CPU-minutes of its children (the
-shell's ``times``, 158.9 user and 0.7 system). fossa ended SIGNOFF OPEN, with only
-pending rows failing, and fossa_array SIGNOFF PASS. The five function runs take 73 of
-those minutes, the five writability runs 40 and the 60 half-select samples 30. A 2-core
-machine would need about 80 minutes.
+The clean-clone run of ``.ci/run`` at 593ef80, with an empty HOME on 8 cores and nothing
+else running, passed in 1,752 s of wall time and 177.6 CPU-minutes of its children (the
+shell's ``times``, 176.8 user and 0.8 system). fossa ended SIGNOFF OPEN, with only the
+pending rows leakage and write_energy failing, and fossa_array SIGNOFF PASS. The five
+function runs take 77 of those minutes, the five writability runs 47, the 60 half-select
+samples 31, the window bench 2.5 and the three planted faults about 4. A 2-core machine
+would need about 90 minutes.
+
+The run at cc332d4, before the window model, passed in 1,605 s and 159.6 CPU-minutes.
 
 The run at 507c4f0, the first on the extracted array, took 1,552 s and 154.6
 CPU-minutes and failed: its function run and writability search at sf_1p08V_m40C stopped

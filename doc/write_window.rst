@@ -9,7 +9,7 @@ corner and the code in use is the margin alone.
 Runs
 ----
 
-All figures here are from the schematic.
+The figures of this section and the next are from the schematic.
 
 - T_WL(code) is the width of word line 15 at its far end through half of VDD, from
   ``signoff sim signoff/fossa.toml pulse_gen --corner CORNER`` (benches/pulse_gen.sp,
@@ -102,3 +102,142 @@ close to zero, which is the static write limit, and writability in sigma would c
 with it. The gap has to be closed from the pulse side instead, with a T_WL(0) below about
 117 ps at ss (483 ps today) and the code 0 kick still inside it. That is a change to the
 pulse generator and the booster, not to the cell.
+
+Window model
+------------
+
+model/fossa_model.py gives the critical pulse of each case against the skew k. It is a
+charge balance of the cell's two nodes and its two write bit lines. The currents come
+from DC tables of the critical cell's own extracted devices, of the column's precharge
+(its keeper) and of its write driver, and the node and line capacitances from a small-
+signal probe, all simulated at the corner. The word line follows the far-end waveform of
+the code 31 write in the word-line block (pulse generator, booster, sixteen drivers and
+the extracted cut's lines, every column's precharge and write driver), cut to the width
+under test with the measured falling edge moved. Each device's skew is an offset on its
+gate, as in the writability bench.
+
+The charge balance alone sets only the slope in k. Two figures of a one-cell block
+simulation at the corner (the critical cell as drawn, with its extracted capacitors, its
+lines, the column's precharge and write driver and the fifteen other access devices of
+the column) anchor it:
+
+- T_crit,write(0) for each data value, and the model's write pulse is the charge
+  balance's scaled by their ratio;
+- the half-select limit under the whole code 31 pulse for each stored value, the static
+  limit, and the model's half-select curve is the charge balance's moved in k by their
+  difference.
+
+T_WL(code) is linear in the code between the block's code 0 and code 31 pulses, and
+c_min is the first code whose pulse reaches the larger T_crit,write(0). Writability is
+the smallest of the four limits at T_WL(code). The writability bench runs the same
+block simulations and model at the code its search set, and prints model_error_sigma.
+
+Curves
+------
+
+``make window`` runs benches/window.py with ``--curves`` at the five corners (signoff sim
+of window_curves, 2.1 to 2.6 minutes of one core a corner, on the tree of 593ef80) and
+model/window_report.py, which writes doc/window_curves.csv,
+doc/window_tcrit.png and model/fossa_model_codes.svh, the logic bench's pass codes. The
+cell block's T_crit was simulated at k = 0, 3.5, 4.5 and 8 for each case. All figures
+are from the extracted critical cell and cut with the periphery's schematics.
+
+.. list-table:: Model against the cell block, T_crit,write1 (ps)
+   :header-rows: 1
+
+   * - Corner
+     - k = 0
+     - k = 3.5
+     - k = 4.5
+     - k = 8
+   * - tt_1p20V_25C
+     - 114.1 / 114.1
+     - 155.1 / 153.0
+     - 168.3 / 165.5
+     - 223.5 / 218.7
+   * - ss_1p08V_m40C
+     - 203.1 / 204.1
+     - 281.6 / 280.3
+     - 310.2 / 308.0
+     - 478.2 / 481.4
+   * - ff_1p32V_85C
+     - 73.1 / 72.9
+     - 101.3 / 98.8
+     - 110.2 / 106.8
+     - 144.7 / 138.8
+   * - sf_1p08V_m40C
+     - 171.0 / 171.3
+     - 235.7 / 234.2
+     - 259.0 / 257.2
+     - 401.9 / 404.8
+   * - fs_1p08V_85C
+     - 126.8 / 126.9
+     - 181.4 / 178.2
+     - 199.2 / 194.8
+     - 272.8 / 265.1
+
+Each cell gives the model, then the cell block. The write of 0 agrees the same way,
+within 0.4 % at k = 0, 2.8 % at k = 4.5 and 3.5 % at k = 8 (doc/window_curves.csv).
+At k = 8 the charge balance is 2 to 4 % slow at the warm corners and under 1 % fast at
+the cold ones.
+
+No half-selected cell flips within T_WL(31) up to k = 8 in either the model or the cell
+block, except at fs, where the cell holding 0 flips at k = 8 with a 340 ps pulse in the
+block and a 294 ps pulse in the model. Near its static limit the half-select curve is
+steep, 300 to 900 ps wide within half a sigma of the limit, so that 14 % there is about
+0.05 sigma of k. The static limits of the block (half1, half0) are 9.02 and 9.92 sigma
+at tt, 8.90 and 9.48 at ss, 8.14 and 9.34 at ff, 8.56 and 9.12 at sf and 7.56 and 8.46
+at fs.
+
+.. list-table:: Model at the code it predicts
+   :header-rows: 1
+
+   * - Corner
+     - T_WL(0) (ps)
+     - Step (ps)
+     - c_min
+     - Code
+     - Boost at the code (mV)
+     - Writability (sigma)
+   * - tt_1p20V_25C
+     - 316.1
+     - 59.9
+     - 0
+     - 3
+     - 104.9
+     - 9.02, half1
+   * - ss_1p08V_m40C
+     - 443.2
+     - 77.4
+     - 0
+     - 3
+     - 107.3
+     - 8.94, half1
+   * - ff_1p32V_85C
+     - 259.8
+     - 59.5
+     - 0
+     - 3
+     - 107.5
+     - 8.12, half1
+   * - sf_1p08V_m40C
+     - 358.2
+     - 60.9
+     - 0
+     - 3
+     - 95.1
+     - 8.59, half1
+   * - fs_1p08V_85C
+     - 435.7
+     - 91.1
+     - 0
+     - 3
+     - 110.1
+     - 7.56, half1
+
+The model's c_min is 0 at every corner, as the search finds, so the logic bench runs its
+pass-code cases at 0 for each corner besides its range-end cases. T_WL(3) from the
+linear code model is 496 ps at tt, 18 ps shorter than the 514 ps pulse measured on the
+cut in the writability bench, because the steps near code 0 are longer than the
+average over the range. At code 3 the half-select limit is static in both, so the
+difference does not reach the figure.

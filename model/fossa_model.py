@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy
 
@@ -49,38 +48,7 @@ class ModelError(Exception):
     pass
 
 
-# PARAMETERS
-
-def read_parameters(path, names):
-    """Floats from the 'name = value' lines of a block-simulation report.
-
-    Every name asked for must appear exactly once with a finite value.
-    """
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise ModelError(f"no parameter file: {error}") from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        match = re.fullmatch(r"\s*([a-z_0-9]+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ModelError(f"{path}:{number}: line not understood: {line.strip()}")
-        name, value = match.groups()
-        if name in found:
-            raise ModelError(f"{path}:{number}: {name} given twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {name} = {value} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise ModelError(f"{path}:{number}: {name} = {value} is not finite")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in names}
-
+# SKEW
 
 def sigma_volts(polarity, width_um, length_um):
     return A_VT_MV_UM[polarity] / math.sqrt(width_um * length_um) * 1e-3
@@ -415,9 +383,8 @@ class Window:
     def limit(self, case, width):
         self.anchored()
         if case in WRITE_CASES:
-            scaled = width / self.scale[case]
-            if scaled > self.pulse.width:
-                raise ModelError(f"{width * 1e12:.0f} ps is beyond the measured pulse for {case}")
+            # beyond the measured pulse the shaped one keeps the code 31 fall, a floor of the limit
+            scaled = min(width / self.scale[case], self.pulse.width)
             return skew_limit(self.cell, self.pulse, self.sizes, case, scaled)
         return self.shift[case] + skew_limit(self.cell, self.pulse, self.sizes, case, width)
 

@@ -18,33 +18,6 @@ SIZES = {"pul": ("p", 0.15, 0.30), "pur": ("p", 0.15, 0.30), "pdl": ("n", 0.25, 
          "pdr": ("n", 0.25, 0.13), "pgl": ("n", 0.15, 0.13), "pgr": ("n", 0.15, 0.13)}
 
 
-# PARAMETERS
-
-def test_parameters_are_read_by_name(tmp_path):
-    path = tmp_path / "block.txt"
-    path.write_text("# block run\nt_wl0_ps = 316.3\n\nc_q_ff = 2.03\n")
-    assert model.read_parameters(path, ["c_q_ff", "t_wl0_ps"]) == {"c_q_ff": 2.03, "t_wl0_ps": 316.3}
-
-
-@pytest.mark.parametrize("text, message", [
-    ("t_wl0_ps = 316.3\n", "no c_q_ff"),
-    ("t_wl0_ps = 316.3\nc_q_ff = two\n", "not a number"),
-    ("t_wl0_ps = 316.3\nc_q_ff 2.03\n", "not understood"),
-    ("t_wl0_ps = 316.3\nc_q_ff = 2.03\nc_q_ff = 2.04\n", "twice"),
-    ("t_wl0_ps = nan\nc_q_ff = 2.03\n", "not finite"),
-])
-def test_missing_or_garbled_parameters_fail(tmp_path, text, message):
-    path = tmp_path / "block.txt"
-    path.write_text(text)
-    with pytest.raises(model.ModelError, match=message):
-        model.read_parameters(path, ["t_wl0_ps", "c_q_ff"])
-
-
-def test_a_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(model.ModelError, match="no parameter file"):
-        model.read_parameters(tmp_path / "none.txt", ["t_wl0_ps"])
-
-
 # SKEW
 
 def test_gate_offsets_follow_the_case_directions():
@@ -127,6 +100,18 @@ def test_a_table_interpolates_in_every_axis_and_holds_its_edges():
     assert table(numpy.array([0.5]), numpy.array([0.25])) == pytest.approx([1.5])
     assert table(numpy.array([1.5]), numpy.array([0.5])) == pytest.approx([4.0])
     assert table(numpy.array([9.0]), numpy.array([-1.0])) == pytest.approx([4.0])
+
+
+def test_a_cell_without_a_table_or_a_capacitance_fails():
+    cell = known_cell()
+    tables = dict(cell.tables)
+    del tables["keeper"]
+    with pytest.raises(model.ModelError, match="no keeper table"):
+        model.Cell(tables, cell.capacitance, VDD, 0.2e-9)
+    for capacitance in ({"q": 2e-15, "qb": 2e-15, "wbl": 1.0},
+                        {"q": 2e-15, "qb": 0.0, "wbl": 1.0, "wblb": 1.0}):
+        with pytest.raises(model.ModelError, match="capacitance"):
+            model.Cell(cell.tables, capacitance, VDD, 0.2e-9)
 
 
 def test_a_bad_table_fails():

@@ -6,8 +6,10 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import fossa_measure  # noqa: E402
+import fossa_model  # noqa: E402
 import tables  # noqa: E402
 import writability as bench  # noqa: E402
 
@@ -102,8 +104,8 @@ def test_a_schematic_cut_with_a_broken_instance_is_refused():
 # SIGMA AND OFFSETS
 
 def test_sigma_of_each_polarity():
-    assert bench.sigma_volts("n", 0.30, 0.13) == pytest.approx(19.75e-3, rel=1e-3)
-    assert bench.sigma_volts("p", 0.15, 0.20) == pytest.approx(12.70e-3, rel=1e-3)
+    assert fossa_model.sigma_volts("n", 0.30, 0.13) == pytest.approx(19.75e-3, rel=1e-3)
+    assert fossa_model.sigma_volts("p", 0.15, 0.20) == pytest.approx(12.70e-3, rel=1e-3)
 
 
 def test_gate_offsets_at_two_sigma():
@@ -127,25 +129,25 @@ def test_gate_offsets_scale_with_k():
 
 def test_every_case_skews_all_six_devices():
     for case in bench.CASES:
-        assert set(bench.DIRECTIONS[case]) == set(bench.CELL_DEVICES)
-        assert set(bench.DIRECTIONS[case].values()) <= {-1, +1}
+        assert set(fossa_model.DIRECTIONS[case]) == set(bench.CELL_DEVICES)
+        assert set(fossa_model.DIRECTIONS[case].values()) <= {-1, +1}
 
 
 def test_mirror_cases():
-    write0 = bench.DIRECTIONS["write0"]
+    write0 = fossa_model.DIRECTIONS["write0"]
     assert (write0["pgl"], write0["pgr"], write0["pdl"], write0["pdr"], write0["pul"], write0["pur"]) == \
         (-1, -1, -1, +1, +1, -1)
-    half0 = bench.DIRECTIONS["half0"]
+    half0 = fossa_model.DIRECTIONS["half0"]
     assert (half0["pgl"], half0["pgr"], half0["pdl"], half0["pdr"], half0["pul"], half0["pur"]) == \
         (-1, +1, +1, -1, -1, +1)
-    for name, partner in bench.MIRROR.items():
-        assert bench.DIRECTIONS["write0"][partner] == bench.DIRECTIONS["write1"][name]
-        assert bench.DIRECTIONS["half0"][partner] == bench.DIRECTIONS["half1"][name]
+    for name, partner in fossa_model.MIRROR.items():
+        assert fossa_model.DIRECTIONS["write0"][partner] == fossa_model.DIRECTIONS["write1"][name]
+        assert fossa_model.DIRECTIONS["half0"][partner] == fossa_model.DIRECTIONS["half1"][name]
 
 
 def test_write_and_half_select_pull_the_access_device_opposite_ways():
-    assert bench.DIRECTIONS["write1"]["pgl"] == -1
-    assert bench.DIRECTIONS["half1"]["pgl"] == +1
+    assert fossa_model.DIRECTIONS["write1"]["pgl"] == -1
+    assert fossa_model.DIRECTIONS["half1"]["pgl"] == +1
 
 
 def test_mirror_offsets_swap_sides():

@@ -49,7 +49,7 @@ netlists (capacitance only) with the periphery's schematics.
 |---|---|---|
 | Bit cell | cells/bitcell8t.spice | 6T write core, read stack on QB and RWL |
 | Array | cells/array16x16.spice | 256 cells, written by cells/gen_netlists.py |
-| Wire loads | cells/wireload16.spice | estimated resistance of every drawn array line (the extraction is capacitance only) and capacitance of the VWWL rail, written by cells/gen_netlists.py |
+| Wire loads | cells/wireload16.spice | estimated resistance of every drawn array line (the extraction is capacitance only), and capacitance of the VWWL rail and of the drivers' n-well on it, written by cells/gen_netlists.py |
 | Timing | cells/timing.spice | one input latch instanced 17 times, clock phases, write start |
 | Predecoder | cells/predecoder.spice | static 2:4 NAND2 decode of the row address, active-low |
 | Column decoder | cells/column_decoder.spice | 2:4 NAND3 decode with enable and active-high outputs, for the read mux and the write drivers |
@@ -107,12 +107,13 @@ k + 1.
 
 ## Results
 
-Every figure of the macro is taken from the clean-clone CI run of cc332d4 (`.ci/run`,
+Every figure of the macro is taken from the clean-clone CI run of 593ef80 (`.ci/run`,
 `signoff run` of both configurations) unless another run is named. Those runs simulate
 the extracted array and cuts (capacitance only, layout/array.py) with the schematics of
 the periphery, marked "extracted array" below; signoff's own tables call them schematic,
-because the periphery is, although each run's netlist holds the extracted array. The
-model is not built.
+because the periphery is, although each run's netlist holds the extracted array. A
+figure marked "model" comes from model/fossa_model.py on block simulations made in the
+same run (doc/write_window.rst). doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -121,13 +122,14 @@ model is not built.
 | function_row_share (own row) | 0 bits missed | 0 bits | all five | met, extracted array |
 | wwl_peak | at most 1.5 V | 1.450 V | ff_1p32V_85C (worst) | met, extracted array |
 | boost_code0 (own row) | at least 30 mV above VDD | 51.1 mV (55.5 mV at ss) | sf_1p08V_m40C (worst) | met, extracted array |
-| writability | at least 3.5 sigma | 7.6 sigma (9.1 tt, 8.9 ss, 8.2 ff, 8.6 sf), half-select limit binding at every corner | fs_1p08V_85C (worst) | met, extracted cut |
+| writability | at least 3.5 sigma | 7.6 sigma (9.1 tt, 9.0 ss, 8.2 ff, 8.7 sf), half-select limit binding at every corner | fs_1p08V_85C (worst) | met, extracted cut |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
-| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.334 V (fs) and 0.406 V (ff) or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met, extracted row cut |
+| half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.338 V (fs) and 0.410 V (ff) or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met, extracted row cut |
 | read_access | at most 4 ns | 2.052 ns | ss_1p08V_m40C | met, extracted cut |
 | leakage | at most 2 nA a bit | 3.19 nA a bit, the clock stopped low (818 nA), worst of three stopped states | ff_1p32V_85C | missed after three attempts, pending |
 | write_energy | at most 1 pJ a word | 1.105 pJ at code 3, the code the search sets | tt_1p20V_25C | missed after three attempts, pending |
-| model_agreement | within 0.3 sigma | no figure | all five | model not built, pending |
+| model_agreement | within 0.3 sigma | 0.11 sigma (0.08 tt, 0.06 ss, 0.08 ff, 0.04 fs); model writability 7.56 to 9.02 sigma | sf_1p08V_m40C (worst) | met, model against extracted cut |
+| model_boost (own row) | at least 30 mV above VDD | 95.1 mV (107.3 mV at ss), the model's word line at its code | sf_1p08V_m40C (worst) | met, model |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | flow_route | 0 violations | 0 | routed controller | met |
@@ -171,7 +173,10 @@ and the tests are
     make test
 
 Both build what they need first (the generated netlists, the compiled controller and the
-array's GDS). `make budget` splits the idle current at ff_1p32V_85C and the write energy
+array's GDS). `make window` runs the window model's block simulations and curves at the
+five corners (about 12 CPU-minutes) and writes doc/window_curves.csv,
+doc/window_tcrit.png and model/fossa_model_codes.svh, the logic bench's pass codes
+(doc/write_window.rst). `make plots` remakes the datasheet's waveform and leakage plots. `make budget` splits the idle current at ff_1p32V_85C and the write energy
 at tt_1p20V_25C by block (doc/budget.rst), outside CI, in about 20 minutes of one core.
 `make crossings` and `make crossings-logic` run each block's shortest bench at the
 crossings of the supply, temperature, process and MIM ranges and step the controller's
@@ -179,8 +184,8 @@ output delay (doc/crossings.rst), outside CI.
 `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
-configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,605 s and 160
-CPU-minutes on 8 cores in the clean-clone run of cc332d4, within the budget of 200.
+configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,752 s and 178
+CPU-minutes on 8 cores in the clean-clone run of 593ef80, within the budget of 200.
 
 ## Sign-off
 
@@ -203,5 +208,6 @@ built.
 | flow/ | the OpenROAD flow script of the controller |
 | signoff/ | configuration, the copy of the locked limits, pending list |
 | layout/ | the gdstk script of the array and the own measure of LU.b and wide-line space |
+| model/ | the window model, its report script and the pass codes it writes for the logic bench |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, failures, budgets, datasheet, tables and plots |
