@@ -274,9 +274,9 @@ Write window
 The model gives T_crit,write(k) for both data values and T_crit,half(k) for both stored
 values (doc/write_window.rst). At every corner the nominal cell writes in 71 to 204 ps,
 so T_WL(0) exceeds it, c_min is 0 and the search sets code 3, the margin. The write limit
-at code 3 is 9.89 sigma (sf) or more in the model, and the half-select limit binds,
-static in the pulse: a half-selected cell that survives the first 300 ps of
-its pulse does not flip later. The static limits of the cell block are 7.56 (fs) to
+at code 3 is 9.89 sigma (sf) or more in the model, and the half-select limit binds.
+It is nearly static in the pulse: at code 3 the model's limit lies within 0.04 sigma of
+its limit under the whole code 31 pulse at every corner. The static limits of the cell block are 7.56 (fs) to
 9.02 (tt) sigma for a stored 0 and 8.46 to 9.92 for a stored 1.
 
 Waveforms and leakage

@@ -113,7 +113,8 @@ from DC tables of the critical cell's own extracted devices, of the column's pre
 signal probe, all simulated at the corner. The word line follows the far-end waveform of
 the code 31 write in the word-line block (pulse generator, booster, sixteen drivers and
 the extracted cut's lines, every column's precharge and write driver), cut to the width
-under test with the measured falling edge moved. Each device's skew is an offset on its
+under test with the measured falling edge moved. In the cell block that waveform is
+replayed by a source through the drawn line's 35.8 ohm. Each device's skew is an offset on its
 gate, as in the writability bench.
 
 The charge balance alone sets only the slope in k. Two figures of a one-cell block
@@ -183,9 +184,9 @@ the cold ones.
 
 No half-selected cell flips within T_WL(31) up to k = 8 in either the model or the cell
 block, except at fs, where the cell holding 0 flips at k = 8 with a 340 ps pulse in the
-block and a 294 ps pulse in the model. Near its static limit the half-select curve is
-steep, 300 to 900 ps wide within half a sigma of the limit, so that 14 % there is about
-0.05 sigma of k. The static limits of the block (half1, half0) are 9.02 and 9.92 sigma
+block and a 294 ps pulse in the model. Just past its static limit the half-select curve starts
+at 350 ps (fs) to 860 ps (ss, a stored 1) and falls about 200 ps a sigma at fs near
+k = 8, so the 46 ps between model and block there is about 0.2 sigma of k. The static limits of the block (half1, half0) are 9.02 and 9.92 sigma
 at tt, 8.90 and 9.48 at ss, 8.14 and 9.34 at ff, 8.56 and 9.12 at sf and 7.56 and 8.46
 at fs.
 
