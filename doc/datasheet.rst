@@ -25,7 +25,8 @@ a binary-weighted bank of cap_cmim capacitors on that node, and the pulse ends w
 node crosses half the supply, so each code adds about 60 ps at tt. The booster releases
 the VWWL precharge and kicks its capacitor four gates after the pulse starts, when the
 extracted word line has charged to 0.8 to 0.95 of VDD, so every write is boosted, code 0
-included. When the pulse ends the rail drops first, and the line about 100 ps later.
+included. When the pulse ends the rail drops first, and the line about 100 ps later (the
+word-line block of the window bench at tt, extracted cut, ``make window``).
 
 After RST_N rises the controller probes code 31 with a write and read of 0101 and
 1010 at word 63 (row 15, group 3, which holds the far column), then bisects in five
@@ -272,7 +273,8 @@ Write window
    the model predicts (``make window``, extracted critical cell, schematic periphery).
 
 The model gives T_crit,write(k) for both data values and T_crit,half(k) for both stored
-values (doc/write_window.rst). At every corner the nominal cell writes in 71 to 204 ps,
+values (doc/write_window.rst). At every corner the nominal cell writes in 71 to 204 ps (the cell block of
+``make window``, extracted critical cell),
 so T_WL(0) exceeds it, c_min is 0 and the search sets code 3, the margin. The write limit
 at code 3 is 9.89 sigma (sf) or more in the model, and the half-select limit binds.
 It is nearly static in the pulse: at code 3 the model's limit lies within 0.04 sigma of

@@ -671,10 +671,11 @@ Node capacitance read from a metastable cell
 
 The first capacitance deck probed Q with both cell nodes free. The operating point
 settled with both at 0.54 V, where the inverters' gain multiplies the coupling, and read
-24 fF on Q against 2.03 fF. .nodeset did not hold the state through ngspice's gmin
-stepping. The deck now holds the other node with a source and uses a second copy of
-the cell for QB. With the precharge off, the cross-coupled keeper latched on the
-lines' leakage at fs and read 16.2 fF on WBL against 12.7 fF elsewhere, so the deck
+24 fF on Q against 2.03 fF (benches/window.py at tt on the extracted cut, before
+593ef80). .nodeset did not hold the state through ngspice's gmin stepping. The deck now
+holds the other node with a source and uses a second copy of the cell for QB. With the
+precharge off, the cross-coupled keeper latched on the lines' leakage at fs and read
+16.2 fF on WBL against 12.7 fF elsewhere (the same runs at five corners), so the deck
 keeps the precharge on.
 
 Shaped pulses lost the rail's drop
@@ -682,7 +683,8 @@ Shaped pulses lost the rail's drop
 
 The model cuts the code 31 waveform to a shorter width and moves its falling edge. The
 booster's rail drops about 80 mV once the pulse generator's output falls, some 100 ps
-before the driver pulls the line, and the first rule (the last local maximum before the
+before the driver pulls the line (word-line block at tt on the extracted cut, before
+593ef80), and the first rule (the last local maximum before the
 half-VDD fall) started the edge after that drop, so a shaped code 3 pulse stayed at the
 full boost until its fall. The edge now starts where the pulse generator's output falls
 through 0.9 VDD in the same run.

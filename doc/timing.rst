@@ -178,7 +178,11 @@ function runs take 77 of those minutes, the five writability runs 47, the 60 hal
 samples 31, the window bench 2.5 and the three planted faults about 4. A 2-core machine
 would need about 90 minutes.
 
-The run at cc332d4, before the window model, passed in 1,605 s and 159.6 CPU-minutes.
+The clean-clone run at ff8083f, which changes only documents, tests and bench code with
+no effect on a figure, passed in 1,747 s and 180.1 CPU-minutes (179.4 user, 0.7 system)
+with the same verdicts and figures, so the run-to-run spread on this machine is a few
+CPU-minutes. The run at cc332d4, before the window model, passed in 1,605 s and 159.6
+CPU-minutes.
 
 The run at 507c4f0, the first on the extracted array, took 1,552 s and 154.6
 CPU-minutes and failed: its function run and writability search at sf_1p08V_m40C stopped

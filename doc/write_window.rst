@@ -239,6 +239,7 @@ at fs.
 The model's c_min is 0 at every corner, as the search finds, so the logic bench runs its
 pass-code cases at 0 for each corner besides its range-end cases. T_WL(3) from the
 linear code model is 496 ps at tt, 18 ps shorter than the 514 ps pulse measured on the
-cut in the writability bench, because the steps near code 0 are longer than the
-average over the range. At code 3 the half-select limit is static in both, so the
-difference does not reach the figure.
+cut in the skew trials of the writability bench (tt, CI run of 860630d, extracted cut,
+before the n-well estimate moved into the wire loads), because the steps near code 0
+are longer than the average over the range. At code 3 the half-select limit is nearly
+static in both, so the difference does not reach the figure.
