@@ -14,9 +14,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fossa_measure  # noqa: E402
 import fossa_model  # noqa: E402
-import writability  # noqa: E402
-
-BenchError = writability.BenchError
+import critical_cell as critical  # noqa: E402
+from critical_cell import BenchError  # noqa: E402
 
 
 # WORD-LINE BLOCK
@@ -89,7 +88,7 @@ def word_line_deck(header, netlist_path):
 
 def word_line_run(folder, header, netlist_path, vdd):
     """The far-end WWL waveforms of the code 0 and code 31 writes, each from its own window."""
-    writability.run_deck(folder, "word_line", word_line_deck(header, netlist_path))
+    critical.run_deck(folder, "word_line", word_line_deck(header, netlist_path))
     columns, time_name = fossa_measure.read_table(str(folder / "word_line.txt"))
     time = numpy.array(columns[time_name])
     if time[-1] < WORD_LINE_STOP * (1 - 1e-6):
@@ -115,12 +114,17 @@ def word_line_run(folder, header, netlist_path, vdd):
 # column's other fifteen cells, the column's precharge and write driver, and a word
 # line that follows the measured far-end waveform of the word-line block, cut to the
 # width under test. The read word line is low and the read bit line at VDD.
-CELL_NETS = {writability.Q_NET, writability.QB_NET, f"{writability.CRITICAL_NAME}_rmid"}
+CELL_NETS = {critical.Q_NET, critical.QB_NET, f"{critical.CRITICAL_NAME}_rmid"}
 LINES = {"wbl15", "wblb15"}
 KEPT = CELL_NETS | LINES | {"wwl15", "vdd", "vss"}
 TIED = {"rbl15": "vdd", "rwl15": "vss"}
 COLUMN_CELLS = 15
 DRIVE_FROM = 0.3e-9                 # precharge off and write driver on, before the rise
+# The charge balance starts once the precharge has let go. Its gate's edge lifts
+# the floating lines about 20 mV above VDD at tt, so each case takes its line
+# levels at this time from the cell block.
+MODEL_FROM = 0.4e-9
+SAVED = (f"v({critical.Q_NET})", f"v({critical.QB_NET})", "v(wbl15)", "v(wblb15)")
 CELL_STEP = 5e-12
 HIGH = 3.0                          # above any word-line level, so the min() passes the other input
 
@@ -130,14 +134,14 @@ def cell_lines(netlist_text):
 
     A net outside the block is tied to VSS, the read lines to their idle levels.
     """
-    cut = writability.flat_cut(netlist_text).splitlines()
+    cut = critical.flat_cut(netlist_text).splitlines()
     kept = []
     for line in cut[1:-1]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         kind = fields[0][0].lower()
-        if kind == "x" and len(fields) >= 6 and fields[5].lower() in writability.POLARITY:
+        if kind == "x" and len(fields) >= 6 and fields[5].lower() in critical.POLARITY:
             terminals = 4
         elif kind == "c" and len(fields) >= 4:
             terminals = 2
@@ -164,16 +168,6 @@ def column_loads(core):
     return loads
 
 
-def skewed(lines):
-    """Lines with each core device's gate behind its own source vskew<role>."""
-    lines = list(lines)
-    for role, (index, fields, _, _, _) in writability.core_devices("\n".join(lines)).items():
-        gate = f"skew_{role}"
-        lines[index] = " ".join([fields[0], fields[1], gate, *fields[3:]]) + \
-            f"\nvskew{role} {gate} {fields[2]} 0"
-    return lines
-
-
 def pwl_points(time, volts):
     return ", ".join(f"{moment:.6e}, {level:.5f}" for moment, level in zip(time, volts))
 
@@ -196,8 +190,8 @@ def cell_deck(header, netlist_text, pulse, stored):
     are set by alter: vshift (the move of the falling edge in seconds, as volts),
     vwrite, vdata and vskew<role>."""
     block = cell_lines(netlist_text)
-    core = writability.core_devices("\n".join(block))
-    blocks = [writability.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
+    core = critical.core_devices("\n".join(block))
+    blocks = [critical.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
     return "\n".join([
         f"* fossa cell block for the window model, holding {stored}",
         f".include {header}",
@@ -219,10 +213,10 @@ def cell_deck(header, netlist_text, pulse, stored):
         "vshift shift 0 0",
         word_line_source(pulse),
         "rwwl wsource wwl15 35.8",
-        *skewed(block),
+        *critical.gated(block),
         *column_loads(core),
-        f".ic v({writability.Q_NET})={{{stored}*vdd}} v({writability.QB_NET})={{{1 - stored}*vdd}}",
-        f".save v({writability.Q_NET})",
+        f".ic v({critical.Q_NET})={{{stored}*vdd}} v({critical.QB_NET})={{{1 - stored}*vdd}}",
+        ".save " + " ".join(SAVED),
         ".end", ""])
 
 
@@ -230,7 +224,8 @@ class CellBlock:
     """ngspice on the cell block, a session for each stored value and a transient a trial.
 
     In a written case the write driver is on from the start. It fights the
-    precharge until DRIVE_FROM, long before the word line rises.
+    precharge until DRIVE_FROM, long before the word line rises. Every case sets
+    the driver's data as fossa_model.CASES gives it, a half case too.
     """
 
     def __init__(self, folder, header, netlist_text, pulse, sizes, vdd):
@@ -239,32 +234,59 @@ class CellBlock:
         self.trials = 0
         try:
             for stored in (0, 1):
-                self.sessions[stored] = writability.Session(
+                self.sessions[stored] = critical.Session(
                     folder, f"cell{stored}", cell_deck(header, netlist_text, pulse, stored))
         except Exception:
             self.close()
             raise
 
-    def final_q(self, case, k, width):
+    def measure(self, case, k, width, stop, measures):
+        """Runs one trial to stop and returns the named meas results."""
         setup = fossa_model.CASES[case]
-        stop = self.pulse.rise + width + fossa_model.SETTLE
         commands = [f"alter vshift dc = {width - self.pulse.width:.6e}",
                     f"alter vwrite dc = {self.vdd * setup['written']:g}",
-                    f"alter vdata dc = {self.vdd * (setup['data'] or 0):g}"]
+                    f"alter vdata dc = {self.vdd * setup['data']:g}"]
         for role, offset in fossa_model.gate_offsets(self.sizes, case, k).items():
             commands.append(f"alter vskew{role} dc = {float(offset):.6f}")
-        commands += [f"tran {CELL_STEP:.3g} {stop:.6e}",
-                     f"meas tran qend find v({writability.Q_NET}) at={stop - 1e-12:.6e}"]
+        commands.append(f"tran {CELL_STEP:.3g} {stop:.6e}")
+        commands += [f"meas tran {name} {text}" for name, text in measures.items()]
         output = self.sessions[setup["stored"]].command(*commands)
         self.trials += 1
+        found = {}
         for line in output:
-            match = re.match(r"\s*qend\s*=\s*(\S+)", line)
-            if match:
-                return float(match.group(1))
-        raise BenchError(f"trial {case} k = {k} width = {width * 1e12:.1f} ps gave no final Q")
+            match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+            if match and match.group(1) in measures:
+                found[match.group(1)] = float(match.group(2))
+        missing = sorted(set(measures) - set(found))
+        if missing:
+            raise BenchError(f"trial {case} k = {k} width = {width * 1e12:.1f} ps gave no {', '.join(missing)}")
+        return found
+
+    def final_q(self, case, k, width):
+        stop = self.pulse.rise + width + fossa_model.SETTLE
+        return self.measure(case, k, width, stop,
+                            {"qend": f"find v({critical.Q_NET}) at={stop - 1e-12:.6e}"})["qend"]
 
     def flipped(self, case, k, width):
         return bool(fossa_model.flipped(case, self.final_q(case, k, width), self.vdd))
+
+    def line_levels(self, case):
+        """WBL and WBLB at MODEL_FROM with the word line still low, at k = 0."""
+        found = self.measure(case, 0.0, self.pulse.width, MODEL_FROM + 1e-12,
+                             {"wblstart": f"find v(wbl15) at={MODEL_FROM:.6e}",
+                              "wblbstart": f"find v(wblb15) at={MODEL_FROM:.6e}"})
+        return found["wblstart"], found["wblbstart"]
+
+    def peak(self, case):
+        """Highest level of the node holding 0 in a half case at k = 0 under the whole pulse."""
+        node = critical.Q_NET if fossa_model.CASES[case]["stored"] == 0 else critical.QB_NET
+        stop = self.pulse.rise + self.pulse.width + fossa_model.SETTLE
+        found = self.measure(case, 0.0, self.pulse.width, stop,
+                             {"peak": f"max v({node}) from={MODEL_FROM:.6e} to={stop - 1e-12:.6e}",
+                              "qend": f"find v({critical.Q_NET}) at={stop - 1e-12:.6e}"})
+        if fossa_model.flipped(case, found["qend"], self.vdd):
+            raise BenchError(f"the cell block flips {case} at k = 0")
+        return found["peak"]
 
     def close(self):
         for session in self.sessions.values():
@@ -288,12 +310,12 @@ def axis_sweep(axis):
 
 
 def table_deck(header, netlist_text, vdd):
-    core = writability.core_devices("\n".join(cell_lines(netlist_text)))
-    blocks = [writability.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
+    core = critical.core_devices("\n".join(cell_lines(netlist_text)))
+    blocks = [critical.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
     lines = ["* fossa device tables for the window model", f".include {header}", *blocks,
              "vsupply vdd 0 {vdd}"]
     commands = []
-    for role in writability.CELL_DEVICES:
+    for role in critical.CELL_DEVICES:
         _, fields, polarity, _, _ = core[role]
         body = "0" if polarity == "n" else "vdd"
         rail = "0" if polarity == "n" else "vdd"
@@ -331,73 +353,122 @@ def table_deck(header, netlist_text, vdd):
 
 
 # NODE CAPACITANCE
-# Small-signal capacitance of the cell's nodes and its bit lines at the hold state,
-# word line low, from a 1 A probe current: V = 1 / Y and C = Im(Y) / omega. The
-# other cell node is held by a source, because with both free the operating point
-# settled in the metastable state (0.54 V on both at tt). Two copies of the cell
-# serve the two nodes, the first with the column's precharge, driver and loads.
-# The precharge is on: with it off the keeper pair latched on the lines' leakage
-# and read 16.2 fF on WBL at fs against 12.7 fF at the other corners.
+# Capacitance matrix of Q, QB, WBL and WBLB and their coupling to the word line,
+# each node held by a source and excited in turn at PROBE_FREQUENCY, so that
+# C_ij = -Im(I_i) / omega with node j excited. The cell block's devices and
+# capacitors, the column's precharge (off) and write driver in each case's
+# state, on a grid of Q and QB and at two word-line levels (low, and the code 31
+# plateau). A written case holds its driven line at 0 V, every other line at VDD.
 PROBE_FREQUENCY = 1e9
-PROBED = {"q": writability.Q_NET, "qb": f"copy_{writability.QB_NET}", "wbl": "wbl15", "wblb": "wblb15"}
+NODE_GRID = numpy.round(numpy.arange(-0.1, 1.40001, 0.3), 4)
+LINE_GRID = numpy.round(numpy.arange(-0.1, 1.50001, 0.1), 4)
+HELD = {"q": critical.Q_NET, "qb": critical.QB_NET, "wbl": "wbl15", "wblb": "wblb15", "wwl": "wwl15"}
 
 
-def probe_commands():
+def line_bias(case, vdd):
+    setup = fossa_model.CASES[case]
+    if not setup["written"]:
+        return vdd, vdd
+    return (0.0, vdd) if setup["data"] == 0 else (vdd, 0.0)
+
+
+def capacitance_commands(vdd, plateau):
+    omega = 2 * numpy.pi * PROBE_FREQUENCY
     commands = []
-    for name, node in PROBED.items():
-        commands += [f"alter iprobe{name} acmag = 1",
-                     f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                     f"let c{name} = imag(1 / v({node})) / (2 * pi * {PROBE_FREQUENCY:g})",
-                     f"echo capacitance_{name} = $&c{name}",
-                     f"alter iprobe{name} acmag = 0"]
+    for case, setup in fossa_model.CASES.items():
+        wbl, wblb = line_bias(case, vdd)
+        commands += [f"alter vcwe dc = {vdd * setup['written']:g}", f"alter vd dc = {vdd * setup['data']:g}",
+                     f"alter vholdwbl dc = {wbl:g}", f"alter vholdwblb dc = {wblb:g}"]
+        for wwl in (0.0, plateau):
+            commands.append(f"alter vholdwwl dc = {wwl:.4f}")
+            for q in NODE_GRID:
+                for qb in NODE_GRID:
+                    commands += [f"alter vholdq dc = {q:g}", f"alter vholdqb dc = {qb:g}"]
+                    for excited in HELD:
+                        commands += [f"alter vhold{excited} acmag = 1",
+                                     f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
+                        for node in fossa_model.NODES:
+                            commands.append(f"let c = -imag(i(vhold{node})) / {omega:.6e}")
+                            commands.append(f"echo capacitance {case} {wwl:.4f} {q:g} {qb:g} {node} "
+                                            f"{excited} $&c")
+                        commands += [f"alter vhold{excited} acmag = 0", "destroy all"]
+        # each line against its own level, the nodes held and the word line up
+        hold = (0.0, vdd) if setup["stored"] == 0 else (vdd, 0.0)
+        commands += [f"alter vholdq dc = {hold[0]:g}", f"alter vholdqb dc = {hold[1]:g}"]
+        for node, level in (("wbl", wbl), ("wblb", wblb)):
+            commands.append(f"alter vhold{node} acmag = 1")
+            for line in LINE_GRID:
+                commands += [f"alter vhold{node} dc = {line:g}",
+                             f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                             f"let c = -imag(i(vhold{node})) / {omega:.6e}",
+                             f"echo line {case} {line:g} {node} $&c", "destroy all"]
+            commands += [f"alter vhold{node} acmag = 0", f"alter vhold{node} dc = {level:g}"]
     return commands
 
 
-def capacitance_deck(header, netlist_text):
+def capacitance_deck(header, netlist_text, vdd, plateau):
     block = cell_lines(netlist_text)
-    core = writability.core_devices("\n".join(block))
-    blocks = [writability.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
-    shared = {"vdd", "vss"}
-    copy = []
-    for line in block:
-        fields = line.split()
-        terminals = 4 if fields[0][0].lower() == "x" else 2
-        nets = [net if net in shared else f"copy_{net}" for net in fields[1:1 + terminals]]
-        nets = ["vdd" if net in ("copy_wbl15", "copy_wblb15") else "vss" if net == "copy_wwl15" else net
-                for net in nets]
-        copy.append(" ".join([f"{fields[0]}copy", *nets, *fields[1 + terminals:]]))
+    core = critical.core_devices("\n".join(block))
+    blocks = [critical.subcircuit(netlist_text, name).group(0) for name in ("precharge", "write_driver")]
     return "\n".join([
         "* fossa node capacitance for the window model",
         f".include {header}",
         *blocks,
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        "xprecharge 0 wbld wblbd rbld vdd precharge",
-        "xwrite 0 0 wbld wblbd vdd 0 write_driver",
+        "vcwe cwe 0 0",
+        "vd d 0 0",
+        "xprecharge vdd wbld wblbd rbld vdd precharge",
+        "xwrite cwe d wbld wblbd vdd 0 write_driver",
         "rwbl wbld wbl15 13.4",
         "rwblb wblbd wblb15 13.4",
-        "vwwl wwl15 0 0",
         *block,
         *column_loads(core),
-        f"vholdqb {writability.QB_NET} 0 {{vdd}}",
-        *copy,
-        f"vholdq copy_{writability.Q_NET} 0 0",
-        *(f"iprobe{name} 0 {node} dc 0 ac 0" for name, node in PROBED.items()),
+        *(f"vhold{name} {node} 0 dc 0 ac 0" for name, node in HELD.items()),
         ".control",
-        *probe_commands(),
+        *capacitance_commands(vdd, plateau),
         ".endc", ".end", ""])
 
 
-def node_capacitance(folder, header, netlist_text):
-    writability.run_deck(folder, "capacitance", capacitance_deck(header, netlist_text))
+def read_capacitance(text, vdd, plateau):
+    """fossa_model.Capacitance for each case from the echo lines of the capacitance deck."""
+    levels = (0.0, round(plateau, 4))
+    names = fossa_model.NODES + ("wwl",)
+    values = {case: numpy.full((2, len(NODE_GRID), len(NODE_GRID), 4, 5), numpy.nan)
+              for case in fossa_model.CASES}
+    lines = {case: numpy.full((len(LINE_GRID), 2), numpy.nan) for case in fossa_model.CASES}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[0] == "line":
+            case, level, node, value = fields[1:]
+            try:
+                lines[case][int(numpy.argmin(abs(LINE_GRID - float(level)))), ("wbl", "wblb").index(node)] = \
+                    float(value)
+            except (KeyError, ValueError) as error:
+                raise BenchError(f"capacitance line not understood: {line.strip()} ({error})") from None
+            continue
+        if len(fields) != 8 or fields[0] != "capacitance":
+            continue
+        case, wwl, q, qb, node, excited, value = fields[1:]
+        try:
+            index = (levels.index(round(float(wwl), 4)), int(numpy.argmin(abs(NODE_GRID - float(q)))),
+                     int(numpy.argmin(abs(NODE_GRID - float(qb)))), names.index(node), names.index(excited))
+            values[case][index] = float(value)
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"capacitance line not understood: {line.strip()} ({error})") from None
     found = {}
-    for line in (folder / "capacitance.log").read_text().splitlines():
-        match = re.fullmatch(r"capacitance_([a-z]+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if set(found) != set(PROBED) or not all(value > 0 for value in found.values()):
-        raise BenchError(f"capacitance.log gives {found}, not a positive value for each of {sorted(PROBED)}")
+    for case, table in values.items():
+        missing = int(numpy.isnan(table).sum() + numpy.isnan(lines[case]).sum())
+        if missing:
+            raise BenchError(f"capacitance.log lacks {missing} values of {case}")
+        found[case] = fossa_model.Capacitance((levels, NODE_GRID, NODE_GRID), table[..., :4], table[..., 4],
+                                              LINE_GRID, lines[case])
     return found
+
+
+def node_capacitance(folder, header, netlist_text, vdd, plateau):
+    critical.run_deck(folder, "capacitance", capacitance_deck(header, netlist_text, vdd, plateau))
+    return read_capacitance((folder / "capacitance.log").read_text(), vdd, plateau)
 
 
 def read_columns(path, count):
@@ -413,7 +484,7 @@ def read_columns(path, count):
 def load_tables(folder):
     """fossa_model tables from the wrdata files of the table deck."""
     tables = {}
-    for role in writability.CELL_DEVICES:
+    for role in critical.CELL_DEVICES:
         if role.startswith("pg"):
             planes = []
             for node in CHANNEL_AXIS:
@@ -442,15 +513,22 @@ def load_tables(folder):
 
 
 # ANCHORS
-# The one-cell block simulation at k = 0 for the writes and at the half-select limit
-# under the whole code 31 pulse, each bracketed around the charge balance's own
-# figure and widened when the bracket misses.
+# The one-cell block simulation at k = 0: T_crit,write(0) of each data value,
+# bracketed around the charge balance's own figure and widened when the bracket
+# misses, and the peak of each half case's disturbed node under the whole code 31
+# pulse. The block's own static half-select limit is bisected the same way for
+# comparison, and anchors nothing.
 WIDTH_RESOLUTION = 0.5e-12
 BRACKET = 0.5                       # sigma each side of the charge balance's half limit
 
 
 def anchor_write(block, case, guess, pulse):
-    low, high = 0.6 * guess, min(1.5 * guess, pulse.width)
+    """T_crit,write(0) of the block, bracketed around guess, or over the whole pulse
+    without one."""
+    if guess is None:
+        low, high = 5e-12, pulse.width
+    else:
+        low, high = 0.6 * guess, min(1.5 * guess, pulse.width)
     if block.flipped(case, 0.0, low):
         low = 5e-12
         if block.flipped(case, 0.0, low):
@@ -468,7 +546,7 @@ def anchor_write(block, case, guess, pulse):
     return high
 
 
-def anchor_half(block, case, guess, width):
+def block_half_limit(block, case, guess, width):
     step = fossa_model.K_STEP
     low = max(0.0, round((guess - BRACKET) / step) * step)
     high = min(fossa_model.K_TOP, round((guess + BRACKET) / step) * step)
@@ -491,49 +569,101 @@ def anchor_half(block, case, guess, width):
 
 # MODEL RUN
 
-def model_run(folder, header, netlist_path, netlist_text, vdd, code=None, report=print):
+def model_run(folder, header, netlist_path, netlist_text, vdd, code=None, report=print, compare_block=False):
     """Block simulations, then the window model at the given code, or at the code that
-    the model's own c_min and the margin give. Returns the model and its figures."""
-    sizes = writability.device_sizes(netlist_text)
+    the model's own c_min and the margin give.
+
+    Returns the model, its writability and, with compare_block, the cell block's
+    static half-select limits.
+    """
+    sizes = critical.device_sizes(netlist_text)
     pulses = word_line_run(folder, header, netlist_path, vdd)
     word_line = fossa_model.WordLine(pulses[0], pulses[31])
-    writability.run_deck(folder, "tables", table_deck(header, netlist_text, vdd))
-    cell = fossa_model.Cell(load_tables(folder), node_capacitance(folder, header, netlist_text), vdd,
-                            DRIVE_FROM)
-    for name, value in cell.capacitance.items():
-        report(f"c_{name}_ff = {value * 1e15:.3f}")
     report(f"t_wl0_ps = {word_line.t0 * 1e12:.1f}")
     report(f"t_wl_step_ps = {word_line.step * 1e12:.2f}")
     report(f"wwl_peak_code0_v = {pulses[0].peak:.4f}")
     report(f"wwl_peak_code31_v = {pulses[31].peak:.4f}")
+    critical.run_deck(folder, "tables", table_deck(header, netlist_text, vdd))
+    capacitance = node_capacitance(folder, header, netlist_text, vdd, word_line.code31.peak)
+    for case in fossa_model.HALF_CASES:
+        hold = (0.0, vdd) if fossa_model.CASES[case]["stored"] == 0 else (vdd, 0.0)
+        matrix, _ = capacitance[case](0.0, *hold, vdd, vdd)
+        for name, value in zip(fossa_model.NODES, numpy.diagonal(matrix)):
+            report(f"c_{name}_{case}_ff = {value * 1e15:.3f}")
+        report(f"c_q_qb_{case}_ff = {-matrix[0, 1] * 1e15:.3f}")
 
-    window = fossa_model.Window(cell, word_line, sizes)
     block = CellBlock(folder, header, netlist_text, word_line.code31, sizes, vdd)
     try:
-        write_anchor, half_anchor = {}, {}
+        line_start = {case: block.line_levels(case) for case in fossa_model.CASES}
+        for case, (left, right) in line_start.items():
+            report(f"wbl_start_{case}_v = {left:.4f}")
+            report(f"wblb_start_{case}_v = {right:.4f}")
+        cell = fossa_model.Cell(load_tables(folder), capacitance, vdd, MODEL_FROM, line_start)
+        window = fossa_model.Window(cell, word_line, sizes)
+        write_anchor, peak_anchor = {}, {}
         for case in fossa_model.WRITE_CASES:
+            report(f"charge_t_crit_{case}_ps = {window.charge_write[case] * 1e12:.1f}")
             write_anchor[case] = anchor_write(block, case, window.charge_write[case], word_line.code31)
             report(f"t_crit_{case}_ps = {write_anchor[case] * 1e12:.1f}")
         for case in fossa_model.HALF_CASES:
-            half_anchor[case] = anchor_half(block, case, window.charge_half[case], word_line.code31.width)
-            report(f"k_static_{case} = {half_anchor[case]:.2f}")
+            peak_anchor[case] = block.peak(case)
+            report(f"charge_peak_{case}_v = {window.charge_peak[case]:.4f}")
+            report(f"peak_{case}_v = {peak_anchor[case]:.4f}")
+        window.anchor(write_anchor, peak_anchor)
+        for case in fossa_model.HALF_CASES:
+            report(f"correction_{case}_mv = {window.correction[case] * 1e3:.1f}")
+
+        c_min = window.c_min(write_anchor)
+        report(f"model_c_min = {-1 if c_min is None else c_min}")
+        if code is None:
+            code = fossa_model.search_code(c_min)
+        report(f"model_code = {code}")
+        report(f"model_t_wl_ps = {word_line.width(code) * 1e12:.1f}")
+        report(f"model_boost_mv = {(word_line.level(code) - vdd) * 1e3:.1f}")
+        limits = window.limits(code)
+        for case, limit in limits.items():
+            report(f"model_k_{case} = {limit:.2f}")
+        sigma, _ = fossa_model.writability(limits)
+        report(f"model_sigma = {sigma:.2f}")
+
+        # the block's own static limit, bracketed around the model's limit at the code
+        block_half = {}
+        if compare_block:
+            for case in fossa_model.HALF_CASES:
+                block_half[case] = block_half_limit(block, case, limits[case], word_line.code31.width)
+                report(f"block_k_static_{case} = {block_half[case]:.2f}")
         report(f"block_trials = {block.trials}")
     finally:
         block.close()
-    window.anchor(write_anchor, half_anchor)
-    c_min = window.c_min(write_anchor)
+    return window, sigma, block_half
+
+
+# BOOST AT THE MODEL'S CODE
+# The model's word line at the code that the block's T_crit,write(0) and the margin
+# give, without the charge balance. The sign-off run of this bench takes only this.
+
+def boost_run(folder, header, netlist_path, netlist_text, vdd, report=print):
+    sizes = critical.device_sizes(netlist_text)
+    pulses = word_line_run(folder, header, netlist_path, vdd)
+    word_line = fossa_model.WordLine(pulses[0], pulses[31])
+    report(f"t_wl0_ps = {word_line.t0 * 1e12:.1f}")
+    report(f"t_wl_step_ps = {word_line.step * 1e12:.2f}")
+    report(f"wwl_peak_code0_v = {pulses[0].peak:.4f}")
+    report(f"wwl_peak_code31_v = {pulses[31].peak:.4f}")
+    block = CellBlock(folder, header, netlist_text, word_line.code31, sizes, vdd)
+    try:
+        write_anchor = {case: anchor_write(block, case, None, word_line.code31)
+                        for case in fossa_model.WRITE_CASES}
+        report(f"block_trials = {block.trials}")
+    finally:
+        block.close()
+    for case, width in write_anchor.items():
+        report(f"t_crit_{case}_ps = {width * 1e12:.1f}")
+    c_min = word_line.c_min(write_anchor)
+    code = fossa_model.search_code(c_min)
     report(f"model_c_min = {-1 if c_min is None else c_min}")
-    if code is None:
-        code = fossa_model.search_code(c_min)
     report(f"model_code = {code}")
-    report(f"model_t_wl_ps = {word_line.width(code) * 1e12:.1f}")
     report(f"model_boost_mv = {(word_line.level(code) - vdd) * 1e3:.1f}")
-    limits = window.limits(code)
-    for case, limit in limits.items():
-        report(f"model_k_{case} = {limit:.2f}")
-    sigma, _ = fossa_model.writability(limits)
-    report(f"model_sigma = {sigma:.2f}")
-    return window, sigma
 
 
 # CURVES
@@ -583,8 +713,9 @@ def curves(folder, header, netlist_text, window, vdd, report=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=writability.code_argument, help="model at this code")
+    parser.add_argument("--code", type=critical.code_argument, help="model at this code")
     parser.add_argument("--curves", action="store_true", help=f"also write {CURVES}")
+    parser.add_argument("--boost", action="store_true", help="only the word line at the model's code")
     options = parser.parse_args(argv)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -595,7 +726,10 @@ def main(argv=None):
         print(line, flush=True)
 
     try:
-        window, _ = model_run(folder, header, netlist_path, netlist_text, vdd, options.code, report=report)
+        if options.boost:
+            boost_run(folder, header, netlist_path, netlist_text, vdd, report=report)
+            return 0
+        window, _, _ = model_run(folder, header, netlist_path, netlist_text, vdd, options.code, report=report)
         if options.curves:
             curves(folder, header, netlist_text, window, vdd, report=report)
     except (BenchError, fossa_model.ModelError, fossa_measure.MeasureError) as error:

@@ -3,7 +3,6 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -11,16 +10,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import fossa_measure  # noqa: E402
+import window  # noqa: E402
+from critical_cell import (BenchError, Session, code_argument, device_sizes,  # noqa: E402
+                           gate_offsets, run_deck, skewed_cut)
 
 sys.path.insert(0, str(ROOT / "model"))
-from fossa_model import CORE, ModelError, gate_offsets  # noqa: E402
-
-CELL_DEVICES = CORE
+from fossa_model import ModelError  # noqa: E402
 
 # Each case: value the critical cell (row 15, column 15) holds before the write
 # cycle, the group and word written, and the value it must hold afterwards.
 # A half case writes group 0 of the same row, so the critical cell is
 # half-selected with its bit lines floating.
+# Column 15's own driver is off in a half case, but D3 still sets which of its
+# inner nodes hangs on a line, and that node slows the droop of the line it
+# joins. Each half case therefore writes the D3 that loads its disturbing line:
+# 0 for half1 (WBL side), 1 for half0 (WBLB side). It is the worse state of each,
+# by 0.3 sigma at fs (doc/write_window.rst), and fossa_model.CASES gives the
+# window model's cell block the same data.
 # The half cases come first: they bind at every corner so far, and a half
 # trial leaves the cell as it was, so its bisection needs no write between
 # trials. The order sets only which trials run, not the figure.
@@ -34,14 +40,18 @@ CASES = {
 # SEARCH WINDOW
 # Writability is the smallest of the four case limits, so only the case that
 # sets it is resolved to 0.1 sigma. Every case is first tried at one top, which
-# doubles, at most WIDENINGS times, while all four pass. The case that failed
-# lowest is bisected down to 0.1 on a 0.1 grid, and each other case is then
-# tried once just below that failure: a pass shows that its own limit is no
-# smaller, and a failure makes it the case to bisect.
+# doubles, at most WIDENINGS times, while all four pass. A case that has not
+# failed yet is tried once just below the smallest failure so far: a pass shows
+# that its own limit is no smaller, and a failure makes it a case to bisect. The
+# case that failed lowest is bisected down to 0.1 on a 0.1 grid, and a case
+# that failed higher is tried once just below it after that.
 K_LOW = 0.0
 K_HIGH = 12.8
 RESOLUTION = 0.1
 WIDENINGS = 3
+# With the model's figure as a guess, every case is first tried at the guess plus
+# GUESS_WINDOW, and a case that fails there next at the guess less GUESS_WINDOW.
+GUESS_WINDOW = 0.5
 
 # SKEW RUN
 # One transient carries every trial, a write cycle each. The supply ramps up
@@ -64,136 +74,6 @@ SEARCH_STOP = 290e-9
 LOGIC_DELAY = 100e-12                # d_cosim output delay, as in benches/function.sp
 SEARCH_NODES = ("ready", "fail", "code0", "code1", "code2", "code3", "code4")
 
-# Lines of an ngspice log that void its results
-FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                   r"no such command|unable to open|undefined parameter|too (few|many) parameters",
-                   re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-def fatal_line(text):
-    match = FATAL.search(text)
-    return match and text[match.start():].splitlines()[0].strip()
-
-
-# THE CRITICAL CELL
-# The cut's netlist may be the extracted one, flat, with its devices renumbered
-# and its nets named as in the schematic (xc15_15/q becomes xc15_15_q), or the
-# schematic, where the critical cell is an instance of bitcell8t. The schematic's
-# instance is first written out flat under the same names, and the six write-core
-# devices are then found by their nets alone: those with Q or QB on a channel
-# terminal, each in the one place that the cell's plan gives it.
-
-CRITICAL_NAME = "xc15_15"
-CRITICAL_LINES = {"wwl": "wwl15", "wbl": "wbl15", "wblb": "wblb15", "rwl": "rwl15", "rbl": "rbl15",
-                  "vdd": "vdd", "vss": "vss"}
-Q_NET, QB_NET = f"{CRITICAL_NAME}_q", f"{CRITICAL_NAME}_qb"
-# role: (polarity, channel nets, gate net)
-CORE_PLAN = {
-    "pul": ("p", {Q_NET, "vdd"}, QB_NET),
-    "pur": ("p", {QB_NET, "vdd"}, Q_NET),
-    "pdl": ("n", {Q_NET, "vss"}, QB_NET),
-    "pdr": ("n", {QB_NET, "vss"}, Q_NET),
-    "pgl": ("n", {Q_NET, "wbl15"}, "wwl15"),
-    "pgr": ("n", {QB_NET, "wblb15"}, "wwl15"),
-}
-POLARITY = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-
-
-def subcircuit(netlist_text, name):
-    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError(f"no {name} in the netlist")
-    return match
-
-
-def joined_lines(text):
-    """Lines of a SPICE text with every + continuation joined to its line."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def flat_cut(netlist_text):
-    """The array_cut subcircuit with the critical cell written out flat."""
-    cut = "\n".join(joined_lines(subcircuit(netlist_text, "array_cut").group(0)))
-    instance = re.search(rf"^{CRITICAL_NAME}\s+(.*?)\s+bitcell8t\s*$", cut, re.M | re.I)
-    if not instance:
-        return cut
-    cell = joined_lines(subcircuit(netlist_text, "bitcell8t").group(0))
-    ports = cell[0].split()[2:]
-    nets = instance.group(1).split()
-    if len(nets) != len(ports):
-        raise BenchError(f"{CRITICAL_NAME} has {len(nets)} nets for the {len(ports)} ports of bitcell8t")
-    outside = dict(zip((port.lower() for port in ports), nets))
-    body = []
-    for line in cell[1:-1]:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if not fields[0].lower().startswith("x") or len(fields) < 6:
-            raise BenchError(f"bitcell8t line not understood: {line.strip()}")
-        terminals = [outside.get(net.lower(), f"{CRITICAL_NAME}_{net.lower()}") for net in fields[1:5]]
-        body.append(" ".join([f"{CRITICAL_NAME}_{fields[0][1:]}", *terminals, *fields[5:]]))
-    return cut[:instance.start()] + "\n".join(body) + cut[instance.end():]
-
-
-def core_devices(cut_text):
-    """Role of each write-core device of the critical cell: (line index, fields, polarity, W, L).
-
-    Fails unless exactly six devices have Q or QB on a channel terminal, one in
-    each place of CORE_PLAN.
-    """
-    found = {}
-    lines = cut_text.splitlines()
-    touching = 0
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x"):
-            continue
-        drain, gate, source = (net.lower() for net in fields[1:4])
-        if not {drain, source} & {Q_NET, QB_NET}:
-            continue
-        touching += 1
-        polarity = POLARITY.get(fields[5].lower())
-        role = next((role for role, (kind, channel, gate_net) in CORE_PLAN.items()
-                     if kind == polarity and channel == {drain, source} and gate_net == gate), None)
-        if role is None:
-            raise BenchError(f"device {fields[0]} on the critical cell's nodes fits no write-core place: "
-                             f"{' '.join(fields[1:6])}")
-        if role in found:
-            raise BenchError(f"two devices in the place of {role}: {found[role][1][0]} and {fields[0]}")
-        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-        if "w" not in values or "l" not in values:
-            raise BenchError(f"device {fields[0]} lacks w or l")
-        found[role] = (index, fields, polarity, micron(values["w"]), micron(values["l"]))
-    if touching != len(CORE_PLAN) or set(found) != set(CORE_PLAN):
-        raise BenchError(f"{touching} devices on the critical cell's Q and QB, not the six of its "
-                         f"write core (found {sorted(found)})")
-    return found
-
-
-def device_sizes(netlist_text):
-    """Polarity, W and L in um of each write-core device of the critical cell."""
-    return {role: (polarity, width, length)
-            for role, (_, _, polarity, width, length) in core_devices(flat_cut(netlist_text)).items()}
-
-
-def micron(text):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(u?)", text.lower())
-    if not match:
-        raise BenchError(f"size {text} not understood")
-    value = float(match.group(1))
-    return value if match.group(2) else value * 1e6
-
-
 # SEARCH
 
 def on_grid(k):
@@ -208,12 +88,18 @@ class SmallestLimit:
     failure of any case. A case is settled once its low lies within RESOLUTION
     of min(its high, the bound), so the smallest low is then the figure to
     RESOLUTION, and every other low is a floor of its own limit.
+
+    A guess moves the first top to the guess plus GUESS_WINDOW and adds a first
+    trial at the guess less GUESS_WINDOW inside each bisection. A wrong guess
+    costs trials, not the figure: the top still widens while every case passes,
+    and a failure at the floor bisects below it.
     """
 
-    def __init__(self, cases, top=K_HIGH, widenings=WIDENINGS):
+    def __init__(self, cases, top=K_HIGH, widenings=WIDENINGS, guess=None):
         self.low = {case: K_LOW for case in cases}
         self.high = {case: None for case in cases}
-        self.top = top
+        self.top = top if guess is None else max(on_grid(guess + GUESS_WINDOW), 2 * RESOLUTION)
+        self.floor = None if guess is None else on_grid(guess - GUESS_WINDOW)
         self.ceiling = top * 2 ** widenings
 
     @property
@@ -246,9 +132,11 @@ class SmallestLimit:
             return level if low < level else None
         if self.settled(case, bound):
             return None
-        if high != bound and self.holder_settled():
+        if high is None or high != bound and self.holder_settled():
             return on_grid(bound - RESOLUTION)
         top = bound if high is None else min(high, bound)
+        if self.floor is not None and low < self.floor < top - RESOLUTION / 2:
+            return self.floor
         return on_grid((low + top) / 2)
 
     @property
@@ -310,18 +198,6 @@ def input_sources(code, vdd):
         level = "hs" if (code >> bit) & 1 else "ls"
         lines.append(f"xpw{bit} {level} pw{bit} vdrv bench_drive")
     return lines
-
-
-def skewed_cut(netlist_text):
-    """The netlist with each write-core device of the critical cell gated through its own
-    offset source, vskew<role> inside array_cut, which alter sets for each trial."""
-    match = subcircuit(netlist_text, "array_cut")
-    lines = flat_cut(netlist_text).splitlines()
-    for role, (index, fields, _, _, _) in core_devices("\n".join(lines)).items():
-        gate = f"skew_{role}"
-        lines[index] = " ".join([fields[0], fields[1], gate, *fields[3:]])
-        lines[index] += f"\nvskew{role} {gate} {fields[2]} 0"
-    return netlist_text[:match.start()] + "\n".join(lines) + netlist_text[match.end():]
 
 
 def skew_deck(header, netlist, code, sizes, vdd):
@@ -409,74 +285,10 @@ def cycle_level(columns, time_name, cycle, vdd, write):
     return level
 
 
-# NGSPICE SESSION
-
-class Session:
-    """ngspice in pipe mode, so that one transient can be stopped, altered and resumed.
-
-    Nothing here is bounded in seconds, so that the result never depends on the
-    machine's load. The trial count bounds the run, and the bench's own time
-    limit catches a hung simulator.
-    """
-
-    def __init__(self, folder, name, deck_text):
-        (folder / f"{name}.sp").write_text(deck_text)
-        self.log = open(folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
-        self.count = 0
-        self.pending = b""
-
-    def command(self, *lines):
-        """Runs lines and returns what ngspice printed, failing on any error line."""
-        self.count += 1
-        marker = f"@@done{self.count}"
-        try:
-            self.process.stdin.write(("\n".join([*lines, f"echo {marker}"]) + "\n").encode())
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError("ngspice exited") from None
-        output = []
-        while True:
-            if b"\n" not in self.pending:
-                chunk = os.read(self.process.stdout.fileno(), 65536)
-                if not chunk:
-                    raise BenchError(f"ngspice exited, see {self.log.name}")
-                self.pending += chunk
-                continue
-            line, self.pending = self.pending.split(b"\n", 1)
-            text = line.decode(errors="replace")
-            self.log.write(text + "\n")
-            if text.strip() == marker:
-                break
-            output.append(text)
-        self.log.flush()
-        found = fatal_line("\n".join(output))
-        if found:
-            raise BenchError(f"ngspice: {found}, see {self.log.name}")
-        return output
-
-    def cpu_seconds(self):
-        fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write(b"quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=30)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
-
-
 # SKEW TRIALS
 
-def skew_limits(folder, header, netlist, code, sizes, vdd):
-    search = SmallestLimit(CASES)
+def skew_limits(folder, header, netlist, code, sizes, vdd, guess=None):
+    search = SmallestLimit(CASES, guess=guess)
     session = Session(folder, "skew", skew_deck(header, netlist, code, sizes, vdd))
     trials = open(folder / "trials.txt", "w")
     trials.write("cycle case k passed cpu_s\n")
@@ -582,18 +394,6 @@ def build_cosim(folder):
     return vvp
 
 
-def run_deck(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
-    found = fatal_line(log)
-    if found:
-        raise BenchError(f"{name}: {found}, see {name}.log")
-
-
 def search_code(folder, header, netlist, vdd, logic_delay=LOGIC_DELAY):
     vvp = build_cosim(folder)
     run_deck(folder, "search", search_deck(header, netlist, vvp, logic_delay))
@@ -601,13 +401,6 @@ def search_code(folder, header, netlist, vdd, logic_delay=LOGIC_DELAY):
 
 
 # BENCH
-
-def code_argument(text):
-    code = int(text)
-    if not 0 <= code <= 31:
-        raise argparse.ArgumentTypeError(f"code {code} is outside 0 to 31")
-    return code
-
 
 def main(argv=None):
     # --code, --search-only and --logic-delay serve studies outside CI, such as a code
@@ -618,8 +411,6 @@ def main(argv=None):
     parser.add_argument("--logic-delay", type=float, default=LOGIC_DELAY,
                         help="output delay of the d_cosim instance in seconds")
     options = parser.parse_args(argv)
-    # window imports this file as a module of its own, so its BenchError is another class
-    import window
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -638,17 +429,20 @@ def main(argv=None):
             return 0
 
         # the window model at the same code, from its own block simulations in this run
-        _, model_sigma = window.model_run(folder, header, netlist_path, netlist, vdd, code,
-                                          report=lambda line: print(line, flush=True))
+        _, model_sigma, block_half = window.model_run(folder, header, netlist_path, netlist, vdd, code,
+                                                      report=lambda line: print(line, flush=True),
+                                                      compare_block=True)
 
-        limits = skew_limits(folder, header, netlist, code, sizes, vdd)
+        limits = skew_limits(folder, header, netlist, code, sizes, vdd, guess=model_sigma)
         # the smallest is resolved to RESOLUTION; the others are floors of their limits
         for case, limit in limits.items():
             print(f"k_{case} = {limit:.2f}")
         sigma, _ = writability(limits)
         print(f"sigma = {sigma:.2f}")
         print(f"model_error_sigma = {abs(model_sigma - sigma):.2f}")
-    except (BenchError, window.BenchError, fossa_measure.MeasureError, ModelError) as error:
+        # the one-cell block's static half-select limit against the cut, judged by no row
+        print(f"block_error_sigma = {abs(min(block_half.values()) - sigma):.2f}")
+    except (BenchError, fossa_measure.MeasureError, ModelError) as error:
         print(f"writability: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,10 @@ review of the first cut added cases 14 to 22. Their figures come from per-block 
 meters, a one-cell write-window sweep and the CI run of the first cut, all on the
 schematic with estimated wire loads. Case 23 reviews the change of the pulse generator
 from delay cells to a ramp, case 24 the move of the macro's benches to the extracted
-array, and case 25 a load that the window model found missing from the macro.
+array, and case 25 a load that the window model found missing from the macro. Cases 26
+to 30 come from a review of the extracted macro with the window model (main at
+839bcf7), measured from a clean-clone CI run, the window bench with the charge
+balance's own limits printed, and writability runs with the half cases' words changed.
 Each row names the run or test that covers it and whether that exists yet.
 
 .. list-table::
@@ -86,12 +89,9 @@ Each row names the run or test that covers it and whether that exists yet.
      - blocks
      - The model is anchored at k = 0 by a one-cell simulation at the same corner
        and takes only its slope from device sensitivities.
-     - model_agreement at five corners (exists, 0.04 to 0.11 sigma in the CI run of
-       593ef80, extracted cut): model/fossa_model.py anchors T_crit,write(0) and the
-       static half-select limit on a one-cell block simulation at the corner and takes
-       the slope in k from a charge balance of device tables from the same run, within
-       4.2 % of the block's T_crit,write up to k = 8 (make window, doc/write_window.rst);
-       tests/test_model.py (exists)
+     - model_agreement at five corners (exists): model/fossa_model.py anchors only
+       figures taken at k = 0 on a one-cell block simulation at the corner, and every
+       limit in k comes from its charge balance (case 26); tests/test_model.py (exists)
    * - 10
      - The code is set once at start-up. A die that leaves reset hot at high
        supply and then cools to -40 C at 1.08 V writes with a code that was right
@@ -188,3 +188,28 @@ Each row names the run or test that covers it and whether that exists yet.
      - costs margin
      - The n-well estimate is part of cells/wireload16.spice, which the macro, its cuts and every booster bench include, and the word-line block writes 0101 to group 0 through every column's precharge and write driver (doc/failures.rst, Window model's half-select limit low against the cut).
      - writability and model_agreement at five corners on the extracted cut (exists; 9.1, 9.0, 8.2, 8.7 and 7.6 sigma at tt, ss, ff, sf and fs, the model within 0.04 to 0.11 sigma, CI run of 593ef80); booster and model_boost (exists); tests/test_netlists.py (exists)
+   * - 26
+     - Case 9 made the static half-select limit an anchor. The half-select limit binds and is static at code 3, so the model's writability was the cell block's bisected limit (7.56 against 7.56 at fs) and model_agreement compared the block with the cut. The charge balance alone gave 8.50, 8.16, 8.00, 7.10 and 7.81 sigma at tt, ss, sf, fs and ff against 9.1, 9.0, 8.7, 7.6 and 8.2 on the cut, and wrote 5 to 11 % fast. A device table off by 2 sigma would have left the row unchanged.
+     - the row tests nothing
+     - The model anchors only figures taken at k = 0: T_crit,write(0) of each data value and the peak of each half case's disturbed node under the whole code 31 pulse, which sets a gate correction of the disturbing access device. Compared node by node with the block, the charge balance lacked the Q-QB coupling (0.62 of 2.03 fF), the word line's coupling into the nodes, the lines' start above VDD and the write driver's inner node joining a falling line. It now takes the capacitance matrix on a grid of Q and QB, each line's capacitance against its level and the lines' start levels from the block (doc/write_window.rst). The block against the cut is printed as block_error_sigma and judged by no row.
+     - model_agreement at five corners (exists, CI); the window bench at five corners on the working tree: charge balance within 1.5 % of the block's T_crit,write(0), peaks within 2 mV, static half limits within 0.02 to 0.14 sigma of the block's, model writability 9.10, 9.04, 8.66, 7.64 and 8.16 sigma at tt, ss, sf, fs and ff; tests/test_model.py: a 20 % stronger access table against the same block peak moves the half limit down by the factor its equations give, and the coupled-node, word-line and line-capacitance cases have known answers (exists)
+   * - 27
+     - The half case's written word moves the binding limit by 0.3 to 0.4 sigma through the half-selected column's own tri-stated write driver (D3 for column 15), not through the neighbour's coupling (half1 at fs 7.6 sigma with D3 = 0, 7.9 with D3 = 1). The bench's words held the worse state by chance and said nothing of it, and the model's cell block held its driver's data at 0 in both half cases.
+     - costs margin
+     - Both half cases were run both ways at fs and ff. The driver's inner node, precharged a threshold below its gate, joins the disturbing line once that line has fallen about 0.45 V below the gate and returns 0.9 to 2.3 fC to it as the disturbed node peaks (doc/write_window.rst). Each half case keeps the D3 that puts the node on its disturbing line (half1 0x5, half0 0xA), the bench says why, and fossa_model.CASES gives the cell block the same data.
+     - writability runs of one half case each at fs and ff with D3 both ways (exists, outside CI, doc/write_window.rst); tests/test_writability.py holds each half word to its state (exists); writability and model_agreement (exists, CI)
+   * - 28
+     - boost_code0 was judged at sf and ss only, for a reason quoted from a schematic run. On the extracted cut tt is the lowest (45.2 mV, against 51.1 at sf and 55.5 at ss), so a change that cost 16 mV of code-0 boost everywhere would have passed.
+     - costs margin
+     - The row is judged at every corner. The planted fault long_kick_delay reruns the booster bench, about one minute, at all five.
+     - boost_code0 at five corners and the long_kick_delay fault (exists, CI)
+   * - 29
+     - CI took 192 CPU-minutes against a budget of 200 while the next work adds half cases, stopped states and patterns.
+     - costs CI time
+     - The window bench in CI runs only the model's word line at its code (word-line block and the cell block's T_crit,write(0), about one minute against two), since the writability bench runs the whole model at every corner. The skew search on the cut starts from the model's figure, first trying every case 0.5 sigma above it and the binding case 0.5 sigma below it, and a case that has not failed is tried once just below the smallest failure, so the figure at fs takes fewer cycles (tests/test_writability.py finds the same figure from a wrong guess). The model's device tables are read about twice as fast.
+     - doc/timing.rst from the clean-clone CI run (exists)
+   * - 30
+     - ``make crossings`` stopped at ff, 1.32 V, -40 C, because the timing block bench's setup and hold bisection ended on a failing point (its rerun at the last passing hold time read la2 low), so the later crossings never ran.
+     - blocks the crossing record
+     - The bisection reports its last pass that repeats and says plainly when a bisected pass did not (doc/failures.rst), and the crossings ran whole on the extracted design.
+     - ``make crossings`` (exists, outside CI, doc/crossings.rst)

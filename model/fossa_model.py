@@ -20,13 +20,18 @@ DIRECTIONS["write0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["write1"
 DIRECTIONS["half0"] = {MIRROR[name]: sign for name, sign in DIRECTIONS["half1"].items()}
 
 # Value the cell holds before the pulse, whether its column is written, and the
-# data on its lines when it is
+# data on its column's write driver. A half-selected column's driver is off but
+# its data still sets which of its inner nodes hangs on a line, so each half
+# case takes the data that loads its disturbing line (half1 disturbs from WBL,
+# which xnw joins at D = 0; half0 from WBLB, which xnb joins at D = 1).
 CASES = {
     "write1": {"stored": 0, "written": True, "data": 1},
     "write0": {"stored": 1, "written": True, "data": 0},
-    "half1": {"stored": 0, "written": False, "data": None},
-    "half0": {"stored": 1, "written": False, "data": None},
+    "half1": {"stored": 0, "written": False, "data": 0},
+    "half0": {"stored": 1, "written": False, "data": 1},
 }
+# the access device on the side of the stored 0, which disturbs a half-selected cell
+DISTURBING = {"half1": "pgl", "half0": "pgr"}
 WRITE_CASES = ("write1", "write0")
 HALF_CASES = ("half1", "half0")
 
@@ -157,46 +162,120 @@ class WordLine:
         """Highest word-line voltage at a code, from the code 31 waveform cut to T_WL(code)."""
         return self.code31.level(self.width(code))
 
+    def c_min(self, t_crit_write0):
+        """Smallest code whose pulse writes a nominal cell both ways, None if none does."""
+        needed = max(t_crit_write0.values())
+        for code in range(CODES):
+            if self.width(code) >= needed:
+                return code
+        return None
+
 
 # DEVICE TABLES
 
 class Table:
-    """Current of one device on a regular grid, interpolated linearly in every axis.
+    """Values on a regular grid, interpolated linearly in every axis.
 
-    Coordinates outside the grid are held at its edge.
+    Each grid point may hold an array (a capacitance matrix, for example), which
+    is interpolated element by element. Coordinates outside the grid are held
+    at its edge.
     """
 
-    def __init__(self, axes, currents):
+    def __init__(self, axes, values):
         self.axes = [numpy.asarray(axis, dtype=float) for axis in axes]
-        self.currents = numpy.ascontiguousarray(currents, dtype=float)
-        if self.currents.shape != tuple(len(axis) for axis in self.axes):
-            raise ModelError(f"table of shape {self.currents.shape} for axes of "
+        self.values = numpy.ascontiguousarray(values, dtype=float)
+        shape = tuple(len(axis) for axis in self.axes)
+        if self.values.shape[:len(shape)] != shape:
+            raise ModelError(f"table of shape {self.values.shape} for axes of "
                              f"{[len(axis) for axis in self.axes]} points")
         for axis in self.axes:
             if len(axis) < 2 or numpy.any(numpy.abs(numpy.diff(axis) - (axis[1] - axis[0])) > 1e-9):
                 raise ModelError("a table axis is not a regular grid of two points or more")
-        if not numpy.all(numpy.isfinite(self.currents)):
+        if not numpy.all(numpy.isfinite(self.values)):
             raise ModelError("a table holds a value that is not finite")
 
-        self.flat = self.currents.ravel()
-        self.strides = numpy.array(self.currents.strides) // self.currents.itemsize
+        self.element = self.values.shape[len(shape):]
+        self.flat = self.values.reshape(int(numpy.prod(shape)), -1)
+        if not self.element:
+            self.flat = self.flat[:, 0]
+        self.strides = numpy.array([int(numpy.prod(shape[index + 1:])) for index in range(len(shape))])
+        self.grid = [(axis[0], axis[1] - axis[0], len(axis) - 1) for axis in self.axes]
         corners = numpy.array(numpy.meshgrid(*([0, 1],) * len(self.axes), indexing="ij"))
         self.corner_offsets = self.strides @ corners.reshape(len(self.axes), -1)
 
     def __call__(self, *points):
         base, fractions = 0, []
-        for axis, point, stride in zip(self.axes, points, self.strides):
-            position = (numpy.clip(point, axis[0], axis[-1]) - axis[0]) / (axis[1] - axis[0])
-            low = numpy.minimum(position.astype(int), len(axis) - 2)
+        for (start, step, top), point, stride in zip(self.grid, points, self.strides):
+            position = numpy.minimum(numpy.maximum((point - start) / step, 0.0), top)
+            low = numpy.minimum(position.astype(numpy.intp), top - 1)
             base = base + low * stride
             fractions.append(position - low)
         shape = numpy.shape(base)
+        tail = (-1,) if self.element else ()
         values = self.flat[numpy.asarray(base)[..., None] + self.corner_offsets]
-        values = values.reshape(*shape, *(2,) * len(self.axes))
+        values = values.reshape(*shape, *(2,) * len(self.axes), *tail)
         for dimension in reversed(range(len(self.axes))):
-            fraction = numpy.reshape(fractions[dimension], shape + (1,) * dimension)
-            values = values[..., 0] + (values[..., 1] - values[..., 0]) * fraction
-        return values
+            fraction = numpy.reshape(fractions[dimension], shape + (1,) * (dimension + len(tail)))
+            low_side = values[(..., 0) + (slice(None),) * len(tail)]
+            high_side = values[(..., 1) + (slice(None),) * len(tail)]
+            values = low_side + (high_side - low_side) * fraction
+        return values.reshape(*shape, *self.element)
+
+
+# NODE CAPACITANCE
+
+NODES = ("q", "qb", "wbl", "wblb")
+
+
+class Capacitance:
+    """Capacitance of the cell's nodes and its write bit lines, against their bias.
+
+    matrix[i, j] = dQ_i / dV_j over NODES and word_line[i] = dQ_i / dV_WWL, each
+    tabulated on the axes (V_WWL, V_Q, V_QB). The coupling between Q and QB (a
+    third of C_Q, most of it the gate-drain overlap of the other inverter) and
+    the word line's own coupling into the nodes both move the cell in a pulse,
+    so a capacitance to ground alone writes too fast and flips a half-selected
+    cell too early. Each line's own capacitance comes from lines[:, 0] (WBL) and
+    lines[:, 1] (WBLB) against that line's level on line_axis, because the write
+    driver's inner node joins its line only once the line has fallen a threshold
+    below the node.
+    """
+
+    def __init__(self, axes, matrix, word_line, line_axis=None, lines=None):
+        shape = tuple(len(axis) for axis in axes)
+        matrix = numpy.asarray(matrix, dtype=float)
+        word_line = numpy.asarray(word_line, dtype=float)
+        if matrix.shape != shape + (4, 4) or word_line.shape != shape + (4,):
+            raise ModelError(f"capacitance of shapes {matrix.shape} and {word_line.shape} "
+                             f"for axes of {list(shape)} points")
+        if not numpy.all(numpy.diagonal(matrix, axis1=-2, axis2=-1) > 0):
+            raise ModelError("a node capacitance is not positive")
+        self.table = Table(axes, numpy.concatenate([matrix, word_line[..., None]], axis=-1))
+        self.lines = None
+        if lines is not None:
+            lines = numpy.asarray(lines, dtype=float)
+            if lines.shape != (len(line_axis), 2) or not numpy.all(lines > 0):
+                raise ModelError("line capacitance needs a positive WBL and WBLB value at each level")
+            self.lines = Table((line_axis,), lines)
+
+    @classmethod
+    def grounded(cls, values):
+        """Fixed capacitances to ground, one for each of NODES, with no coupling."""
+        for name in NODES:
+            if not values.get(name, 0) > 0:
+                raise ModelError(f"no positive capacitance for {name}")
+        axes = ([0.0, 1.0],) * 3
+        matrix = numpy.broadcast_to(numpy.diag([values[name] for name in NODES]), (2, 2, 2, 4, 4))
+        return cls(axes, matrix, numpy.zeros((2, 2, 2, 4)))
+
+    def __call__(self, wwl, q, qb, wbl=None, wblb=None):
+        values = self.table(wwl, q, qb)
+        matrix, word_line = values[..., :4], values[..., 4]
+        if self.lines is not None:
+            matrix = matrix.copy()
+            matrix[..., 2, 2] = self.lines(wbl)[..., 0]
+            matrix[..., 3, 3] = self.lines(wblb)[..., 1]
+        return matrix, word_line
 
 
 # CELL
@@ -204,39 +283,59 @@ class Table:
 class Cell:
     """Charge balance of the cell's two nodes and its two write bit lines.
 
-    C_Q dV_Q/dt = I_pul(V_QB) - I_pdl(V_QB) + I_pgl(V_WWL, V_WBL)
-    C_QB dV_QB/dt = I_pur(V_Q) - I_pdr(V_Q) + I_pgr(V_WWL, V_WBLB)
-    C_BL dV_WBL/dt = -I_pgl + I_keeper(V_WBLB) - I_driver(V_WBL) while driven low
+    C(V) dV/dt = I(V) - c_WWL(V) dV_WWL/dt, over V = (V_Q, V_QB, V_WBL, V_WBLB), with
+
+    I_Q = I_pul(V_QB) - I_pdl(V_QB) + I_pgl(V_WWL, V_WBL)
+    I_QB = I_pur(V_Q) - I_pdr(V_Q) + I_pgr(V_WWL, V_WBLB)
+    I_WBL = -I_pgl + I_keeper(V_WBLB) - I_driver(V_WBL) while driven low
 
     and the same for WBLB. Each core device's gate carries its skew offset. The
     pull-ups and the keeper take their current from VDD, the pull-downs and the
     driver sink theirs to VSS, and I_pg flows from the bit line into the node.
+    The run starts at drive_from, after the precharge has let go of the lines,
+    with each case's line levels at that time from line_start.
     """
 
-    def __init__(self, tables, capacitance, vdd, drive_from):
+    def __init__(self, tables, capacitance, vdd, drive_from, line_start=None):
         for name in (*CORE, "keeper", "driver"):
             if name not in tables:
                 raise ModelError(f"no {name} table")
-        for name in ("q", "qb", "wbl", "wblb"):
-            if not capacitance.get(name, 0) > 0:
-                raise ModelError(f"no positive capacitance for {name}")
+        if isinstance(capacitance, dict) and set(capacitance) == set(NODES):
+            capacitance = Capacitance.grounded(capacitance)
+        if isinstance(capacitance, Capacitance):
+            capacitance = {case: capacitance for case in CASES}
+        for case in CASES:
+            if not isinstance(capacitance.get(case), Capacitance):
+                raise ModelError(f"no capacitance for {case}")
+        line_start = line_start or {case: (vdd, vdd) for case in CASES}
+        for case in CASES:
+            levels = line_start.get(case)
+            if levels is None or len(levels) != 2 or not all(-0.2 < level < 1.5 * vdd for level in levels):
+                raise ModelError(f"no line levels for {case} at the start of the run")
         self.tables, self.capacitance, self.vdd = tables, capacitance, vdd
-        self.drive_from = drive_from
+        self.drive_from, self.line_start = drive_from, line_start
 
-    def derivative(self, state, wwl, offsets, driven_left, driven_right):
+    def currents(self, state, wwl, offsets, driven_left, driven_right):
         q, qb, wbl, wblb = state
-        tables, capacitance = self.tables, self.capacitance
+        tables = self.tables
         access_left = tables["pgl"](wwl + offsets["pgl"], wbl, q)
         access_right = tables["pgr"](wwl + offsets["pgr"], wblb, qb)
         node_q = tables["pul"](qb + offsets["pul"], q) - tables["pdl"](qb + offsets["pdl"], q) + access_left
         node_qb = tables["pur"](q + offsets["pur"], qb) - tables["pdr"](q + offsets["pdr"], qb) + access_right
         line_left = -access_left + tables["keeper"](wblb, wbl) - driven_left * tables["driver"](wbl)
         line_right = -access_right + tables["keeper"](wbl, wblb) - driven_right * tables["driver"](wblb)
-        return numpy.array([node_q / capacitance["q"], node_qb / capacitance["qb"],
-                            line_left / capacitance["wbl"], line_right / capacitance["wblb"]])
+        return numpy.array([node_q, node_qb, line_left, line_right])
 
-    def run(self, pulse, case, widths, offsets):
-        """Final Q of every trajectory: a pulse width and a set of offsets each (broadcast)."""
+    def derivative(self, case, state, wwl, wwl_slope, offsets, driven_left, driven_right):
+        matrix, word_line = self.capacitance[case](wwl, *state)
+        charge = self.currents(state, wwl, offsets, driven_left, driven_right).T - word_line * wwl_slope[:, None]
+        return numpy.linalg.solve(matrix, charge[..., None])[..., 0].T
+
+    def run(self, pulse, case, widths, offsets, peak=False):
+        """Final Q of every trajectory: a pulse width and a set of offsets each (broadcast).
+
+        With peak, also the highest level of the node that holds 0.
+        """
         setup = CASES[case]
         widths = numpy.atleast_1d(numpy.asarray(widths, dtype=float))
         count = max(len(widths), *(numpy.size(value) for value in offsets.values()))
@@ -244,8 +343,11 @@ class Cell:
         offsets = {name: numpy.broadcast_to(numpy.asarray(value, dtype=float), (count,))
                    for name, value in offsets.items()}
         stored = setup["stored"] * self.vdd
+        left, right = self.line_start[case]
         state = numpy.array([numpy.full(count, stored), numpy.full(count, self.vdd - stored),
-                             numpy.full(count, self.vdd), numpy.full(count, self.vdd)])
+                             numpy.full(count, left), numpy.full(count, right)])
+        low_node = 0 if setup["stored"] == 0 else 1
+        highest = state[low_node].copy()
         data = setup["data"]
         driven_left = 1.0 if setup["written"] and data == 0 else 0.0
         driven_right = 1.0 if setup["written"] and data == 1 else 0.0
@@ -253,15 +355,18 @@ class Cell:
         stop = pulse.rise + widths.max() + SETTLE
         start = self.drive_from
         steps = int(math.ceil((stop - start) / TIME_STEP))
+        wwl_next = pulse.shaped(widths, numpy.full(count, start))
         for step in range(steps):
             time = start + step * TIME_STEP
-            wwl_now = pulse.shaped(widths, numpy.full(count, time))
+            wwl_now = wwl_next
             wwl_next = pulse.shaped(widths, numpy.full(count, time + TIME_STEP))
-            slope = self.derivative(state, wwl_now, offsets, driven_left, driven_right)
+            wwl_slope = (wwl_next - wwl_now) / TIME_STEP
+            slope = self.derivative(case, state, wwl_now, wwl_slope, offsets, driven_left, driven_right)
             guess = state + TIME_STEP * slope
-            slope_next = self.derivative(guess, wwl_next, offsets, driven_left, driven_right)
+            slope_next = self.derivative(case, guess, wwl_next, wwl_slope, offsets, driven_left, driven_right)
             state = state + TIME_STEP / 2 * (slope + slope_next)
-        return state[0]
+            numpy.maximum(highest, state[low_node], out=highest)
+        return (state[0], highest) if peak else state[0]
 
 
 def flipped(case, final_q, vdd):
@@ -308,64 +413,108 @@ def critical_widths(cell, pulse, case, offsets, low=10e-12, coarse=48, fine=32):
     return numpy.where(any_flip, found, numpy.inf)
 
 
-def skew_limit(cell, pulse, sizes, case, width, coarse=0.25):
+def skew_limit(cell, pulse, sizes, case, width, coarse=0.25, correction=0.0):
     """Largest k on the K_STEP grid at which the case succeeds at this width.
 
     A coarse pass over 0 to K_TOP brackets the limit, and a fine pass inside the
-    bracket resolves it. Success must fall monotonically with k.
+    bracket resolves it. Success must fall monotonically with k. correction is
+    added to the gate of a half case's disturbing access device.
     """
+    def passing(k):
+        offsets = corrected_offsets(sizes, case, k, correction)
+        return succeeded(case, cell.run(pulse, case, width, offsets), cell.vdd)
+
     grid = numpy.round(numpy.arange(0, K_TOP + coarse / 2, coarse), 6)
-    passed = succeeded(case, cell.run(pulse, case, width, gate_offsets(sizes, case, grid)), cell.vdd)
+    passed = passing(grid)
     if not passed[0]:
         return 0.0
     if passed.all():
         return K_TOP
     first_failure = int(numpy.argmin(passed))
     fine = numpy.round(numpy.arange(grid[first_failure - 1], grid[first_failure] + K_STEP / 2, K_STEP), 6)
-    passed = succeeded(case, cell.run(pulse, case, width, gate_offsets(sizes, case, fine)), cell.vdd)
+    passed = passing(fine)
     return float(fine[int(numpy.argmin(passed)) - 1])
+
+
+def corrected_offsets(sizes, case, k, correction=0.0):
+    offsets = gate_offsets(sizes, case, k)
+    if case in DISTURBING:
+        offsets[DISTURBING[case]] = offsets[DISTURBING[case]] + correction
+    return offsets
 
 
 # WINDOW
 
+CORRECTION_SPAN = 0.08              # V each side, for the disturbing access device's gate
+CORRECTION_STEP = 0.002
+CORRECTIONS = numpy.round(numpy.arange(-CORRECTION_SPAN, CORRECTION_SPAN + CORRECTION_STEP / 2,
+                                       CORRECTION_STEP), 6)
+
+
+def disturb_peaks(cell, pulse, sizes, case):
+    """Peak of a half case's disturbed node at k = 0 under the whole pulse, for each
+    gate correction of CORRECTIONS, inf where the cell flips."""
+    offsets = corrected_offsets(sizes, case, 0.0, CORRECTIONS)
+    final, highest = cell.run(pulse, case, pulse.width, offsets, peak=True)
+    return numpy.where(succeeded(case, final, cell.vdd), highest, numpy.inf)
+
+
+def peak_correction(peaks, block_peak, case, vdd):
+    """The gate correction at which the charge balance's peak meets the block's."""
+    if not 0 < block_peak < vdd / 2:
+        raise ModelError(f"no anchor peak below half the supply for {case}")
+    held = numpy.isfinite(peaks)
+    peaks, corrections = peaks[held], CORRECTIONS[held]
+    if len(peaks) < 2 or numpy.any(numpy.diff(peaks) < -1e-6):
+        raise ModelError(f"the disturbed node's peak of {case} does not rise with its access gate")
+    if not peaks[0] <= block_peak <= peaks[-1]:
+        raise ModelError(f"the block's peak of {case}, {block_peak:.3f} V, is outside the charge "
+                         f"balance's {peaks[0]:.3f} to {peaks[-1]:.3f} V within {CORRECTION_SPAN:g} V "
+                         "of access gate either way")
+    return float(numpy.interp(block_peak, peaks, corrections))
+
+
 class Window:
-    """Both critical pulses against k, anchored on the one-cell block simulation.
+    """Both critical pulses against k, anchored on the one-cell block simulation at k = 0.
 
     T_crit,write(k) = a T_charge,write(k), with a = T_sim,write(0) / T_charge,write(0)
-    T_crit,half(k) = T_charge,half(k - d), with d = k_sim,half - k_charge,half at T_WL(31)
+    T_crit,half(k) = T_charge,half(k) with the disturbing access device's gate moved
+        by d, where d makes the charge balance's peak of the disturbed node at k = 0
+        under the whole code 31 pulse equal to the block simulation's
     k_write(T) = largest k with T_crit,write(k) <= T, for both data values
     k_half(T) = largest k with T_crit,half(k) > T, for both stored values
     writability = min(k_write, k_half) at T = T_WL(code)
 
     T_charge is the charge balance of Cell on the measured code 31 waveform cut to
-    the width, and k_sim,half is the one-cell simulation's half-select limit under
-    the whole code 31 pulse, the static limit. The charge balance's own figures
-    come first, as brackets for the block simulation, and anchor() then sets a
-    and d.
+    the width. Both anchors are taken at k = 0, so each limit in k, static or
+    within the pulse, comes from the charge balance itself.
     """
 
     def __init__(self, cell, word_line, sizes):
         self.cell, self.word_line, self.sizes = cell, word_line, sizes
         self.pulse = word_line.code31
-        self.charge_write, self.charge_half = {}, {}
+        self.charge_write, self.charge_peak = {}, {}
         for case in WRITE_CASES:
             self.charge_write[case] = float(critical_widths(cell, self.pulse, case,
                                                             gate_offsets(sizes, case, 0.0))[0])
             if not math.isfinite(self.charge_write[case]):
                 raise ModelError(f"the charge balance does not write {case} at T_WL(31)")
+        self.peaks = {case: disturb_peaks(cell, self.pulse, sizes, case) for case in HALF_CASES}
         for case in HALF_CASES:
-            self.charge_half[case] = skew_limit(cell, self.pulse, sizes, case, self.pulse.width)
-        self.scale, self.shift = None, None
+            self.charge_peak[case] = float(self.peaks[case][len(CORRECTIONS) // 2])
+        self.scale, self.correction = None, None
 
-    def anchor(self, write_anchor, half_anchor):
+    def anchor(self, write_anchor, peak_anchor):
+        """Sets a from the block's T_crit,write(0) and d from its disturbed node's peak."""
         for case in WRITE_CASES:
             if not write_anchor.get(case, 0) > 0:
                 raise ModelError(f"no anchor T_crit,write(0) for {case}")
         for case in HALF_CASES:
-            if case not in half_anchor:
-                raise ModelError(f"no anchor half-select limit for {case}")
+            if case not in peak_anchor:
+                raise ModelError(f"no anchor peak for {case}")
         self.scale = {case: write_anchor[case] / self.charge_write[case] for case in WRITE_CASES}
-        self.shift = {case: half_anchor[case] - self.charge_half[case] for case in HALF_CASES}
+        self.correction = {case: peak_correction(self.peaks[case], peak_anchor[case], case, self.cell.vdd)
+                           for case in HALF_CASES}
 
     def anchored(self):
         if self.scale is None:
@@ -378,7 +527,8 @@ class Window:
         if case in WRITE_CASES:
             return self.scale[case] * critical_widths(self.cell, self.pulse, case,
                                                       gate_offsets(self.sizes, case, k))
-        return critical_widths(self.cell, self.pulse, case, gate_offsets(self.sizes, case, k - self.shift[case]))
+        return critical_widths(self.cell, self.pulse, case,
+                               corrected_offsets(self.sizes, case, k, self.correction[case]))
 
     def limit(self, case, width):
         self.anchored()
@@ -386,19 +536,14 @@ class Window:
             # beyond the measured pulse the shaped one keeps the code 31 fall, a floor of the limit
             scaled = min(width / self.scale[case], self.pulse.width)
             return skew_limit(self.cell, self.pulse, self.sizes, case, scaled)
-        return self.shift[case] + skew_limit(self.cell, self.pulse, self.sizes, case, width)
+        return skew_limit(self.cell, self.pulse, self.sizes, case, width, correction=self.correction[case])
 
     def limits(self, code):
         width = self.word_line.width(code)
         return {case: self.limit(case, width) for case in CASES}
 
     def c_min(self, t_crit_write0):
-        """Smallest code whose pulse writes a nominal cell both ways, None if none does."""
-        needed = max(t_crit_write0.values())
-        for code in range(CODES):
-            if self.word_line.width(code) >= needed:
-                return code
-        return None
+        return self.word_line.c_min(t_crit_write0)
 
 
 def search_code(c_min):

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt_1p20V_25C", "ss_1p08V_m40C", "ff_1p32V_85C", "sf_1p08V_m40C", "fs_1p08V_85C")
 CASES = ("write1", "write0", "half1", "half0")
 FIGURES = ("model_c_min", "model_code", "model_t_wl_ps", "model_sigma", "t_crit_write1_ps",
-           "t_crit_write0_ps", "k_static_half1", "k_static_half0")
+           "t_crit_write0_ps", "peak_half1_v", "peak_half0_v")
 CODES_HEADER = ROOT / "model" / "fossa_model_codes.svh"
 CURVES_CSV = ROOT / "doc" / "window_curves.csv"
 PLOT = ROOT / "doc" / "window_tcrit.png"

@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import window_report as report  # noqa: E402
 
 FIGURES = {"model_c_min": 0, "model_code": 3, "model_t_wl_ps": 495.9, "model_sigma": 9.02,
-           "t_crit_write1_ps": 114.1, "t_crit_write0_ps": 112.6, "k_static_half1": 9.02,
-           "k_static_half0": 9.92}
+           "t_crit_write1_ps": 114.1, "t_crit_write0_ps": 112.6, "peak_half1_v": 0.1846,
+           "peak_half0_v": 0.1771}
 
 
 def write_run(base, corner, figures=FIGURES, codes=32, cases=report.CASES):

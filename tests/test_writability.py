@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import critical_cell  # noqa: E402
 import fossa_measure  # noqa: E402
 import fossa_model  # noqa: E402
 import tables  # noqa: E402
@@ -32,7 +33,7 @@ def schematic_cut():
 
 
 def cell_sizes():
-    return bench.device_sizes(extracted_cut())
+    return critical_cell.device_sizes(extracted_cut())
 
 
 # THE CRITICAL CELL
@@ -45,24 +46,24 @@ def test_device_sizes_of_the_extracted_cut():
     assert sizes["pdr"] == ("n", pytest.approx(0.44), pytest.approx(0.14))
     assert sizes["pgl"] == ("n", pytest.approx(0.30), pytest.approx(0.13))
     assert sizes["pgr"] == ("n", pytest.approx(0.32), pytest.approx(0.15))
-    assert set(sizes) == set(bench.CELL_DEVICES)
+    assert set(sizes) == set(critical_cell.CELL_DEVICES)
 
 
 def test_the_schematic_cut_gives_the_same_sizes():
     # the case cell has the sizes of the extracted case, device by device
-    assert bench.device_sizes(schematic_cut()) == cell_sizes()
+    assert critical_cell.device_sizes(schematic_cut()) == cell_sizes()
 
 
 def test_device_sizes_of_the_project_cut():
     text = "\n".join((ROOT / "cells" / name).read_text() for name in ("bitcell8t.spice", "array_cut.spice"))
-    sizes = bench.device_sizes(text)
+    sizes = critical_cell.device_sizes(text)
     assert {name: polarity for name, (polarity, _, _) in sizes.items()} == {
         "pul": "p", "pur": "p", "pdl": "n", "pdr": "n", "pgl": "n", "pgr": "n"}
     assert sizes["pgl"][1:] == (pytest.approx(0.15), pytest.approx(0.13))
 
 
 def test_the_schematic_cell_is_written_out_under_extracted_names():
-    flat = bench.flat_cut(schematic_cut())
+    flat = critical_cell.flat_cut(schematic_cut())
     assert "xc15_15_pgl wbl15 wwl15 xc15_15_q vss sg13_lv_nmos w=0.30u l=0.13u" in flat
     assert "xc15_15_rd xc15_15_rmid xc15_15_qb vss vss" in flat
     assert "\nxc15_14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd vss bitcell8t" in flat
@@ -90,15 +91,15 @@ def test_device_sizes_refuses_a_broken_cut(old, new):
     text = extracted_cut()
     assert old in text
     with pytest.raises(bench.BenchError):
-        bench.device_sizes(text.replace(old, new, 1))
+        critical_cell.device_sizes(text.replace(old, new, 1))
 
 
 def test_a_schematic_cut_with_a_broken_instance_is_refused():
     text = schematic_cut()
     with pytest.raises(bench.BenchError):
-        bench.device_sizes(text.replace("+ rwl15 rbl15 vdd vss bitcell8t", "+ rwl15 rbl15 vss bitcell8t"))
+        critical_cell.device_sizes(text.replace("+ rwl15 rbl15 vdd vss bitcell8t", "+ rwl15 rbl15 vss bitcell8t"))
     with pytest.raises(bench.BenchError):
-        bench.device_sizes(text.replace(".subckt bitcell8t", ".subckt bitcell6t"))
+        critical_cell.device_sizes(text.replace(".subckt bitcell8t", ".subckt bitcell6t"))
 
 
 # SIGMA AND OFFSETS
@@ -109,7 +110,7 @@ def test_sigma_of_each_polarity():
 
 
 def test_gate_offsets_at_two_sigma():
-    offsets = bench.gate_offsets(cell_sizes(), "write1", 2.0)
+    offsets = critical_cell.gate_offsets(cell_sizes(), "write1", 2.0)
     # weaker NMOS access: gate lowered by 2 sigma
     assert offsets["pgl"] == pytest.approx(-2 * 3.9e-3 / (0.30 * 0.13) ** 0.5, rel=1e-6)
     # stronger NMOS pull-down: gate raised
@@ -121,15 +122,15 @@ def test_gate_offsets_at_two_sigma():
 
 def test_gate_offsets_scale_with_k():
     sizes = cell_sizes()
-    two = bench.gate_offsets(sizes, "half0", 2.0)
-    four = bench.gate_offsets(sizes, "half0", 4.0)
+    two = critical_cell.gate_offsets(sizes, "half0", 2.0)
+    four = critical_cell.gate_offsets(sizes, "half0", 4.0)
     assert all(four[name] == pytest.approx(2 * two[name]) for name in two)
-    assert all(value == 0 for value in bench.gate_offsets(sizes, "half0", 0.0).values())
+    assert all(value == 0 for value in critical_cell.gate_offsets(sizes, "half0", 0.0).values())
 
 
 def test_every_case_skews_all_six_devices():
     for case in bench.CASES:
-        assert set(fossa_model.DIRECTIONS[case]) == set(bench.CELL_DEVICES)
+        assert set(fossa_model.DIRECTIONS[case]) == set(critical_cell.CELL_DEVICES)
         assert set(fossa_model.DIRECTIONS[case].values()) <= {-1, +1}
 
 
@@ -153,8 +154,8 @@ def test_write_and_half_select_pull_the_access_device_opposite_ways():
 def test_mirror_offsets_swap_sides():
     sizes = {"pul": ("p", 0.15, 0.2), "pur": ("p", 0.15, 0.2), "pdl": ("n", 0.45, 0.13),
              "pdr": ("n", 0.45, 0.13), "pgl": ("n", 0.3, 0.13), "pgr": ("n", 0.3, 0.13)}
-    write1 = bench.gate_offsets(sizes, "write1", 3.0)
-    write0 = bench.gate_offsets(sizes, "write0", 3.0)
+    write1 = critical_cell.gate_offsets(sizes, "write1", 3.0)
+    write0 = critical_cell.gate_offsets(sizes, "write0", 3.0)
     assert write0["pur"] == pytest.approx(write1["pul"])
     assert write0["pdr"] == pytest.approx(write1["pdl"])
     assert write0["pdr"] > 0 > write0["pdl"]
@@ -174,9 +175,9 @@ class Threshold:
         return k <= self.limits[case]
 
 
-def run_search(thresholds):
+def run_search(thresholds, guess=None):
     """The trial loop of skew_limits against known limits, with the cell state it implies."""
-    search = bench.SmallestLimit(thresholds)
+    search = bench.SmallestLimit(thresholds, guess=guess)
     trial = Threshold(thresholds)
     state, cycles = 0, 0
     while (step := bench.next_trial(search, state)) is not None:
@@ -284,9 +285,12 @@ def test_the_bench_order_spares_a_write_limit_above_the_half_limit():
     ordered = {case: limits[case] for case in bench.CASES}
     found, _, cycles = run_search(ordered)
     assert min(found.values()) == pytest.approx(8.3) and cycles <= 17
-    # write cases first, as before, the same figure takes 30 cycles
+    # write cases first, the same figure takes 20 cycles
     found, _, cycles = run_search({case: limits[case] for case in ("write1", "write0", "half1", "half0")})
-    assert min(found.values()) == pytest.approx(8.3) and cycles == 30
+    assert min(found.values()) == pytest.approx(8.3) and cycles == 20
+    # the model's figure as the guess
+    found, _, cycles = run_search(ordered, guess=8.3)
+    assert min(found.values()) == pytest.approx(8.3) and cycles == 10
 
 
 def test_next_trial_follows_the_stored_value():
@@ -306,25 +310,26 @@ def test_next_trial_follows_the_stored_value():
     assert bench.next_trial(search, 0) == ("write1", 0.0, False)
 
 
-def test_other_cases_are_tried_just_below_a_settled_failure():
+def test_other_cases_are_tried_just_below_the_smallest_failure():
     search = bench.SmallestLimit(bench.CASES)
     search.record("write1", bench.K_HIGH, True)
     search.record("write0", bench.K_HIGH, False)
-    # half1 was not tried at the top before write0 failed, so it is bisected too
-    assert search.next_k("half1") == pytest.approx(6.4)
-    for k, passed in ((6.4, True), (9.6, True), (11.2, True), (12.0, True), (12.4, False), (12.2, True),
-                      (12.3, False)):
-        search.record("write0", k, passed)
-    assert search.next_k("write1") is None
-    # write0 settled at 12.2, so each other case is tried once at 12.2
-    assert search.next_k("half1") == pytest.approx(12.2)
-    search.record("half1", 12.2, True)
+    # half1 has not failed, so it is tried once just below write0's failure
+    assert search.next_k("half1") == pytest.approx(12.7)
+    search.record("half1", 12.7, True)
     assert search.next_k("half1") is None
-    search.record("half0", 12.2, False)
-    # half0 failed there, so it is the case to bisect now and write0 is settled
-    assert search.next_k("half0") == pytest.approx(6.1)
-    assert search.next_k("write0") is None
-    assert not search.done
+    search.record("half0", 12.7, False)
+    # both failed cases are bisected, each under its own failure
+    assert search.next_k("half0") == pytest.approx(6.3)
+    assert search.next_k("write0") == pytest.approx(6.3)
+    for k, passed in ((6.3, True), (9.5, True), (11.1, True), (11.9, True), (12.3, False), (12.1, True),
+                      (12.2, False)):
+        search.record("half0", k, passed)
+    # half0 settled at 12.1, so write0 is tried once just below its failure
+    assert search.next_k("write0") == pytest.approx(12.1)
+    search.record("write0", 12.1, True)
+    assert search.done
+    assert bench.writability(search.limits()) == (12.1, "half0")
 
 
 # CYCLE JUDGING
@@ -469,7 +474,7 @@ def test_skew_deck_gates_each_core_device_through_its_own_source():
 
 def test_skew_deck_of_the_project_cut():
     text = "\n".join((ROOT / "cells" / name).read_text() for name in ("bitcell8t.spice", "array_cut.spice"))
-    deck = bench.skew_deck("header.spice", text, 3, bench.device_sizes(text), VDD)
+    deck = bench.skew_deck("header.spice", text, 3, critical_cell.device_sizes(text), VDD)
     assert "xc15_15_pgr wblb15 skew_pgr xc15_15_qb vss sg13_lv_nmos w=0.15u l=0.13u" in deck
     assert "\nxc15_15 " not in deck
     assert "\nxc15_14 wwl15 wbl14 wblb14 rwl15 rbl14 vdd vss bitcell8t" in deck
@@ -489,7 +494,7 @@ def test_trial_settings_set_word_group_and_offsets():
     # word 0xA: bits 1 and 3 high
     assert "alter vd0 dc = 0" in lines and "alter vd1 dc = 1.2" in lines
     assert "alter vd3 dc = 1.2" in lines and "alter vd2 dc = 0" in lines
-    offset = bench.gate_offsets(sizes, "half0", 2.0)["pgr"]
+    offset = critical_cell.gate_offsets(sizes, "half0", 2.0)["pgr"]
     assert offset > 0
     assert f"alter v.xdut.xarray.vskewpgr dc = {offset:.6f}" in lines
 
@@ -503,16 +508,16 @@ def test_search_deck_names_the_vvp_from_the_run_folder():
 # NGSPICE
 
 def test_fatal_lines():
-    assert bench.fatal_line("ok\nError: no such device or model name v.x\n").startswith("Error")
-    assert bench.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
-    assert bench.fatal_line("doAnalyses: pause requested\nsimulation interrupted\n") is None
+    assert critical_cell.fatal_line("ok\nError: no such device or model name v.x\n").startswith("Error")
+    assert critical_cell.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert critical_cell.fatal_line("doAnalyses: pause requested\nsimulation interrupted\n") is None
     warning = "OSDI(debug) n.x1: WARNING: V(i1,c) voltage is greater than specified by vmax"
-    assert not bench.fatal_line(warning)
+    assert not critical_cell.fatal_line(warning)
 
 
 def test_session_runs_and_stops_on_an_error(tmp_path):
     deck = "* divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n.end\n"
-    session = bench.Session(tmp_path, "divider", deck)
+    session = critical_cell.Session(tmp_path, "divider", deck)
     try:
         output = session.command("op", "print v(out)")
         assert any("5.000000e-01" in line for line in output)
@@ -529,3 +534,43 @@ def test_session_runs_and_stops_on_an_error(tmp_path):
 def test_code_outside_the_range_is_refused(argv):
     with pytest.raises(SystemExit):
         bench.main(argv)
+
+
+# HALF CASES
+
+def test_each_half_case_writes_the_driver_data_that_loads_its_disturbing_line():
+    # column 15 is bit 3 of group 3: a half case writes another group, and its D3
+    # is the data that joins the driver's inner node to the line on the stored 0's side
+    for case in ("half1", "half0"):
+        setup = bench.CASES[case]
+        assert setup["group"] != 3
+        assert (setup["word"] >> 3) & 1 == fossa_model.CASES[case]["data"]
+    assert fossa_model.CASES["half1"]["data"] == 0 and fossa_model.DISTURBING["half1"] == "pgl"
+    assert fossa_model.CASES["half0"]["data"] == 1 and fossa_model.DISTURBING["half0"] == "pgr"
+    for case in ("write1", "write0"):
+        setup = bench.CASES[case]
+        assert setup["group"] == 3
+        assert (setup["word"] >> 3) & 1 == fossa_model.CASES[case]["data"] == setup["after"]
+
+
+# MODEL GUESS
+
+FOUR = {"half1": 7.63, "half0": 8.62, "write1": 15.7, "write0": 15.7}
+
+
+@pytest.mark.parametrize("guess", [7.64, 7.3, 8.0, 4.0, 11.0, 0.1, 30.0])
+def test_a_guess_finds_the_same_limit_as_the_plain_search(guess):
+    plain, plain_asked, _ = run_search(FOUR)
+    guessed, asked, _ = run_search(FOUR, guess=guess)
+    assert guessed["half1"] == plain["half1"] == pytest.approx(7.6)
+    for case in ("half0", "write1", "write0"):
+        assert guessed[case] >= 7.6
+    if abs(guess - 7.63) < 0.5:
+        assert len(asked) < len(plain_asked)
+
+
+def test_a_guess_near_the_limit_tries_both_ends_of_its_window_first():
+    _, asked, _ = run_search(FOUR, guess=7.64)
+    assert asked[0] == ("half1", 8.1)
+    assert ("half1", 7.1) in asked[:6]
+    assert ("half1", 7.1) == next(step for step in asked if step[0] == "half1" and step[1] < 8.1)
