@@ -156,19 +156,28 @@ end
 
 * SETUP AND HOLD AGAINST THE RISING EDGE AT 15 NS
 * a1 rises and a2 falls near the edge, and both must read high at 19.5 ns.
-* Each side is bisected over the source time in ten runs, 2 ps apart at the end.
+* Each side is bisected over the source time in ten runs, 2 ps apart at the end,
+* and the last passes are then run again.
+* At the limit a latch closes with its storage node near mid-supply and hangs there for
+* about 0.3 ns, so the side it falls to can turn with the time step or with the other
+* input's edge, and a pass need not repeat. A side whose rerun fails steps back by its
+* last interval toward the safe end, at most four times, and only a pair that passes
+* together is reported.
 setplot const
 let setup_pass = 14n
 let setup_fail = 16n
 let hold_pass = 16n
 let hold_fail = 14n
+let setup_back = 0
+let hold_back = 0
+let repeated = 0
 let step = 0
-while step < 11
+while step < 15 and repeated = 0
   let setup_try = (setup_pass + setup_fail) / 2
   let hold_try = (hold_pass + hold_fail) / 2
-  if step = 10
-    let setup_try = setup_pass
-    let hold_try = hold_pass
+  if step >= 10
+    let setup_try = setup_pass - setup_back * (setup_fail - setup_pass)
+    let hold_try = hold_pass + hold_back * (hold_pass - hold_fail)
   end
   alter @vsetup[pulse] = [ 0 $&supply $&setup_try 100p 100p 1u 2u ]
   alter @vhold[pulse] = [ $&supply 0 $&hold_try 100p 100p 1u 2u ]
@@ -198,14 +207,46 @@ while step < 11
     else
       let hold_fail = hold_try
     end
+  else
+    if step = 10
+      let setup_first = ($setup_text)
+      let hold_first = ($hold_text)
+    end
+    if $captured_text > 0 and $held_text > 0
+      let repeated = 1
+    end
+    if $captured_text = 0
+      let setup_back = setup_back + 1
+    end
+    if $held_text = 0
+      let hold_back = hold_back + 1
+    end
   end
   let step = step + 1
 end
 echo "setup_ps = $setup_text"
 echo "hold_ps = $hold_text"
-if $captured_text = 0 or $held_text = 0
-  echo "timing_block: the bisection ended on a failing point"
+if repeated = 0
+  echo "timing_block: no setup and hold pair passed again within four steps back"
   quit 1
 end
+
+* PASSES THAT DID NOT REPEAT
+* Each figure is how much the reported setup or hold grew against the first rerun,
+* at the bisected pass, and is zero for a side whose bisected pass repeated.
+let setup_unrepeated_ps = 0
+let hold_unrepeated_ps = 0
+let setup_interval_ps = (setup_fail - setup_pass) * 1e12
+let hold_interval_ps = (hold_pass - hold_fail) * 1e12
+if setup_back > 0
+  let setup_unrepeated_ps = ($setup_text) - setup_first
+  echo "timing_block: the bisected setup pass did not repeat, a1 moved $&setup_back step(s) of $&setup_interval_ps ps earlier"
+end
+if hold_back > 0
+  let hold_unrepeated_ps = ($hold_text) - hold_first
+  echo "timing_block: the bisected hold pass did not repeat, a2 moved $&hold_back step(s) of $&hold_interval_ps ps later"
+end
+echo "setup_unrepeated_ps = $&setup_unrepeated_ps"
+echo "hold_unrepeated_ps = $&hold_unrepeated_ps"
 .endc
 .end

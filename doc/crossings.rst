@@ -4,9 +4,14 @@ Crossing runs
 The five corners pair slow devices with cold and fast devices with hot. The
 specification's ranges also allow the crossings, where a block can fail that passes at
 every corner. We ran each block's shortest bench once at each crossing, outside CI, with
-``make crossings`` and ``make crossings-logic`` on commit f9c8832 (the leaner cell, the
-RBL keeper and the third-attempt periphery). Every figure is from the schematic with the
-estimated wire loads.
+``make crossings`` on the tree of 6efe7ce with the timing block bench's bisection
+mended. The run began on 839bcf7, and 6efe7ce changes none of the cells or benches it
+runs. The booster, pulse generator and read benches simulate the extracted cut
+(capacitance only) with the periphery's schematics, the half-select row simulates the
+extracted row cut, and the timing block bench has no array cells (the timing block's
+schematic with the periphery as its load). ``make crossings-logic`` was not rerun, so
+its figures below are still those of commit f9c8832 on the schematic with the estimated
+wire loads.
 
 - The booster bench covers the booster, the word-line drivers and the pulse generator
   in the macro at codes 0 and 31.
@@ -32,56 +37,64 @@ The first four crossings are signoff sim runs with ``--at`` on a corner's proces
      - ff, 1.08 V, 85 C
      - fs, 1.32 V, 85 C
    * - wwl_max_v at code 31 (V), at most 1.5
-     - 1.164
-     - 1.434
-     - 1.171
-     - 1.440
+     - 1.192
+     - 1.463
+     - 1.196
+     - 1.465
    * - boost_code0 (mV), at least 30
-     - 86.8
-     - 89.9
-     - 92.2
-     - 119.7
+     - 61.3
+     - 45.5
+     - 56.7
+     - 63.4
    * - T_WL(0) / T_WL(31) (ns)
-     - 0.582 / 3.513
-     - 0.209 / 1.466
-     - 0.373 / 2.794
-     - 0.328 / 2.388
+     - 0.546 / 3.473
+     - 0.191 / 1.452
+     - 0.352 / 2.771
+     - 0.306 / 2.366
    * - Pulse step, smallest to largest (ps)
      - 89 to 104
-     - 38 to 43
+     - 38 to 46
      - 76 to 82
-     - 63 to 70
+     - 63 to 69
    * - Read access (ns), at most 4
-     - 1.743
-     - 0.707
-     - 1.101
-     - 0.923
+     - 2.048
+     - 0.820
+     - 1.302
+     - 1.079
    * - Latch setup / hold (ps)
-     - 184 / -186
-     - 80 / -83
-     - 119 / -132
-     - 90 / -125
+     - 183 / -182
+     - 76 / -81
+     - 115 / -128
+     - 86 / -123
    * - Timing block leakage, clock low / high (nA)
-     - 14 / 19
-     - 14 / 16
-     - 82 / 71
-     - 40 / 30
+     - 16 / 21
+     - 18 / 20
+     - 83 / 83
+     - 41 / 37
    * - Half-select flips in 2 samples
      - 0
      - 0
      - 0
      - 0
    * - Least half-select margin from mid-supply (V)
-     - 0.352
-     - 0.413
-     - 0.328
-     - 0.413
+     - 0.358
+     - 0.430
+     - 0.339
+     - 0.430
 
-Every block works at every crossing and every row holds. The least half-select margin
-comes at ff at 1.08 V and 85 C (0.328 V, against 0.380 V at ff_1p32V_85C), where the
-access devices are strong and the cell's supply is low. The highest word line comes at
-fs at 1.32 V (1.440 V, 60 mV below the limit), with the largest MIM capacitor of the
-fs corner and a longer pulse than at ff.
+At these four crossings every block works and every row holds. The least half-select
+margin comes at ff at 1.08 V and 85 C (0.339 V), where the access devices are strong and
+the cell's supply is low. That is close to the fs_1p08V_85C corner (0.338 V) and well
+below ff_1p32V_85C (0.410 V, both from the CI run of 593ef80). The highest word line
+comes at fs at 1.32 V (1.465 V, 35 mV below the limit), with the largest MIM capacitor
+of the fs corner and a longer pulse than at ff (T_WL(31) 2.366 ns against 1.452 ns at
+-40 C). ff at -40 C is within 2 mV of it (1.463 V) and gives the least boost at code 0
+(45.5 mV). The CI run of 6efe7ce gives 1.450 V at ff_1p32V_85C and 45.2 mV at
+tt_1p20V_25C, the worst of the five corners at which it now judges boost_code0.
+
+At ff and -40 C the bisected hold pass did not repeat on its rerun, so the bench stepped
+a2 one interval of 1.95 ps later and reports that point (hold_unrepeated_ps 2.03,
+doc/failures.rst). Every other setup and hold pass repeated.
 
 MIM capacitor against the transistors
 -------------------------------------
@@ -100,29 +113,35 @@ ff). These are the only blocks with MIM capacitors.
      - ff, cap_wcs (corner)
      - ff, cap_bcs
    * - wwl_max_v at code 31 (V), at most 1.5
-     - 1.168
-     - 1.187
-     - 1.428
-     - 1.405
+     - 1.205
+     - 1.231
+     - 1.450
+     - 1.420
    * - boost_code0 (mV), at least 30
-     - 77.0
-     - 104.4
-     - 108.5
-     - 81.5
+     - 55.5
+     - 82.5
+     - 59.1
+     - 17.5
    * - T_WL(0) / T_WL(31) (ns)
-     - 0.493 / 2.874
-     - 0.513 / 3.358
-     - 0.273 / 2.117
-     - 0.257 / 1.783
+     - 0.443 / 2.830
+     - 0.464 / 3.312
+     - 0.259 / 2.102
+     - 0.243 / 1.770
    * - Pulse step, smallest to largest (ps)
-     - 73 to 85
-     - 86 to 102
+     - 73 to 94
+     - 86 to 107
      - 58 to 62
      - 48 to 51
 
-The corner pairing holds: the least boost comes with cap_bcs and the highest word line
-with cap_wcs at ff. A larger MIM bank slows the ramp, so the steps grow with the
-capacitor, and every step stays positive.
+The highest word line still comes with cap_wcs at ff. The boost at code 0 does not
+follow the corner pairing. ff with cap_bcs gives 17.5 mV, below the 30 mV of
+boost_code0, against 59.1 mV at the ff corner itself. signoff judges the row at the five
+corners only, which pair ff with cap_wcs, so the miss shows only here. The kick comes
+37 ps after the line's half-supply point with either capacitor, but the ramp's bank is
+MIM too, so with cap_bcs every pulse is shorter and the code 0 line peaks at 1.338 V
+against 1.379 V before its pulse ends. The row is open at this crossing and stands in
+signoff/pending (doc/failures.rst). A larger MIM bank slows the ramp,
+so the steps grow with the capacitor, and every step stays positive.
 
 Controller output delay
 -----------------------
@@ -131,7 +150,8 @@ The d_cosim instance gives the controller's outputs a delay of 100 ps in every b
 ``make crossings-logic`` steps it to 20 ps and to 1 ns on the writability search (the
 search on the cut, ``benches/writability.py --search-only --logic-delay``) at
 ss_1p08V_m40C and ff_1p32V_85C, from the header and netlist of a writability run at
-each corner.
+each corner. These figures come from its run on commit f9c8832, on the schematic with
+the estimated wire loads, and were not rerun with the crossings above.
 
 .. list-table::
    :header-rows: 1

@@ -128,7 +128,7 @@ Figures
 -------
 
 Every row of the specification and the project's own rows, from the clean-clone CI run
-of 593ef80 (``.ci/run``, ``signoff run`` of both configurations), one column a corner.
+of 6efe7ce (``.ci/run``, ``signoff run`` of both configurations), one column a corner.
 A dash is a corner at which the row is not run. The worst figure of the CI run of
 155bb4d, on the schematic array with estimated wire loads, is given for comparison.
 
@@ -169,7 +169,7 @@ A dash is a corner at which the row is not run. The worst figure of the CI run o
      - 59.1
      - 51.1
      - 61.4
-     - extracted cut as the line load; rows at sf and ss; schematic 68.4 at sf
+     - extracted cut as the line load, judged at every corner; schematic 68.4 at sf
    * - writability: smaller limit (at least 3.5 sigma, stretch 4.5)
      - 9.1
      - 9.0
@@ -178,24 +178,31 @@ A dash is a corner at which the row is not run. The worst figure of the CI run o
      - 7.6
      - extracted cut; half1 binds at every corner; schematic 6.8 at fs
    * - k_half0, as a floor of its own limit (sigma)
-     - 9.7
-     - 9.7
-     - 8.3
-     - 8.9
-     - 8.3
+     - 9.5
+     - 9.4
+     - 8.6
+     - 9.1
+     - 8.0
      - extracted cut
    * - Model writability at the searched code (sigma)
+     - 9.10
+     - 9.04
+     - 8.16
+     - 8.66
+     - 7.64
+     - model, block simulations on the extracted cut in the same run, anchored at k = 0
+   * - Cell block's static half-select limit, half1 (sigma)
      - 9.02
-     - 8.94
-     - 8.12
-     - 8.59
+     - 8.90
+     - 8.14
+     - 8.56
      - 7.56
-     - model, block simulations on the extracted cut in the same run
+     - one-cell block on the extracted cell, judged by no row
    * - model_agreement: model less transistors (at most 0.3 sigma)
-     - 0.08
-     - 0.06
-     - 0.08
-     - 0.11
+     - 0.00
+     - 0.04
+     - 0.04
+     - 0.04
      - 0.04
      - model against extracted cut
    * - model_boost: model's WWL above VDD at its code (at least 30 mV, own row)
@@ -258,10 +265,10 @@ A dash is a corner at which the row is not run. The worst figure of the CI run o
 The booster bench also prints the WWL just before the kick at code 31 (1.02 V at tt,
 1.01 V at ss, 1.03 V at ff, 0.99 V at sf and 0.91 V at fs), the kick 39 (ff) to 137 ps
 (ss) after the line's half-supply point, and the rail droop over T_WL(31) (6.9 mV at ff).
-The planted faults are caught in the same CI run: long_kick_delay leaves 13.3 and 14.3 mV
-of boost at code 0 (sf, ss), small_bootstrap_cap leaves the model's word line 3.9 and
-5.0 mV above VDD at its code and the model's writability at 7.41 and 7.47 sigma,
-write-limited, and early_compare fails 380 checks of the logic bench.
+The planted faults are caught in the same CI run: long_kick_delay leaves -5.1, 14.3,
+-14.4, 13.3 and -4.6 mV of boost at code 0 (tt, ss, ff, sf, fs), small_bootstrap_cap
+leaves the model's word line 3.9 mV (sf) and 5.0 mV (ss) above VDD at its code, and
+early_compare fails 380 checks of the logic bench.
 
 Write window
 ------------
@@ -276,10 +283,12 @@ The model gives T_crit,write(k) for both data values and T_crit,half(k) for both
 values (doc/write_window.rst). At every corner the nominal cell writes in 71 to 204 ps (the cell block of
 ``make window``, extracted critical cell),
 so T_WL(0) exceeds it, c_min is 0 and the search sets code 3, the margin. The write limit
-at code 3 is 9.89 sigma (sf) or more in the model, and the half-select limit binds.
-It is nearly static in the pulse: at code 3 the model's limit lies within 0.04 sigma of
-its limit under the whole code 31 pulse at every corner. The static limits of the cell block are 7.56 (fs) to
-9.02 (tt) sigma for a stored 0 and 8.46 to 9.92 for a stored 1.
+at code 3 is 9.97 sigma (sf) or more in the model, and the half-select limit binds.
+It is nearly static in the pulse: at code 3 the model's limit lies within 0.11 sigma of
+its limit under the whole code 31 pulse at every corner (window bench on the working
+tree of 6efe7ce). The static limits of the cell block are 7.56 (fs) to 9.02 (tt) sigma
+for a stored 0 and 8.08 to 9.56 for a stored 1, with column 15's driver data as each
+half case writes it (CI run of 6efe7ce).
 
 Waveforms and leakage
 ---------------------

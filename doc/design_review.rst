@@ -192,24 +192,24 @@ Each row names the run or test that covers it and whether that exists yet.
      - Case 9 made the static half-select limit an anchor. The half-select limit binds and is static at code 3, so the model's writability was the cell block's bisected limit (7.56 against 7.56 at fs) and model_agreement compared the block with the cut. The charge balance alone gave 8.50, 8.16, 8.00, 7.10 and 7.81 sigma at tt, ss, sf, fs and ff against 9.1, 9.0, 8.7, 7.6 and 8.2 on the cut, and wrote 5 to 11 % fast. A device table off by 2 sigma would have left the row unchanged.
      - the row tests nothing
      - The model anchors only figures taken at k = 0: T_crit,write(0) of each data value and the peak of each half case's disturbed node under the whole code 31 pulse, which sets a gate correction of the disturbing access device. Compared node by node with the block, the charge balance lacked the Q-QB coupling (0.62 of 2.03 fF), the word line's coupling into the nodes, the lines' start above VDD and the write driver's inner node joining a falling line. It now takes the capacitance matrix on a grid of Q and QB, each line's capacitance against its level and the lines' start levels from the block (doc/write_window.rst). The block against the cut is printed as block_error_sigma and judged by no row.
-     - model_agreement at five corners (exists, CI); the window bench at five corners on the working tree: charge balance within 1.5 % of the block's T_crit,write(0), peaks within 2 mV, static half limits within 0.02 to 0.14 sigma of the block's, model writability 9.10, 9.04, 8.66, 7.64 and 8.16 sigma at tt, ss, sf, fs and ff; tests/test_model.py: a 20 % stronger access table against the same block peak moves the half limit down by the factor its equations give, and the coupled-node, word-line and line-capacitance cases have known answers (exists)
+     - model_agreement at five corners (exists; 0.00 to 0.04 sigma, block_error_sigma 0.04 to 0.14, clean-clone CI run of 6efe7ce); the window bench at five corners on the working tree: charge balance within 1.5 % of the block's T_crit,write(0), peaks within 2 mV, static half limits within 0.02 to 0.14 sigma of the block's, model writability 9.10, 9.04, 8.66, 7.64 and 8.16 sigma at tt, ss, sf, fs and ff; tests/test_model.py: a 20 % stronger access table against the same block peak moves the half limit down by the factor its equations give, and the coupled-node, word-line and line-capacitance cases have known answers (exists)
    * - 27
      - The half case's written word moves the binding limit by 0.3 to 0.4 sigma through the half-selected column's own tri-stated write driver (D3 for column 15), not through the neighbour's coupling (half1 at fs 7.6 sigma with D3 = 0, 7.9 with D3 = 1). The bench's words held the worse state by chance and said nothing of it, and the model's cell block held its driver's data at 0 in both half cases.
      - costs margin
      - Both half cases were run both ways at fs and ff. The driver's inner node, precharged a threshold below its gate, joins the disturbing line once that line has fallen about 0.45 V below the gate and returns 0.9 to 2.3 fC to it as the disturbed node peaks (doc/write_window.rst). Each half case keeps the D3 that puts the node on its disturbing line (half1 0x5, half0 0xA), the bench says why, and fossa_model.CASES gives the cell block the same data.
-     - writability runs of one half case each at fs and ff with D3 both ways (exists, outside CI, doc/write_window.rst); tests/test_writability.py holds each half word to its state (exists); writability and model_agreement (exists, CI)
+     - writability runs of one half case each at fs and ff with D3 both ways (exists, outside CI, doc/write_window.rst); tests/test_writability.py holds each half word to its state (exists); writability and model_agreement at five corners (exists, clean-clone CI run of 6efe7ce)
    * - 28
      - boost_code0 was judged at sf and ss only, for a reason quoted from a schematic run. On the extracted cut tt is the lowest (45.2 mV, against 51.1 at sf and 55.5 at ss), so a change that cost 16 mV of code-0 boost everywhere would have passed.
      - costs margin
      - The row is judged at every corner. The planted fault long_kick_delay reruns the booster bench, about one minute, at all five.
-     - boost_code0 at five corners and the long_kick_delay fault (exists, CI)
+     - boost_code0 at five corners and the long_kick_delay fault (exists; 45.2 mV at tt to 61.4 at fs, and -14.4 to 14.3 mV with the fault, clean-clone CI run of 6efe7ce)
    * - 29
      - CI took 192 CPU-minutes against a budget of 200 while the next work adds half cases, stopped states and patterns.
      - costs CI time
      - The window bench in CI runs only the model's word line at its code (word-line block and the cell block's T_crit,write(0), about one minute against two), since the writability bench runs the whole model at every corner. The skew search on the cut starts from the model's figure, first trying every case 0.5 sigma above it and the binding case 0.5 sigma below it, and a case that has not failed is tried once just below the smallest failure, so the figure at fs takes fewer cycles (tests/test_writability.py finds the same figure from a wrong guess). The model's device tables are read about twice as fast.
-     - doc/timing.rst from the clean-clone CI run (exists)
+     - doc/timing.rst from the clean-clone CI run (exists; 179.7 CPU-minutes at 6efe7ce, beside the crossing runs)
    * - 30
      - ``make crossings`` stopped at ff, 1.32 V, -40 C, because the timing block bench's setup and hold bisection ended on a failing point (its rerun at the last passing hold time read la2 low), so the later crossings never ran.
      - blocks the crossing record
      - The bisection reports its last pass that repeats and says plainly when a bisected pass did not (doc/failures.rst), and the crossings ran whole on the extracted design.
-     - ``make crossings`` (exists, outside CI, doc/crossings.rst)
+     - ``make crossings`` (exists, outside CI, doc/crossings.rst: ran whole on 6efe7ce with the mended bisection, one step back of 1.95 ps at ff and -40 C, every row held at the four process, supply and temperature crossings; boost_code0 17.5 mV at ff with cap_bcs, in signoff/pending); tests/test_timing_block.py runs the deck's bisection on a sample-and-hold of known timing and on one that never passes (exists)

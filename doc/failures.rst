@@ -688,3 +688,57 @@ before the driver pulls the line (word-line block at tt on the extracted cut, be
 half-VDD fall) started the edge after that drop, so a shaped code 3 pulse stayed at the
 full boost until its fall. The edge now starts where the pulse generator's output falls
 through 0.9 VDD in the same run.
+
+Hold pass that did not repeat at ff and -40 C
+---------------------------------------------
+
+On the tree of 839bcf7, with the extracted array and cuts, ``make crossings`` stopped at
+ff, 1.32 V and -40 C in benches/timing_block.sp. Its bisection passed a2 falling 83.04 ps
+before the clock edge, and the final rerun at that source time read la2 low at 83.18 ps
+(signoff sim of timing_block at ff_1p32V_85C with temp=-40, schematic of the timing block
+and its loads). At that point the a2 latch closes with its storage node near mid-supply,
+where it hangs for about 0.3 ns before the keeper settles it, so the side it falls to
+turns on differences far below 1 ps. Plain ngspice on copies of the deck showed that the
+rerun moved a1's edge by 7.8 ps against the passing run, which alone turned the result.
+The same pair passed with a 5 ps time step, and a pair rerun in one ngspice process
+repeated exactly, so no state is left over from the previous transient.
+
+The deck now reruns the last passes, and a side that fails steps back by its last
+bisection interval toward its safe end, at most four times. The pair reported must pass
+together, and setup_unrepeated_ps and hold_unrepeated_ps print how far each figure moved.
+The same signoff sim then passed after one step of 1.95 ps, and so did the crossing run of
+doc/crossings.rst at ff and -40 C (``make crossings`` on the tree of 6efe7ce with this
+change), with hold_ps -81.15, hold_unrepeated_ps 2.03 and setup_ps 75.63 unmoved.
+
+Window model held to its own anchor
+-----------------------------------
+
+The window model took its half-select curve from the charge balance, moved in k onto
+the cell block's bisected static limit. The half-select limit binds and is static at
+code 3, so the model's writability was the block's limit and model_agreement compared
+the one-cell block with the cut (CI run of 839bcf7). The charge balance alone read 0.39
+to 0.84 sigma low at every corner and wrote 5 to 11 % fast. Compared node by node with
+the block at tt (a study script on a window bench run of the working tree, not
+committed), it missed the 0.62 fF that couples Q to QB, the word line's coupling into
+the nodes, the lines' start about 20 mV above VDD, and the write driver's inner node,
+which joins a falling line once it is a threshold below the node and holds it about
+50 mV up near the limit. The model now integrates the capacitance matrix on a grid of Q
+and QB, each line's capacitance against its own level and the lines' start levels, all
+from block simulations at the corner, and is anchored only on T_crit,write(0) and the
+disturbed node's peak at k = 0 (doc/write_window.rst). The block's half0 limit was taken
+with its driver's data at 0, the better state, and is now taken with D = 1 as the bench
+writes.
+
+Code 0 boost lost at ff with the smaller MIM
+--------------------------------------------
+
+``make crossings`` on 6efe7ce (with the timing block bench's bisection mended) reran the
+booster deck of ff_1p32V_85C with cap_bcs in place of cap_wcs, and boost_code0 read
+17.5 mV against at least 30 (59.1 mV with cap_wcs, extracted cut as the line load). The
+kick still came 37 ps after the line's half-supply point, as with cap_wcs, but the ramp's
+capacitor bank is MIM too, so every pulse is shorter (T_WL(31) 1.77 against 2.10 ns),
+and the code 0 line peaked at 1.338 V against 1.379 V before its pulse ended. A kick
+timed by gates against a pulse timed by MIM loses the shortest pulse when the MIM is
+small and the gates are fast. The fix belongs to the booster and pulse generator
+resizing of the window work (the kick fired with the pulse, D1 of the review), and the
+case stands in signoff/pending until then.

@@ -100,7 +100,8 @@ Bench costs
 
 The times below are the wall times of each run in the clean-clone CI run of 593ef80 (8
 cores, each run on one core, eight runs at a time on an otherwise quiet machine), so they
-are upper bounds of the single-core CPU time. That tree simulates the extracted array and
+are upper bounds of the single-core CPU time, except where a row names the run of
+6efe7ce. That tree simulates the extracted array and
 cuts, gives the function and search decks a 0.2 ns step limit and runs the window model
 in the writability bench. A bench's ``minutes``
 in its configuration is at least twice its figure here, and a sample of halfselect is
@@ -118,12 +119,13 @@ one run.
      - 5 corners
      - 32
    * - writability (search of about 4.5 min, the window model's block simulations and
-       charge balance 1.2 to 1.4 min, then 16 to 19 skew cycles, extracted cut)
-     - 9.0 to 9.7
+       charge balance about 2.2 min, then 10 to 12 skew cycles from the model's figure,
+       extracted cut; 8.6 min at fs in a signoff sim of the tree of 6efe7ce)
+     - 10.1 to 11.9 in the CI run of 6efe7ce, beside other runs
      - 5 corners
-     - 20
-   * - window (the model's block simulations and charge balance alone)
-     - 1.20 to 1.31
+     - 24
+   * - window (``--boost``: the word-line block and the cell block's T_crit,write(0))
+     - 0.88 to 0.89 in the CI run of 6efe7ce; 1.0 at sf in a signoff sim
      - sf and ss, and the planted fault at both
      - 3
    * - halfselect, one sample (extracted row cut)
@@ -136,7 +138,7 @@ one run.
      - 5
    * - booster (codes 31, 0 and 31, extracted cut as the line load)
      - 0.90 to 0.97
-     - 5 corners, and the planted fault at 2
+     - 5 corners, and the planted fault at all 5
      - 5
    * - leakage (benches/leakage.sp, three stopped states of 10 us)
      - 1.2
@@ -161,7 +163,8 @@ capacitance only) costs seconds in each run of signoff/fossa.toml.
 The block benches benches/timing_block.sp, benches/pulse_gen.sp,
 benches/pulse_gen_mc.sp and benches/cell_write.sp, the split bench benches/budget.py
 (``make budget``, about 18 minutes) and the model's curves (window_curves, ``make
-window``, 2.1 to 2.6 minutes a corner, five side by side) feed no row, so ``signoff run``
+window``, 25 CPU-minutes for the five corners side by side on the tree of 6efe7ce)
+feed no row, so ``signoff run``
 does not run them.
 benches/timing_block.sp loads the timing block with the macro's periphery
 (cells/timing_loads.spice), so a run takes about 6.3 minutes with two side by side
@@ -169,6 +172,16 @@ benches/timing_block.sp loads the timing block with the macro's periphery
 
 CI
 --
+
+The clean-clone run of ``.ci/run`` at 6efe7ce, with an empty HOME on 8 cores, passed in
+2,159 s of wall time and 179.7 CPU-minutes of its children (178.7 user and 1.0 system).
+The crossing runs of doc/crossings.rst, up to four simulations, shared the machine for
+most of it, so the wall time and the bench times of that run are upper bounds. fossa
+ended SIGNOFF OPEN, with only the pending rows leakage and write_energy failing, and
+fossa_array SIGNOFF PASS. That tree runs the mended window model in the writability
+bench, starts the skew search from the model's figure, runs the window bench with
+``--boost`` and judges boost_code0 at every corner, so long_kick_delay reruns the booster
+bench five times. A 2-core machine would need about 90 minutes.
 
 The clean-clone run of ``.ci/run`` at 593ef80, with an empty HOME on 8 cores and nothing
 else running, passed in 1,752 s of wall time and 177.6 CPU-minutes of its children (the

@@ -437,6 +437,14 @@ brings it down is 4 to 9 mV of access gate, a fifth to a half of one sigma of th
 device. The block's half0 limit is now taken with the driver's data at 1, as the bench's
 half0 writes, and it fell by 0.36 sigma at tt (9.92 to 9.56).
 
+In the clean-clone CI run of 6efe7ce the writability bench ran the same model at the
+code its search set (3 at every corner) against the cut: model_error_sigma was 0.00,
+0.04, 0.04, 0.04 and 0.04 at tt, ss, ff, sf and fs, with the cut at 9.1, 9.0, 8.2, 8.7
+and 7.6 sigma. The cell block's own static half1 limit against the cut,
+block_error_sigma, was 0.08, 0.10, 0.06, 0.14 and 0.04, judged by no row. A table off by
+a known amount now moves the model's limit, as tests/test_model.py shows with an access
+device 20 % stronger against the same block peak.
+
 Curves
 ------
 

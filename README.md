@@ -107,7 +107,7 @@ k + 1.
 
 ## Results
 
-Every figure of the macro is taken from the clean-clone CI run of 593ef80 (`.ci/run`,
+Every figure of the macro is taken from the clean-clone CI run of 6efe7ce (`.ci/run`,
 `signoff run` of both configurations) unless another run is named. Those runs simulate
 the extracted array and cuts (capacitance only, layout/array.py) with the schematics of
 the periphery, marked "extracted array" below; signoff's own tables call them schematic,
@@ -121,14 +121,14 @@ same run (doc/write_window.rst). doc/datasheet.rst gives every row at every corn
 | function | 0 bits missed | 0 bits, code 3 at each corner | all five | met, extracted array |
 | function_row_share (own row) | 0 bits missed | 0 bits | all five | met, extracted array |
 | wwl_peak | at most 1.5 V | 1.450 V | ff_1p32V_85C (worst) | met, extracted array |
-| boost_code0 (own row) | at least 30 mV above VDD | 51.1 mV (55.5 mV at ss) | sf_1p08V_m40C (worst) | met, extracted array |
+| boost_code0 (own row) | at least 30 mV above VDD | 45.2 mV (51.1 sf, 55.5 ss, 59.1 ff, 61.4 fs) | tt_1p20V_25C (worst) | met, extracted array |
 | writability | at least 3.5 sigma | 7.6 sigma (9.1 tt, 9.0 ss, 8.2 ff, 8.7 sf), half-select limit binding at every corner | fs_1p08V_85C (worst) | met, extracted cut |
 | writability_stretch | at least 4.5 sigma | as above | all five | stretch, printed |
 | half_select_mc | 0 flips in 30 samples | 0 flips, half-selected cells stay 0.338 V (fs) and 0.410 V (ff) or more from mid-supply | fs_1p08V_85C, ff_1p32V_85C | met, extracted row cut |
 | read_access | at most 4 ns | 2.052 ns | ss_1p08V_m40C | met, extracted cut |
 | leakage | at most 2 nA a bit | 3.19 nA a bit, the clock stopped low (818 nA), worst of three stopped states | ff_1p32V_85C | missed after three attempts, pending |
 | write_energy | at most 1 pJ a word | 1.105 pJ at code 3, the code the search sets | tt_1p20V_25C | missed after three attempts, pending |
-| model_agreement | within 0.3 sigma | 0.11 sigma (0.08 tt, 0.06 ss, 0.08 ff, 0.04 fs); model writability 7.56 to 9.02 sigma | sf_1p08V_m40C (worst) | met, model against extracted cut |
+| model_agreement | within 0.3 sigma | 0.04 sigma (0.00 tt, 0.04 at the other four); model writability 9.10, 9.04, 8.16, 8.66 and 7.64 sigma at tt, ss, ff, sf and fs | ss, ff, sf, fs (worst) | met, model against extracted cut |
 | model_boost (own row) | at least 30 mV above VDD | 95.1 mV (107.3 mV at ss), the model's word line at its code | sf_1p08V_m40C (worst) | met, model |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
@@ -136,6 +136,13 @@ same run (doc/write_window.rst). doc/datasheet.rst gives every row at every corn
 | flow_slack_slow | at least 0 ns | 0.0725 ns | kit slow Liberty, 5 % derate | met |
 | flow_slack_fast | at least 0 ns | 0.127 ns | kit fast Liberty, 5 % derate | met |
 | array_leakage (fossa_array) | at most 2 nA a bit | 1.69 nA a bit | ff_1p32V_85C | met, extracted array alone, SIGNOFF PASS |
+
+The model's figure is its own charge balance, anchored only on the cell block's
+T_crit,write(0) and on the peak of a half-selected cell's disturbed node at k = 0
+(doc/write_window.rst). The one-cell block's own static half-select limit lies 0.04 to
+0.14 sigma from the cut (block_error_sigma, printed by the writability bench and judged
+by no row). Each half case writes the data on column 15's own driver that loads its
+disturbing line, the worse state by 0.3 to 0.6 sigma at fs and ff.
 
 On the schematic with estimated wire loads (CI run of 155bb4d) writability was 6.8 sigma
 at fs, read access 1.758 ns at ss, wwl_peak 1.428 V, boost_code0 68.4 mV, write energy
@@ -149,10 +156,15 @@ The booster bench also prints the WWL just before the kick at code 31 (1.01 V at
 ss and 3.25 ns at fs. The writability limits k_write and k_half are the smaller over both
 data values. The writability figure, the smallest of the four, is resolved to 0.1 sigma;
 each of the other three prints the largest skew at which it passed, a floor of its own
-limit no lower than the figure. Every case is first tried at 12.8 sigma, doubled while
-all four pass, and the half cases are tried first. The crossing runs of
-doc/crossings.rst passed every row on the schematic design with estimated wire loads and
-have not been rerun on the extracted array and the resized booster.
+limit no lower than the figure. The skew search starts from the model's figure, so every
+case is first tried 0.5 sigma above it. That top doubles while all four pass, and the
+half cases are tried first.
+
+The crossing runs of doc/crossings.rst (`make crossings` on 6efe7ce with the timing
+block bench's bisection mended, extracted cuts) pass every row at the four crossings of
+supply, temperature and process, with the highest word line 1.465 V at fs, 1.32 V and
+85 C. With the opposite MIM corner at ff, boost_code0 reads 17.5 mV against at least 30,
+which stands in signoff/pending.
 
 The leakage bench holds the macro in three stopped-clock states, 10 us each: the clock
 stopped low, stopped high after an idle cycle and stopped high after a read. Each state
@@ -174,7 +186,7 @@ and the tests are
 
 Both build what they need first (the generated netlists, the compiled controller and the
 array's GDS). `make window` runs the window model's block simulations and curves at the
-five corners (about 12 CPU-minutes) and writes doc/window_curves.csv,
+five corners (about 25 CPU-minutes) and writes doc/window_curves.csv,
 doc/window_tcrit.png and model/fossa_model_codes.svh, the logic bench's pass codes
 (doc/write_window.rst). `make plots` remakes the datasheet's waveform and leakage plots. `make budget` splits the idle current at ff_1p32V_85C and the write energy
 at tt_1p20V_25C by block (doc/budget.rst), outside CI, in about 20 minutes of one core.
@@ -184,8 +196,8 @@ output delay (doc/crossings.rst), outside CI.
 `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
-configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,752 s and 178
-CPU-minutes on 8 cores in the clean-clone run of 593ef80, within the budget of 200.
+configurations. Its wall and CPU time are recorded in doc/timing.rst: 2,159 s and 180
+CPU-minutes on 8 cores in the clean-clone run of 6efe7ce, within the budget of 200.
 
 ## Sign-off
 
