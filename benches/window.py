@@ -569,6 +569,16 @@ def block_half_limit(block, case, guess, width):
 
 # MODEL RUN
 
+def word_line_model(folder, header, netlist_path, vdd, report):
+    pulses = word_line_run(folder, header, netlist_path, vdd)
+    word_line = fossa_model.WordLine(pulses[0], pulses[31])
+    report(f"t_wl0_ps = {word_line.t0 * 1e12:.1f}")
+    report(f"t_wl_step_ps = {word_line.step * 1e12:.2f}")
+    report(f"wwl_peak_code0_v = {pulses[0].peak:.4f}")
+    report(f"wwl_peak_code31_v = {pulses[31].peak:.4f}")
+    return word_line
+
+
 def model_run(folder, header, netlist_path, netlist_text, vdd, code=None, report=print, compare_block=False):
     """Block simulations, then the window model at the given code, or at the code that
     the model's own c_min and the margin give.
@@ -577,12 +587,7 @@ def model_run(folder, header, netlist_path, netlist_text, vdd, code=None, report
     static half-select limits.
     """
     sizes = critical.device_sizes(netlist_text)
-    pulses = word_line_run(folder, header, netlist_path, vdd)
-    word_line = fossa_model.WordLine(pulses[0], pulses[31])
-    report(f"t_wl0_ps = {word_line.t0 * 1e12:.1f}")
-    report(f"t_wl_step_ps = {word_line.step * 1e12:.2f}")
-    report(f"wwl_peak_code0_v = {pulses[0].peak:.4f}")
-    report(f"wwl_peak_code31_v = {pulses[31].peak:.4f}")
+    word_line = word_line_model(folder, header, netlist_path, vdd, report)
     critical.run_deck(folder, "tables", table_deck(header, netlist_text, vdd))
     capacitance = node_capacitance(folder, header, netlist_text, vdd, word_line.code31.peak)
     for case in fossa_model.HALF_CASES:
@@ -644,12 +649,7 @@ def model_run(folder, header, netlist_path, netlist_text, vdd, code=None, report
 
 def boost_run(folder, header, netlist_path, netlist_text, vdd, report=print):
     sizes = critical.device_sizes(netlist_text)
-    pulses = word_line_run(folder, header, netlist_path, vdd)
-    word_line = fossa_model.WordLine(pulses[0], pulses[31])
-    report(f"t_wl0_ps = {word_line.t0 * 1e12:.1f}")
-    report(f"t_wl_step_ps = {word_line.step * 1e12:.2f}")
-    report(f"wwl_peak_code0_v = {pulses[0].peak:.4f}")
-    report(f"wwl_peak_code31_v = {pulses[31].peak:.4f}")
+    word_line = word_line_model(folder, header, netlist_path, vdd, report)
     block = CellBlock(folder, header, netlist_text, word_line.code31, sizes, vdd)
     try:
         write_anchor = {case: anchor_write(block, case, None, word_line.code31)
