@@ -207,7 +207,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - CI took 192 CPU-minutes against a budget of 200 while the next work adds half cases, stopped states and patterns.
      - costs CI time
      - The window bench in CI runs only the model's word line at its code (word-line block and the cell block's T_crit,write(0), about one minute against two), since the writability bench runs the whole model at every corner. The skew search on the cut starts from the model's figure, first trying every case 0.5 sigma above it and the binding case 0.5 sigma below it, and a case that has not failed is tried once just below the smallest failure, so the figure at fs takes fewer cycles (tests/test_writability.py finds the same figure from a wrong guess). The model's device tables are read about twice as fast.
-     - doc/timing.rst from the clean-clone CI run (exists; 179.7 CPU-minutes at 6efe7ce, beside the crossing runs)
+     - doc/timing.rst from the clean-clone CI run (exists; 170.2 CPU-minutes and 1,800 s at 7a9214c on a quiet machine, against 192 at 839bcf7)
    * - 30
      - ``make crossings`` stopped at ff, 1.32 V, -40 C, because the timing block bench's setup and hold bisection ended on a failing point (its rerun at the last passing hold time read la2 low), so the later crossings never ran.
      - blocks the crossing record

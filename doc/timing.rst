@@ -101,7 +101,7 @@ Bench costs
 The times below are the wall times of each run in the clean-clone CI run of 593ef80 (8
 cores, each run on one core, eight runs at a time on an otherwise quiet machine), so they
 are upper bounds of the single-core CPU time, except where a row names the run of
-6efe7ce. That tree simulates the extracted array and
+7a9214c. That tree simulates the extracted array and
 cuts, gives the function and search decks a 0.2 ns step limit and runs the window model
 in the writability bench. A bench's ``minutes``
 in its configuration is at least twice its figure here, and a sample of halfselect is
@@ -121,11 +121,11 @@ one run.
    * - writability (search of about 4.5 min, the window model's block simulations and
        charge balance about 2.2 min, then 10 to 12 skew cycles from the model's figure,
        extracted cut; 8.6 min at fs in a signoff sim of the tree of 6efe7ce)
-     - 10.1 to 11.9 in the CI run of 6efe7ce, beside other runs
+     - 8.2 to 8.6 in the CI run of 7a9214c
      - 5 corners
      - 24
    * - window (``--boost``: the word-line block and the cell block's T_crit,write(0))
-     - 0.88 to 0.89 in the CI run of 6efe7ce; 1.0 at sf in a signoff sim
+     - 0.74 to 0.78 in the CI run of 7a9214c
      - sf and ss, and the planted fault at both
      - 3
    * - halfselect, one sample (extracted row cut)
@@ -172,6 +172,14 @@ benches/timing_block.sp loads the timing block with the macro's periphery
 
 CI
 --
+
+The clean-clone run of ``.ci/run`` at 7a9214c, with an empty HOME on 8 cores and nothing
+else running, passed in 1,800 s of wall time and 170.2 CPU-minutes of its children
+(169.2 user and 1.0 system), with the same verdicts and figures as the run of 6efe7ce
+below. The five function runs took 78 of those minutes (14.9 to 15.9 each), the five
+writability runs 42 (8.2 to 8.6 each), the 60 half-select samples 31, the booster and read
+runs about 4 each, write_energy 5.7, leakage 1.3 and the two window runs 0.74 to 0.78
+each. A 2-core machine would need about 85 minutes.
 
 The clean-clone run of ``.ci/run`` at 6efe7ce, with an empty HOME on 8 cores, passed in
 2,159 s of wall time and 179.7 CPU-minutes of its children (178.7 user and 1.0 system).

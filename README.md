@@ -196,8 +196,8 @@ output delay (doc/crossings.rst), outside CI.
 `make layout-check` prints the own LU.b and wide-line measures of the array
 and fails where a rule is broken.
 `.ci/run` runs the tests, the own layout measures and then the whole sign-off of both
-configurations. Its wall and CPU time are recorded in doc/timing.rst: 2,159 s and 180
-CPU-minutes on 8 cores in the clean-clone run of 6efe7ce, within the budget of 200.
+configurations. Its wall and CPU time are recorded in doc/timing.rst: 1,800 s and 170
+CPU-minutes on 8 cores in the clean-clone run of 7a9214c, within the budget of 200.
 
 ## Sign-off
 
