@@ -192,7 +192,7 @@ Each row names the run or test that covers it and whether that exists yet.
      - Case 9 made the static half-select limit an anchor. The half-select limit binds and is static at code 3, so the model's writability was the cell block's bisected limit (7.56 against 7.56 at fs) and model_agreement compared the block with the cut. The charge balance alone gave 8.50, 8.16, 8.00, 7.10 and 7.81 sigma at tt, ss, sf, fs and ff against 9.1, 9.0, 8.7, 7.6 and 8.2 on the cut, and wrote 5 to 11 % fast. A device table off by 2 sigma would have left the row unchanged.
      - the row tests nothing
      - The model anchors only figures taken at k = 0: T_crit,write(0) of each data value and the peak of each half case's disturbed node under the whole code 31 pulse, which sets a gate correction of the disturbing access device. Compared node by node with the block, the charge balance lacked the Q-QB coupling (0.62 of 2.03 fF), the word line's coupling into the nodes, the lines' start above VDD and the write driver's inner node joining a falling line. It now takes the capacitance matrix on a grid of Q and QB, each line's capacitance against its level and the lines' start levels from the block (doc/write_window.rst). The block against the cut is printed as block_error_sigma and judged by no row.
-     - model_agreement at five corners (exists; 0.00 to 0.04 sigma, block_error_sigma 0.04 to 0.14, clean-clone CI run of 6efe7ce); the window bench at five corners on the working tree: charge balance within 1.5 % of the block's T_crit,write(0), peaks within 2 mV, static half limits within 0.02 to 0.14 sigma of the block's, model writability 9.10, 9.04, 8.66, 7.64 and 8.16 sigma at tt, ss, sf, fs and ff; tests/test_model.py: a 20 % stronger access table against the same block peak moves the half limit down by the factor its equations give, and the coupled-node, word-line and line-capacitance cases have known answers (exists)
+     - model_agreement at five corners (exists; 0.00 to 0.04 sigma, block_error_sigma 0.04 to 0.14, clean-clone CI run of 6efe7ce); the window bench at five corners on the tree committed as 6efe7ce: charge balance within 1.5 % of the block's T_crit,write(0), peaks within 2 mV, static half limits within 0.02 to 0.14 sigma of the block's, model writability 9.10, 9.04, 8.66, 7.64 and 8.16 sigma at tt, ss, sf, fs and ff; tests/test_model.py: a 20 % stronger access table against the same block peak moves the half limit down by the factor its equations give, and the coupled-node, word-line and line-capacitance cases have known answers (exists)
    * - 27
      - The half case's written word moves the binding limit by 0.3 to 0.4 sigma through the half-selected column's own tri-stated write driver (D3 for column 15), not through the neighbour's coupling (half1 at fs 7.6 sigma with D3 = 0, 7.9 with D3 = 1). The bench's words held the worse state by chance and said nothing of it, and the model's cell block held its driver's data at 0 in both half cases.
      - costs margin

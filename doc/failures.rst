@@ -718,7 +718,7 @@ the cell block's bisected static limit. The half-select limit binds and is stati
 code 3, so the model's writability was the block's limit and model_agreement compared
 the one-cell block with the cut (CI run of 839bcf7). The charge balance alone read 0.39
 to 0.84 sigma low at every corner and wrote 5 to 11 % fast. Compared node by node with
-the block at tt (a study script on a window bench run of the working tree, not
+the block at tt (a study script on a window bench run of the tree that became 6efe7ce, not
 committed), it missed the 0.62 fF that couples Q to QB, the word line's coupling into
 the nodes, the lines' start about 20 mV above VDD, and the write driver's inner node,
 which joins a falling line once it is a threshold below the node and holds it about

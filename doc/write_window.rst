@@ -359,7 +359,7 @@ and anchored its half-select curve on the block's static limit, so its writabili
 the block's limit. Alone, it gave 8.50, 8.16, 8.00, 7.10 and 7.81 sigma at tt, ss, sf, fs
 and ff against 9.1, 9.0, 8.7, 7.6 and 8.2 on the cut (CI run of 839bcf7), and wrote 5 to
 11 % fast. We compared it with the cell block node by node at tt, in a study script (not
-committed) on the block decks and tables of a window bench run of the working tree.
+committed) on the block decks and tables of a window bench run of the tree that became 6efe7ce.
 
 - At k = 0 in half1 both put the peak of Q at 0.185 V, but the model's WBL fell faster
   (0.585 V against 0.642 V at 200 ps into the pulse).
@@ -384,7 +384,7 @@ raised the charge balance's half1 limit at tt from 8.50 to 9.41 sigma and its
 T_crit,write(0) from 105.1 to 115.8 ps (the block's 114.1). The bias grid brought half1
 to 9.27, and the line against its level to 9.08, against the block's 9.02.
 
-.. list-table:: Mended model against the cell block, window bench on the working tree
+.. list-table:: Mended model against the cell block, window bench on the tree committed as 6efe7ce
    :header-rows: 1
 
    * - Corner
@@ -449,8 +449,8 @@ Curves
 ------
 
 ``make window`` runs benches/window.py with ``--curves`` at the five corners (signoff sim
-of window_curves, five side by side, 25 CPU-minutes in all on the working tree of this
-section) and model/window_report.py, which writes doc/window_curves.csv,
+of window_curves, five side by side, 25 CPU-minutes in all on the tree committed as
+6efe7ce) and model/window_report.py, which writes doc/window_curves.csv,
 doc/window_tcrit.png and model/fossa_model_codes.svh, the logic bench's pass codes. The
 cell block's T_crit was simulated at k = 0, 3.5, 4.5 and 8 for each case. All figures
 are from the extracted critical cell and cut with the periphery's schematics.
