@@ -181,6 +181,9 @@ writability runs 42 (8.2 to 8.6 each), the 60 half-select samples 31, the booste
 runs about 4 each, write_energy 5.7, leakage 1.3 and the two window runs 0.74 to 0.78
 each. A 2-core machine would need about 85 minutes.
 
+The clean-clone run at 1a39720, which changes only documents, passed in 1,862 s and
+177.1 CPU-minutes (176.0 user, 1.1 system) with the same verdicts.
+
 The clean-clone run of ``.ci/run`` at 6efe7ce, with an empty HOME on 8 cores, passed in
 2,159 s of wall time and 179.7 CPU-minutes of its children (178.7 user and 1.0 system).
 The crossing runs of doc/crossings.rst, up to four simulations, shared the machine for
